@@ -1,0 +1,272 @@
+import itertools
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+TERMINALS = "dgsb"
+GROUND = ("0", "gnd")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# RAW FILES
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_raw(path):
+    data = Path(path).read_bytes()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise MeasureError(f"{path}: no 'Binary:' section, not an ngspice binary raw file")
+    fields, names = {}, []
+    lines = head.decode("ascii", errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [row.split()[1].lower() for row in lines[number + 1:] if len(row.split()) >= 3]
+            break
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        flags = fields["Flags"].lower()
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks its variable count, point count or flags") from None
+    if "complex" in flags or "real" not in flags:
+        raise MeasureError(f"{path}: flags '{flags}', only real data can be read")
+    if len(names) != count or count == 0:
+        raise MeasureError(f"{path}: {len(names)} variable lines against 'No. Variables: {count}'")
+    if len(body) != count * points * 8:
+        raise MeasureError(f"{path}: {len(body)} data bytes where {count} x {points} doubles need {count * points * 8}")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def vector(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no vector {name}") from None
+
+
+def differential(waves, plus, minus):
+    return vector(waves, plus) - vector(waves, minus)
+
+
+# SIGNALS
+
+def window(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two points between {start:.4g} s and {stop:.4g} s")
+    return inside
+
+
+def rising_crossings(time, signal):
+    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    before, after = signal[index], signal[index + 1]
+    return time[index] - before * (time[index + 1] - time[index]) / (after - before)
+
+
+def crossings_in(time, signal, start, stop, least):
+    crossings = rising_crossings(time, signal)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(crossings) < least:
+        raise MeasureError(f"{len(crossings)} rising crossings between {start:.4g} s and {stop:.4g} s, {least} needed")
+    return crossings
+
+
+def frequency(time, signal, start, stop):
+    crossings = crossings_in(time, signal, start, stop, 2)
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def q_lag_deg(time, signal_i, signal_q, start, stop):
+    crossings_i = crossings_in(time, signal_i, start, stop, 2)
+    crossings_q = rising_crossings(time, signal_q)
+    lags = []
+    for begin, end in zip(crossings_i[:-1], crossings_i[1:]):
+        later = crossings_q[crossings_q > begin]
+        if len(later):
+            lags.append((later[0] - begin) / (end - begin) * 2 * np.pi)
+    if not lags:
+        raise MeasureError("Q has no rising crossing after any I crossing in the window")
+
+    # Circular mean, so that lags either side of 0 degrees do not average to 180
+    mean = np.angle(np.mean(np.exp(1j * np.array(lags))))
+    return np.degrees(mean) % 360
+
+
+def envelope(time, signal):
+    """Peak |v| of each cycle between rising crossings, and the time of that peak."""
+    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0] + 1
+    if len(index) < 2:
+        raise MeasureError("fewer than two rising crossings, no cycle to take an envelope over")
+    times, peaks = [], []
+    for begin, end in zip(index[:-1], index[1:]):
+        top = begin + np.argmax(np.abs(signal[begin:end]))
+        times.append(time[top])
+        peaks.append(abs(signal[top]))
+    return np.array(times), np.array(peaks)
+
+
+def final_amplitude(times, peaks, time):
+    tail = times >= time[-1] - 0.2 * (time[-1] - time[0])
+    if tail.sum() < 2:
+        raise MeasureError("fewer than two cycles in the last 20 % of the run")
+    return peaks[tail].mean()
+
+
+def reach_time(time, signal, start, share=0.9):
+    times, peaks = envelope(time, signal)
+    level = share * final_amplitude(times, peaks, time)
+    after = times > start
+    low = np.nonzero(after & (peaks < level))[0]
+    if not len(low):
+        raise MeasureError(f"the envelope is above {share:.0%} of final from the start time on, so no start-up is seen")
+    last = low[-1]
+    if last == len(peaks) - 1:
+        raise MeasureError(f"the envelope does not stay above {share:.0%} of its final amplitude")
+    fraction = (level - peaks[last]) / (peaks[last + 1] - peaks[last])
+    return times[last] + fraction * (times[last + 1] - times[last])
+
+
+def startup(time, signal_i, signal_q, start):
+    """Time at which both envelopes have reached 90 % of final and stay there, and the Q lag of the I cycle from then."""
+    reached = max(reach_time(time, signal_i, start), reach_time(time, signal_q, start))
+    crossings = crossings_in(time, signal_i, reached, time[-1], 2)
+    return reached, q_lag_deg(time, signal_i, signal_q, crossings[0], crossings[1])
+
+
+def least_swing(time, signals, start, stop):
+    inside = window(time, start, stop)
+    return min(np.ptp(signal[inside]) for signal in signals)
+
+
+def settling_time(time, signal, tolerance=0.01):
+    final = signal[-1]
+    if final == 0:
+        raise MeasureError("final value is zero, so a relative band has no width")
+    outside = np.nonzero(np.abs(signal - final) > tolerance * abs(final))[0]
+    if not len(outside):
+        return time[0]
+    last = outside[-1]
+    edge = final + np.sign(signal[last] - final) * tolerance * abs(final)
+    fraction = (signal[last] - edge) / (signal[last] - signal[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+def least_overlap_pct(bands):
+    """Least overlap of the ranges of adjacent codes, as a share of the smaller range. Negative for a gap."""
+    for index, (low, high) in enumerate(bands):
+        if high <= low:
+            raise MeasureError(f"range {index} runs from {low:.6g} down to {high:.6g}")
+    shares = []
+    for (low_a, high_a), (low_b, high_b) in zip(bands[:-1], bands[1:]):
+        shares.append((min(high_a, high_b) - max(low_a, low_b)) / min(high_a - low_a, high_b - low_b) * 100)
+    if not shares:
+        raise MeasureError("fewer than two ranges")
+    return min(shares)
+
+
+# NETLIST
+
+def deck_lines(path, parents=(), title=True):
+    path = Path(path)
+    if path in parents:
+        raise MeasureError(f"{path} includes itself")
+    lines = [re.sub(r";.*|\s\$\s.*|//.*", "", line) for line in path.read_text().split("\n")[int(title):]]
+    text = re.sub(r"\n\s*\+", " ", "\n".join(line for line in lines if not line.lstrip().startswith("*")))
+    control = False
+    for line in text.split("\n"):
+        line = line.strip()
+        words = line.lower().split()
+        if not words:
+            continue
+        control = words[0] == ".control" or control and words[0] != ".endc"
+        if control or words[0] in (".endc", ".lib", ".end"):
+            continue
+        if words[0].startswith(".inc"):
+            name = line.split()[1].strip("'\"") if len(words) > 1 else ""
+
+            # Kit model files are skipped, since they hold no project device
+            if re.search(r"libs\.tech|\.lib$", name):
+                continue
+            if not name or not (path.parent / name).is_file():
+                raise MeasureError(f"{path}: included file '{name}' not found")
+            yield from deck_lines(path.parent / name, (*parents, path), title=False)
+        else:
+            yield line.lower()
+
+
+def flatten(path):
+    """Every sg13_lv MOS of the deck as (instance, model, [d, g, s, b]) with ngspice's flattened node names."""
+    subckts, top, globals_, scope = {}, [], set(GROUND), []
+    for line in deck_lines(path):
+        words = re.split(r"\s+(?:params:|\S+\s*=)", line)[0].split()
+        if words[0] == ".subckt":
+
+            # ngspice keeps the first definition of a name
+            body = []
+            subckts.setdefault(words[1], (words[2:], body))
+            scope.append(body)
+        elif words[0] == ".ends":
+            if not scope:
+                raise MeasureError(f"{path}: .ends without .subckt")
+            scope.pop()
+        elif words[0] == ".global":
+            globals_.update(words[1:])
+        elif words[0].startswith("x"):
+            (scope[-1] if scope else top).append(words)
+
+    devices = []
+
+    def net(node, inner, local):
+        if node in globals_:
+            return "0" if node in GROUND else node
+        return inner.get(node, local + node)
+
+    def expand(instances, inner, local, depth):
+        if depth > 50:
+            raise MeasureError(f"subcircuits nest deeper than 50 levels at {local}")
+        for words in instances:
+            if len(words) < 3:
+                raise MeasureError(f"instance line '{' '.join(words)}' has no nodes")
+            name, *nodes, model = words
+            nets = [net(node, inner, local) for node in nodes]
+            if model in MOS_MODELS:
+                if len(nets) != 4:
+                    raise MeasureError(f"{local + name}: {model} with {len(nets)} nodes")
+                devices.append((local + name, model, nets))
+            elif model in subckts:
+                ports, body = subckts[model]
+                if len(ports) != len(nets):
+                    raise MeasureError(f"{local + name}: {len(nets)} nodes for the {len(ports)} ports of {model}")
+                expand(body, dict(zip(ports, nets)), f"{local}{name}.", depth + 1)
+
+    expand(top, {}, "", 0)
+    return devices
+
+
+def stress_v(waves, devices):
+    """Largest |v(a) - v(b)| over every terminal pair of every device, with that device and pair."""
+    if not devices:
+        raise MeasureError("no sg13_lv device in the netlist")
+    size = len(next(iter(waves.values())))
+    worst = (-1.0, "", "")
+    for name, _, nodes in devices:
+        volts = [np.zeros(size) if node == "0" else vector(waves, f"v({node})") for node in nodes]
+        for a, b in itertools.combinations(range(4), 2):
+            peak = np.max(np.abs(volts[a] - volts[b]))
+            if peak > worst[0]:
+                worst = (float(peak), name, f"{TERMINALS[a]}-{TERMINALS[b]}")
+    return worst

@@ -1,0 +1,82 @@
+gantank noise: Leeson estimate at 1 MHz offset from .noise of the tank and active devices near 2.5 GHz
+.include ../netlist/gantank.spice
+.include fixture.spice
+.option method=gear reltol=1e-4
+.param code=3 tune=0.6 pdlevel=1
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vref vref 0 {vdd}
+xref irefm vref 0 bench_iref
+viref irefm iref 0
+
+* CONTROLS
+vpd pdsrc 0 pwl(0 {vdd*pdlevel} 10n {vdd*pdlevel} 10.1n 0)
+rpd pdsrc pd 1k
+vb2 b2src 0 {vdd*floor(code/4)}
+rb2 b2src band2 1k
+vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rb1 b1src band1 1k
+vb0 b0src 0 {vdd*(code-2*floor(code/2))}
+rb0 b0src band0 1k
+vtn tunesrc 0 {tune}
+rtn tunesrc vtune 1k
+
+xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
+xloadi outip outin 0 bench_load
+xloadq outqp outqn 0 bench_load
+
+* test current across the I tank, zero in transient and at DC
+iinj xdut.ip xdut.in dc 0 ac 1
+
+* lone rppd, to confirm the kit's resistors are noisy
+xrn rnoise 0 0 rppd w=1u l=20u
+itest 0 rnoise dc 0 ac 1
+
+.control
+* steady amplitude and frequency of the I tank
+save v(xdut.ip) v(xdut.in)
+tran 5p 150n 0 5p
+let vtank = v(xdut.ip) - v(xdut.in)
+meas tran vtop max vtank from=120n to=150n
+meas tran vbottom min vtank from=120n to=150n
+meas tran period40 trig vtank val=0 td=110n rise=1 targ vtank val=0 td=110n rise=41
+let amplitude = (vtop - vbottom)/2
+let f0 = 40/period40
+
+* small signal at the running operating point (pd low at DC)
+alterparam pdlevel=0
+reset
+let fa = f0 - 10e6
+let fb = f0 + 10e6
+ac lin 2 $&fa $&fb
+let ytank = 1/(v(xdut.ip) - v(xdut.in))
+let dbdw = (imag(ytank[1]) - imag(ytank[0]))/(2*pi*(fb - fa))
+let ctank = dbdw/2
+noise v(xdut.ip, xdut.in) iinj lin 1 $&f0 $&f0
+let inoise = noise1.inoise_spectrum[0]
+
+* Leeson form with the noise current across the tank, one tank counted
+let offset = 2*pi*1e6
+let pn = inoise^2/(4*ctank^2*offset^2*amplitude^2)
+let pn_1mhz_dbc = 10*log10(pn)
+echo "estimate, not a phase-noise simulation:"
+echo "pn_1mhz_dbc = $&pn_1mhz_dbc"
+let f0_ghz = f0/1e9
+let ctank_ff = ctank*1e15
+let inoise_pa = inoise*1e12
+let amplitude_mv = amplitude*1e3
+echo "f0_ghz = $&f0_ghz"
+echo "ctank_ff = $&ctank_ff"
+echo "tank_noise_pa = $&inoise_pa"
+echo "tank_amplitude_mv = $&amplitude_mv"
+
+* rppd noise against 4kTR
+noise v(rnoise) itest lin 1 1e6 1e6
+let rout = noise2.onoise_spectrum[0]
+ac lin 1 1e6 1e6
+let rvalue = mag(v(rnoise)[0])
+let rppd_noise_ratio = rout^2/(4*1.380649e-23*(273.15 + temper)*rvalue)
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
+.endc
+.end

@@ -1,0 +1,50 @@
+import argparse
+import sys
+
+import measure
+
+
+def pair(text):
+    names = text.split(",")
+    if len(names) != 2:
+        raise argparse.ArgumentTypeError(f"'{text}' is not two vector names joined by a comma")
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("raw", nargs="+", help="raw files in $SIGNOFF_DIR, each with every node voltage")
+    parser.add_argument("--release-start", type=float, required=True, help="time at which pd falls, seconds")
+    parser.add_argument("--tank-i", type=pair, default=["v(xdut.ip)", "v(xdut.in)"])
+    parser.add_argument("--tank-q", type=pair, default=["v(xdut.qp)", "v(xdut.qn)"])
+    parser.add_argument("--out-i", type=pair, default=["v(outip)", "v(outin)"])
+    parser.add_argument("--out-q", type=pair, default=["v(outqp)", "v(outqn)"])
+    parser.add_argument("--within", default="xdut.", help="stress only devices under this instance path")
+    arguments = parser.parse_args()
+
+    folder = measure.run_folder()
+    devices = [device for device in measure.flatten(folder / "run.sp") if device[0].startswith(arguments.within)]
+    lines = []
+    for name in arguments.raw:
+        waves = measure.read_raw(folder / name)
+        time = measure.vector(waves, "time")
+        tank_i = measure.differential(waves, *arguments.tank_i)
+        tank_q = measure.differential(waves, *arguments.tank_q)
+        outputs = [measure.differential(waves, *arguments.out_i), measure.differential(waves, *arguments.out_q)]
+
+        reached, lag = measure.startup(time, tank_i, tank_q, arguments.release_start)
+        swing = measure.least_swing(time, outputs, time[-1] - 0.2 * (time[-1] - time[0]), time[-1])
+        stress, device, terminals = measure.stress_v(waves, devices)
+        lines += [f"startup_ns = {(reached - arguments.release_start) * 1e9:.6g}",
+                  f"q_lag_start_deg = {lag:.6g}",
+                  f"swing_mvpp = {swing * 1e3:.6g}",
+                  f"stress_v = {stress:.6g}",
+                  f"{name}: worst device {device}, terminals {terminals}, {stress:.4f} V"]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, KeyError, ValueError) as error:
+        sys.exit(f"post_startup: {error}")

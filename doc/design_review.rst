@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+requirements and the plan. They worked concrete cases through it by reading and calculation, with no circuit
+simulation. A second reading of the plan and the specification added the cases N1 to N4. The table keeps each
+finding with its failing case, the fix (or the reason for none) and the bench, row or run that covers it. Where
+that run belongs to a later step, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Code 7, vtune 0.1 V, ss_cold: bcs passives and the thicker ss oxide lower the capacitance by about 9 %,
+       the varactor window shrinks with its gates at 1.08 V, and the quadrature offset above resonance grows to
+       3 to 4.5 %. The lowest frequency lands at 2.41 to 2.47 GHz against at most 2.40 GHz.
+     - high
+     - Typical range widened to 2.23 to 2.95 GHz (capacitance ratio 1.75), varactor swing about 125 fF and
+       bank step about 62 fF differential.
+     - Row coverage_low at ss_cold and ss_hot and coverage_high at ff_cold and ff_hot, tuning bench, schematic.
+   * - R2
+     - A pre-charge steer of 0.5 to 1 mA released in under 100 ps starts each quadrature mode at 4 to 11 % of
+       the final amplitude. The wrong mode is still 5 to 12 % of the right one at the 90 % point.
+     - high
+     - The steer is limited to about 0.1 mA per tank. N1 changed the release edge again (see there).
+     - Row startup_quadrature at every corner, startup bench. The sweep of steer current and release edge at tt
+       and ff_cold is a later run outside CI and has not been made.
+   * - R3
+     - A floating switch between two MIMs has no DC path, so returning its resistors to the band bit draws no
+       current and the planted fault band_bias_polarity is never caught.
+     - high
+     - Each bit has a floating main switch and two shunt switches to vss on the same gate. With the slip, every
+       on bottom plate draws vdd/R through its shunt.
+     - Fault band_bias_polarity against row powerdown_current at ff_hot.
+   * - R4
+     - ff_cold, 1.32 V, code 0, vtune 1.1 V: the tank's parallel resistance is highest there, 2 mA tails give a
+       single-ended amplitude of 0.30 to 0.36 V and device terminals reach 1.62 to 1.68 V. The start-up bench
+       looked only at code 3.
+     - high
+     - Core tails of about 1.5 mA. The startup bench runs code 0 at vtune 1.1 V and code 7 at vtune 0.1 V and
+       judges stress_v and swing_mvpp on both.
+     - Row device_voltage at every corner and row swing at the ss corners, startup bench.
+   * - R5
+     - pd high at ff_hot: an ideal 50 uA bench source drives the opened iref pin to volts or forces its current
+       into the macro.
+     - high
+     - The bench reference is a PMOS mirror on its own supply, which carries only leakage at its compliance
+       limit. The macro opens the iref path in power-down. N3 removed the park device at vdd.
+     - Powerdown bench, iref_pin_v and current_ua. Row device_voltage covers the power-down interval of the
+       startup bench.
+   * - R6
+     - Code 3 to 4 at tt: with one 90 kOhm value for every bit, the MSB settles with a time constant of about
+       47 ns and the resistors' own capacitance does not scale with the bit, so the 3 to 4 overlap at ss_cold
+       falls to 25 to 28 %.
+     - medium
+     - Bit k uses 2^k parallel copies of the LSB resistor, so every bit settles with the LSB's time constant and
+       its parasitics scale. The tuning bench sets each code before its operating point.
+     - Row coverage_overlap at ss_cold, tuning bench. The band-step bench (3 to 4 and back at ss_hot and
+       ff_hot) is a later run outside CI and has not been made.
+   * - R7
+     - ss_cold: 50 uA charges the tail gates, which at L 1 um would take 160 to 180 ns to settle and break
+       start-up.
+     - medium
+     - Tails at L 0.5 um with an overdrive of at least 0.2 V; the budget for mirror settling is 45 ns.
+     - Row startup_time at ss_cold, startup bench, which also prints the tail settling time.
+   * - R8
+     - The 30-sample mismatch run at tt: tank mismatch costs little with a shared tail, while the pairs' threshold
+       and length mismatch and the buffers' input offsets cost about 0.7 degree each.
+     - low
+     - Longer L in the pairs and buffer inputs, within the loop-gain budget.
+     - Row quadrature_mismatch, quadrature bench, 30 fixed-seed samples.
+   * - N1
+     - A linear release ramp of 5 to 10 ns leaves a seed of 40 to 80 uV, at the level of the tank's own kT/C
+       noise (64 uV rms). Noise then sets the start of the wrong mode, which transient runs cannot show since
+       their devices are silent.
+     - high
+     - SEE-N1
+     - SEE-N1-COVER
+   * - N2
+     - No locked row holds the extracted core to coverage, start-up, swing or model agreement. A layout with
+       30 fF more than estimated on a 0.76 pF tank would lose about 2 % at the top of the band and still pass
+       every row of kind models.
+     - high
+     - Not built yet. The drawn core gets its own configuration of kind analog with those rows, whose limits
+       file is locked when drawing starts.
+     - Pending until the core is drawn.
+   * - N3
+     - ff_hot, vdd 1.32 V, reference supply 1.20 V: parking iref at vdd drives the bench mirror's drain above
+       its source and tens of uA flow between the supplies. Summed with sign, the two currents cancel and the
+       row reads only leakage.
+     - high
+     - The park device was removed, so the pin is left open in power-down. The powerdown bench runs the
+       reference supply 0.24 V below and 0.12 V above vdd and sums the magnitudes of the vdd and iref currents.
+     - Row powerdown_current, powerdown bench.
+   * - N4
+     - Device voltage is judged at 1.32 V only with wcs capacitors, which give the smallest swing. With bcs
+       capacitors at 1.32 V and -40 C the amplitude rises to about 0.285 V and terminals reach about 1.605 V.
+     - medium
+     - SEE-N4
+     - SEE-N4-COVER
