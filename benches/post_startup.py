@@ -19,6 +19,9 @@ def main():
     parser.add_argument("--tank-q", type=pair, default=["v(xdut.qp)", "v(xdut.qn)"])
     parser.add_argument("--out-i", type=pair, default=["v(outip)", "v(outin)"])
     parser.add_argument("--out-q", type=pair, default=["v(outqp)", "v(outqn)"])
+    parser.add_argument("--mirror", default="v(xdut.xbias.mirror)", help="tail mirror gate, for its settling time")
+    parser.add_argument("--settle-by", type=float, default=55e-9,
+                        help="settling is judged on the interval from pd falling to this much later, before the release")
     parser.add_argument("--within", default="xdut.", help="stress only devices under this instance path")
     arguments = parser.parse_args()
 
@@ -35,10 +38,13 @@ def main():
         reached, lag = measure.startup(time, tank_i, tank_q, arguments.release_start)
         swing = measure.least_swing(time, outputs, time[-1] - 0.2 * (time[-1] - time[0]), time[-1])
         stress, device, terminals = measure.stress_v(waves, devices)
+        before = (time >= arguments.release_start) & (time <= arguments.release_start + arguments.settle_by)
+        settled = measure.settling_time(time[before], measure.vector(waves, arguments.mirror)[before])
         lines += [f"startup_ns = {(reached - arguments.release_start) * 1e9:.6g}",
                   f"q_lag_start_deg = {lag:.6g}",
                   f"swing_mvpp = {swing * 1e3:.6g}",
                   f"stress_v = {stress:.6g}",
+                  f"tail_settle_ns = {(settled - arguments.release_start) * 1e9:.6g}",
                   f"{name}: worst device {device}, terminals {terminals}, {stress:.4f} V"]
     print("\n".join(lines))
 

@@ -317,12 +317,13 @@ def test_post_quadrature_failures(tmp_path):
     assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
 
 
-def startup_case(folder, name, tank_i, tank_q, swing_i, swing_q, tau):
+def startup_case(folder, name, tank_i, tank_q, swing_i, swing_q, tau, settle=5e-9):
     time = uneven_time(200e-9, 5e-12)
+    mirror = 0.55 * (1 - np.exp(-np.clip(time - 10e-9, 0, None) / settle))
     amplitude = growing(time, 60e-9, tau)
     wave_i, wave_q = amplitude * sine(time, 2.5e9), amplitude * sine(time, 2.5e9, 90)
     write_raw(folder / name, {
-        "time": time, "v(vdd)": 1.2 + 0 * time, "v(xdut.xcore.tail)": 0.3 + 0 * time,
+        "time": time, "v(vdd)": 1.2 + 0 * time, "v(xdut.xcore.tail)": 0.3 + 0 * time, "v(xdut.xbias.mirror)": mirror,
         "v(xdut.ip)": 1.2 + tank_i * wave_i, "v(xdut.in)": 1.2 - tank_i * wave_i,
         "v(xdut.qp)": 1.2 + tank_q * wave_q, "v(xdut.qn)": 1.2 - tank_q * wave_q,
         "v(outip)": 0.9 + swing_i * wave_i, "v(outin)": 0.9 - swing_i * wave_i,
@@ -344,13 +345,15 @@ xdut vdd 0 gantank
 def test_post_startup(tmp_path):
     (tmp_path / "run.sp").write_text(STARTUP_DECK)
     startup_case(tmp_path, "startup_c7.raw", 0.2, 0.15, 0.125, 0.1, 4e-9)
-    startup_case(tmp_path, "startup_c0.raw", 0.25, 0.2, 0.1, 0.15, 2e-9)
+    startup_case(tmp_path, "startup_c0.raw", 0.25, 0.2, 0.1, 0.15, 2e-9, settle=3e-9)
     done = post("post_startup.py", tmp_path, "startup_c7.raw", "startup_c0.raw", "--release-start", "10e-9")
     assert figures(done) == [
         ("startup_ns", pytest.approx(50 + 4 * math.log(10), abs=0.1)), ("q_lag_start_deg", pytest.approx(90, abs=0.5)),
         ("swing_mvpp", pytest.approx(400, rel=1e-3)), ("stress_v", pytest.approx(1.4, abs=1e-3)),
+        ("tail_settle_ns", pytest.approx(5 * math.log(100), abs=0.1)),
         ("startup_ns", pytest.approx(50 + 2 * math.log(10), abs=0.1)), ("q_lag_start_deg", pytest.approx(90, abs=0.5)),
-        ("swing_mvpp", pytest.approx(400, rel=1e-3)), ("stress_v", pytest.approx(1.45, abs=1e-3))]
+        ("swing_mvpp", pytest.approx(400, rel=1e-3)), ("stress_v", pytest.approx(1.45, abs=1e-3)),
+        ("tail_settle_ns", pytest.approx(3 * math.log(100), abs=0.1))]
     assert done.stdout.count("worst device xdut.xcore.xm1, terminals d-b") == 2
 
 
