@@ -2,7 +2,7 @@ gantank noise: Leeson estimate at 1 MHz offset from .noise of the tank and activ
 .include ../netlist/gantank.spice
 .include fixture.spice
 .option method=gear reltol=1e-4
-.param code=3 tune=0.6 pdlevel=1
+.param code=3 tune=0.25 pdlevel=1
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -27,7 +27,7 @@ xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
 * test current across the I tank, zero in transient and at DC
-iinj xdut.ip xdut.in dc 0 ac 1
+iinj xdut.in xdut.ip dc 0 ac 1
 
 * lone rppd, to confirm the kit's resistors are noisy
 xrn rnoise 0 0 rppd w=1u l=20u
@@ -43,40 +43,42 @@ meas tran vbottom min vtank from=120n to=150n
 meas tran period40 trig vtank val=0 td=110n rise=1 targ vtank val=0 td=110n rise=41
 let amplitude = (vtop - vbottom)/2
 let f0 = 40/period40
+set amplitude_value = "$&amplitude"
+set f0_value = "$&f0"
 
-* small signal at the running operating point (pd low at DC)
+* noise current across the I tank at the running operating point (pd low at DC)
 alterparam pdlevel=0
 reset
-let fa = f0 - 10e6
-let fb = f0 + 10e6
-ac lin 2 $&fa $&fb
-let ytank = 1/(v(xdut.ip) - v(xdut.in))
-let dbdw = (imag(ytank[1]) - imag(ytank[0]))/(2*pi*(fb - fa))
-let ctank = dbdw/2
-noise v(xdut.ip, xdut.in) iinj lin 1 $&f0 $&f0
-let inoise = noise1.inoise_spectrum[0]
+noise v(xdut.ip, xdut.in) iinj lin 1 $f0_value $f0_value
+set inoise_value = "$&inoise_spectrum"
 
-* Leeson form with the noise current across the tank, one tank counted
+* Leeson form, L = in^2 / (4 C^2 (2 pi offset)^2 A^2), one tank counted
+* The coupled tanks make the driving-point admittance no simple LC, so the
+* capacitance comes from the steady frequency and the inductor model's 4 nH.
+let ctank = 1/((2*pi*$f0_value)^2*4e-9)
+let inoise = $inoise_value
+let amplitude = $amplitude_value
 let offset = 2*pi*1e6
 let pn = inoise^2/(4*ctank^2*offset^2*amplitude^2)
 let pn_1mhz_dbc = 10*log10(pn)
-echo "estimate, not a phase-noise simulation:"
-echo "pn_1mhz_dbc = $&pn_1mhz_dbc"
-let f0_ghz = f0/1e9
+let f0_ghz = $f0_value/1e9
 let ctank_ff = ctank*1e15
 let inoise_pa = inoise*1e12
 let amplitude_mv = amplitude*1e3
+echo "estimate from .noise, not a phase-noise simulation"
+echo "pn_1mhz_dbc = $&pn_1mhz_dbc"
 echo "f0_ghz = $&f0_ghz"
 echo "ctank_ff = $&ctank_ff"
 echo "tank_noise_pa = $&inoise_pa"
 echo "tank_amplitude_mv = $&amplitude_mv"
 
-* rppd noise against 4kTR
+* rppd noise against 4kTR at 27 C, where this bench runs
 noise v(rnoise) itest lin 1 1e6 1e6
-let rout = noise2.onoise_spectrum[0]
+set rout_value = "$&onoise_spectrum"
 ac lin 1 1e6 1e6
-let rvalue = mag(v(rnoise)[0])
-let rppd_noise_ratio = rout^2/(4*1.380649e-23*(273.15 + temper)*rvalue)
+let rvalue = mag(v(rnoise))
+let rout = $rout_value
+let rppd_noise_ratio = rout^2/(4*1.380649e-23*300.15*rvalue)
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 .endc
 .end

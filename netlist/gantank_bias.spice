@@ -33,9 +33,9 @@ xdiode mirror mirror source_ref vss sg13_lv_nmos w=2.6u l=0.5u ng=2 as=0.78p ad=
 xfoot_ref source_ref run vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 xtail_i tail_i mirror source_tail_i vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u ; 60 units, 30:1
-xfoot_tail_i source_tail_i run vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
+xfoot_tail_i source_tail_i release vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
 xtail_q tail_q mirror source_tail_q vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u
-xfoot_tail_q source_tail_q run vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
+xfoot_tail_q source_tail_q release vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
 
 xbtail_i btail_i mirror source_btail_i vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u
 xfoot_btail_i source_btail_i run vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
@@ -57,6 +57,14 @@ xinv_expired1_n expired_bar expired vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=
 xinv_expired1_p expired_bar expired vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_expired2_n expired_buf expired_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_expired2_p expired_buf expired_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* CORE TAIL ENABLE
+* The core tails stay off until the release, so no core can start from noise while its mirror
+* settles. Both tails and the pre-charge release then switch within one cycle of each other.
+xinv_release1_n release_bar expired_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xinv_release1_p release_bar expired_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xinv_release2_n release release_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u ; drives 120 um of footer gates
+xinv_release2_p release release_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
 
 * PRE-CHARGE COMMAND
 xpre_n1 pre_bar pd_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -1,0 +1,55 @@
+.include gantank_bank.spice
+.include gantank_varactor.spice
+
+.subckt gantank_core ip in qp qn tail_i tail_q pre band2 band1 band0 vtune vdd vss
+
+* SWITCHING PAIRS
+* Wide enough for a start-up margin at ff_hot, code 7. L of 0.2 um for quadrature matching.
+xsip ip in tail_i vss sg13_lv_nmos w=160u l=0.2u ng=40 as=25.2p ad=24p ps=180.6u pd=172u
+xsin in ip tail_i vss sg13_lv_nmos w=160u l=0.2u ng=40 as=25.2p ad=24p ps=180.6u pd=172u
+xsqp qp qn tail_q vss sg13_lv_nmos w=160u l=0.2u ng=40 as=25.2p ad=24p ps=180.6u pd=172u
+xsqn qn qp tail_q vss sg13_lv_nmos w=160u l=0.2u ng=40 as=25.2p ad=24p ps=180.6u pd=172u
+
+* COUPLING PAIRS
+* Half the switching width. I takes Q straight and Q takes I crossed, and the gate resistors
+* delay the coupling by about 25 degrees at mid band (22 to 28 over the range). The lag makes
+* the mode with I leading Q grow faster, so the phase sequence does not depend on the seed.
+xcip ip gqp tail_i vss sg13_lv_nmos w=80u l=0.2u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
+xcin in gqn tail_i vss sg13_lv_nmos w=80u l=0.2u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
+xcqp qp gin tail_q vss sg13_lv_nmos w=80u l=0.2u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
+xcqn qn gip tail_q vss sg13_lv_nmos w=80u l=0.2u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
+xrgqp qp gqp vss rppd w=2u l=2.1u b=0
+xrgqn qn gqn vss rppd w=2u l=2.1u b=0
+xrgin in gin vss rppd w=2u l=2.1u b=0
+xrgip ip gip vss rppd w=2u l=2.1u b=0
+
+* PRE-CHARGE
+* About 0.1 mA through one half of each inductor while pre is high. The resistor sits on the
+* tank side so that the switch keeps its full gate drive.
+xrpi ip prei vss rppd w=0.5u l=20u b=0
+xpi prei pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xrpq qp preq vss rppd w=0.5u l=20u b=0
+xpq preq pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* BAND INVERTERS
+* Minimum size is enough because they only drive the plate resistors.
+xinvn2 band2n band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xinvp2 band2n band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xinvn1 band1n band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xinvp1 band1n band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xinvn0 band0n band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xinvp0 band0n band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* TANK CAPACITORS
+xbanki ip in band2 band1 band0 band2n band1n band0n vss gantank_bank
+xbankq qp qn band2 band1 band0 band2n band1n band0n vss gantank_bank
+xvari ip in vtune gantank_varactor
+xvarq qp qn vtune gantank_varactor
+
+* The fixed capacitor sets the top of the range. It is split into anti-parallel halves so
+* that its bottom-plate parasitic loads both tank nodes equally.
+xfixip ip in cap_cmim w=9.9u l=9.9u
+xfixin in ip cap_cmim w=9.9u l=9.9u
+xfixqp qp qn cap_cmim w=9.9u l=9.9u
+xfixqn qn qp cap_cmim w=9.9u l=9.9u
+.ends gantank_core
