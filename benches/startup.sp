@@ -23,6 +23,13 @@ vtn tunesrc 0 {tune}
 rtn tunesrc vtune 1k
 
 xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
+
+* TANK NOISE
+* Transient runs leave device noise out, so a seeded random current across each tank stands in
+* for it. Sized from the 17 pA/rtHz that the noise bench finds across a tank at tt, held for
+* 10 ps steps: sigma = sqrt(in^2 / (2 x 10 ps)) = 3.8 uA.
+inoisei xdut.in xdut.ip dc 0 trrandom(2 10p 0 3.8u 0)
+inoiseq xdut.qn xdut.qp dc 0 trrandom(2 10p 0 3.8u 0)
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 

@@ -1,4 +1,4 @@
-.subckt gantank_bias iref pd tail_i tail_q btail_i btail_q pre vdd vss
+.subckt gantank_bias iref pd band2 tail_i tail_q btail_i btail_q pre vdd vss
 
 * POWER-DOWN INVERTERS
 xinv_pd1_n pd_bar pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -32,10 +32,17 @@ xpulldown mirror hold vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=
 xdiode mirror mirror source_ref vss sg13_lv_nmos w=2.6u l=0.5u ng=2 as=0.78p ad=0.39p ps=6.4u pd=3.2u ; 2 units of 1.3 um, Vov 0.21 V at the cold corners
 xfoot_ref source_ref run vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-xtail_i tail_i mirror source_tail_i vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u ; 60 units, 30:1
-xfoot_tail_i source_tail_i release vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
-xtail_q tail_q mirror source_tail_q vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u
-xfoot_tail_q source_tail_q release vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
+* Codes 0 to 3 sit highest, where the tank's parallel resistance is largest, so their tails
+* drop the band2 leg. That holds the swing within the 1.6 V device limit at 1.32 V with bcs
+* capacitors and still leaves codes 4 to 7 their full 1.5 mA for the slow corners.
+xtail_i tail_i mirror source_tail_i vss sg13_lv_nmos w=59.8u l=0.5u ng=46 as=9.36p ad=8.97p ps=76.7u pd=73.6u ; 46 units, 1.15 mA
+xfoot_tail_i source_tail_i release vss vss sg13_lv_nmos w=46u l=0.13u ng=23 as=7.2p ad=6.6p ps=56.6u pd=52.9u
+xtail_band_i tail_i mirror source_band_i vss sg13_lv_nmos w=18.2u l=0.5u ng=14 as=3.12p ad=2.73p ps=24.2u pd=22.4u ; 14 units, 0.35 mA with band2
+xfoot_band_i source_band_i boost vss vss sg13_lv_nmos w=14u l=0.13u ng=7 as=2.4p ad=1.8p ps=17.8u pd=16.1u
+xtail_q tail_q mirror source_tail_q vss sg13_lv_nmos w=59.8u l=0.5u ng=46 as=9.36p ad=8.97p ps=76.7u pd=73.6u
+xfoot_tail_q source_tail_q release vss vss sg13_lv_nmos w=46u l=0.13u ng=23 as=7.2p ad=6.6p ps=56.6u pd=52.9u
+xtail_band_q tail_q mirror source_band_q vss sg13_lv_nmos w=18.2u l=0.5u ng=14 as=3.12p ad=2.73p ps=24.2u pd=22.4u
+xfoot_band_q source_band_q boost vss vss sg13_lv_nmos w=14u l=0.13u ng=7 as=2.4p ad=1.8p ps=17.8u pd=16.1u
 
 xbtail_i btail_i mirror source_btail_i vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u
 xfoot_btail_i source_btail_i run vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
@@ -63,8 +70,16 @@ xinv_expired2_p expired_buf expired_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 a
 * settles. Both tails and the pre-charge release then switch within one cycle of each other.
 xinv_release1_n release_bar expired_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_release1_p release_bar expired_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xinv_release2_n release release_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u ; drives 120 um of footer gates
+xinv_release2_n release release_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u ; drives 92 um of footer gates and the band2 gate
 xinv_release2_p release release_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
+
+* band2 leg enable, release and band2
+xnand_boost_n1 boost_bar release boost_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnand_boost_n2 boost_mid band2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnand_boost_p1 boost_bar release vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnand_boost_p2 boost_bar band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xinv_boost_n boost boost_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; drives 28 um of footer gates
+xinv_boost_p boost boost_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.6p ps=6.9u pd=4.6u
 
 * PRE-CHARGE COMMAND
 xpre_n1 pre_bar pd_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
