@@ -80,8 +80,11 @@ that run belongs to a later step, the table says so.
        noise (64 uV rms). Noise then sets the start of the wrong mode, which transient runs cannot show since
        their devices are silent.
      - high
-     - SEE-N1
-     - SEE-N1-COVER
+     - The core tails are held off by their footer switches until the release, and the pre-charge current is
+       released in under 60 ps, so each core grows only from the released inductor current. That seed is a
+       few millivolts across the tank, far above kT/C. The startup bench adds a seeded random current across
+       each tank, sized from the noise bench's figure, in place of the device noise that transient runs omit.
+     - Row startup_quadrature at every corner, startup bench with tank noise.
    * - N2
      - No locked row holds the extracted core to coverage, start-up, swing or model agreement. A layout with
        30 fF more than estimated on a 0.76 pF tank would lose about 2 % at the top of the band and still pass
@@ -102,5 +105,7 @@ that run belongs to a later step, the table says so.
      - Device voltage is judged at 1.32 V only with wcs capacitors, which give the smallest swing. With bcs
        capacitors at 1.32 V and -40 C the amplitude rises to about 0.285 V and terminals reach about 1.605 V.
      - medium
-     - SEE-N4
-     - SEE-N4-COVER
+     - Confirmed at the schematic (1.649 V with ss and 1.629 V with ff transistors, code 0, vtune 1.1 V). Each
+       core tail has a band2 leg, so codes 0 to 3 run at 1.15 mA and codes 4 to 7 at 1.5 mA.
+     - Corners ff_cold_bcs and ss_cold_1v32 of the project's sign-off configuration, row device_voltage and every
+       other row without a corner list.
