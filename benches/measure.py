@@ -152,6 +152,21 @@ def least_swing(time, signals, start, stop):
     return min(np.ptp(signal[inside]) for signal in signals)
 
 
+def falling_edge(time, signal, start):
+    """First time after start at which signal falls through half of its peak after start."""
+    after = time >= start
+    level = 0.5 * np.max(signal[after])
+    high = np.nonzero(after & (signal > level))[0]
+    if not len(high):
+        raise MeasureError("signal never rises after the start")
+    low = np.nonzero((np.arange(len(time)) > high[0]) & (signal < level))[0]
+    if not len(low):
+        raise MeasureError("signal never falls after it rises")
+    index = low[0]
+    fraction = (signal[index - 1] - level) / (signal[index - 1] - signal[index])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
 def settling_time(time, signal, tolerance=0.01):
     final = signal[-1]
     if final == 0:

@@ -20,8 +20,7 @@ def main():
     parser.add_argument("--out-i", type=pair, default=["v(outip)", "v(outin)"])
     parser.add_argument("--out-q", type=pair, default=["v(outqp)", "v(outqn)"])
     parser.add_argument("--mirror", default="v(xdut.xbias.mirror)", help="tail mirror gate, for its settling time")
-    parser.add_argument("--settle-by", type=float, default=55e-9,
-                        help="settling is judged on the interval from pd falling to this much later, before the release")
+    parser.add_argument("--pre", default="v(xdut.pre)", help="pre-charge command; settling is judged up to its fall")
     parser.add_argument("--within", default="xdut.", help="stress only devices under this instance path")
     arguments = parser.parse_args()
 
@@ -38,7 +37,8 @@ def main():
         reached, lag = measure.startup(time, tank_i, tank_q, arguments.release_start)
         swing = measure.least_swing(time, outputs, time[-1] - 0.2 * (time[-1] - time[0]), time[-1])
         stress, device, terminals = measure.stress_v(waves, devices)
-        before = (time >= arguments.release_start) & (time <= arguments.release_start + arguments.settle_by)
+        released = measure.falling_edge(time, measure.vector(waves, arguments.pre), arguments.release_start)
+        before = (time >= arguments.release_start) & (time <= released)
         settled = measure.settling_time(time[before], measure.vector(waves, arguments.mirror)[before])
         lines += [f"startup_ns = {(reached - arguments.release_start) * 1e9:.6g}",
                   f"q_lag_start_deg = {lag:.6g}",

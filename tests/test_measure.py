@@ -185,6 +185,18 @@ def test_settling_time():
     assert measure.settling_time(time, falling) == pytest.approx(10e-9 * math.log(100), rel=1e-3)
 
 
+def test_falling_edge():
+    time = uneven_time(100e-9, 10e-12)
+    pulse = np.interp(time, [0, 10e-9, 10.1e-9, 60e-9, 60.2e-9, 100e-9], [0, 0, 1.2, 1.2, 0, 0])
+    assert measure.falling_edge(time, pulse, 5e-9) == pytest.approx(60.1e-9, abs=5e-12)
+
+    # A step that only rises has no falling edge, and a flat line has neither
+    with pytest.raises(MeasureError):
+        measure.falling_edge(time, np.interp(time, [0, 10e-9, 10.1e-9], [0, 0, 1.2]), 5e-9)
+    with pytest.raises(MeasureError):
+        measure.falling_edge(time, np.zeros_like(time), 5e-9)
+
+
 def test_flat_signal_fails():
     time = uneven_time(40e-9, 5e-12)
     flat = np.zeros_like(time)
@@ -324,6 +336,7 @@ def startup_case(folder, name, tank_i, tank_q, swing_i, swing_q, tau, settle=5e-
     wave_i, wave_q = amplitude * sine(time, 2.5e9), amplitude * sine(time, 2.5e9, 90)
     write_raw(folder / name, {
         "time": time, "v(vdd)": 1.2 + 0 * time, "v(xdut.xcore.tail)": 0.3 + 0 * time, "v(xdut.xbias.mirror)": mirror,
+        "v(xdut.pre)": np.where((time > 10e-9) & (time < 60e-9), 1.2, 0.0),
         "v(xdut.ip)": 1.2 + tank_i * wave_i, "v(xdut.in)": 1.2 - tank_i * wave_i,
         "v(xdut.qp)": 1.2 + tank_q * wave_q, "v(xdut.qn)": 1.2 - tank_q * wave_q,
         "v(outip)": 0.9 + swing_i * wave_i, "v(outin)": 0.9 - swing_i * wave_i,
