@@ -5,6 +5,23 @@ Each design failure met while building the first cut is kept here with its cause
 schematic runs with estimated wire loads. Block runs used each block's own bench with ideal tail sinks or
 sources standing in for the neighbouring blocks; whole-circuit runs are the benches in benches/.
 
+Core
+----
+
+- The first fixed MIM (two 20 um halves a core) put code 0 at 2.11 GHz. It was resized from measured
+  frequencies to two 9.9 um halves.
+- Pairs of 48 um / 0.15 um with 24 um coupling pairs barely started at ff_hot, code 7: their negative
+  conductance of about 2.9 mS against about 2.5 mS of tank loss gave 0.09 e-fold a nanosecond and 0.10 V
+  of swing, still settling at 60 ns. The pairs are 160 um / 0.2 um and the coupling pairs 80 um / 0.2 um.
+- With the first pairs the device voltage at ff_cold, code 0, vtune 1.1 V was 1.625 V. The wider pairs
+  clip the peaks harder (1.589 V), and the band2 tail leg below takes it further down.
+- A 90 kOhm LSB resistor settled with a time constant of 17.9 ns, since the plate junctions add
+  capacitance at low bias. 66 kOhm gives 12.8 ns.
+- 10 um bank plates gave a step of 0.51 of the varactor swing. 9.9 um plates give 0.498.
+- With the tails on and pre high the core sits at an unstable balance point, so the pre-charge alone does
+  not hold it still. In a block run with ideal tails it started before the release at code 0 at every
+  corner. The whole-circuit fix is in the bias block (below).
+
 Bias block
 ----------
 

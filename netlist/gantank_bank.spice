@@ -1,6 +1,6 @@
 .subckt gantank_bank_unit p n b bn vss
 
-* 10 um plates give a 63 fF differential step once the off-state plate load is taken off
+* 9.9 um plates give a 62 fF differential step once the off-state plate load is taken off
 xcp p bp cap_cmim w=9.9u l=9.9u
 xcn n bm cap_cmim w=9.9u l=9.9u
 
