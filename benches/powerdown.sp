@@ -27,18 +27,25 @@ xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
 .control
-save v(iref) i(vvdd) i(viref)
+save v(iref) i(vvdd) i(viref) i(vpd) i(vb2) i(vb1) i(vb0) i(vtn)
 foreach codes 0 7
   foreach step -0.24 0.12
     alterparam code = $codes
     alterparam refstep = $step
     reset
     tran 100p 300n
-    * sum of magnitudes, so current between vdd and the reference supply cannot cancel
+    * Every input pin counts, since the band and pd drivers draw from the same supply, and the
+    * magnitudes add, so current between vdd and the reference supply cannot cancel.
     meas tran ivdd avg i(vvdd) from=200n to=300n
     meas tran iref_pin avg i(viref) from=200n to=300n
+    meas tran ipd_pin avg i(vpd) from=200n to=300n
+    meas tran iband2_pin avg i(vb2) from=200n to=300n
+    meas tran iband1_pin avg i(vb1) from=200n to=300n
+    meas tran iband0_pin avg i(vb0) from=200n to=300n
+    meas tran ivtune_pin avg i(vtn) from=200n to=300n
     meas tran iref_pin_v avg v(iref) from=200n to=300n
-    let current_ua = (abs(ivdd) + abs(iref_pin))*1e6
+    let pins = abs(ipd_pin) + abs(iband2_pin) + abs(iband1_pin) + abs(iband0_pin) + abs(ivtune_pin)
+    let current_ua = (abs(ivdd) + abs(iref_pin) + pins)*1e6
     echo "code $codes, reference supply step $step V"
     echo "current_ua = $&current_ua"
     echo "iref_pin_v = $&iref_pin_v"

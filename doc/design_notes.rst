@@ -65,6 +65,15 @@ Whole circuit
   0 to 3 run at 1.15 mA and codes 4 to 7 at 1.5 mA. The stress at the ss crossing is now 1.580 V. Both crossings
   were added to the sign-off configuration as corners.
 
+Powerdown bench
+---------------
+
+- The planted fault band_bias_polarity escaped the first powerdown bench. With the slip, the on plates draw
+  vdd/R from the band pins, about 0.44 mA at code 7, and the bench counted only vdd and iref, so it read 2 uA.
+  The band, pd and vtune drivers draw from the same supply as the macro, so the bench now adds the magnitudes
+  of the currents into every input pin. The clean design reads 0.59 to 0.78 uA at ff_hot and the slip
+  438 uA.
+
 Noise bench
 -----------
 

@@ -37,7 +37,8 @@ that run belongs to a later step, the table says so.
      - high
      - Each bit has a floating main switch and two shunt switches to vss on the same gate. With the slip, every
        on bottom plate draws vdd/R through its shunt.
-     - Fault band_bias_polarity against row powerdown_current at ff_hot.
+     - Fault band_bias_polarity against row powerdown_current at ff_hot. The slip's current comes from the band
+       pins, so the powerdown bench counts every input pin.
    * - R4
      - ff_cold, 1.32 V, code 0, vtune 1.1 V: the tank's parallel resistance is highest there, 2 mA tails give a
        single-ended amplitude of 0.30 to 0.36 V and device terminals reach 1.62 to 1.68 V. The start-up bench
