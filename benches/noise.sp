@@ -1,8 +1,8 @@
-gantank noise: Leeson estimate at 1 MHz offset from .noise of the tank and active devices near 2.5 GHz
+gantank noise: Leeson estimate at 1 MHz offset, code 4 at vtune 0.6 V (about 2.5 GHz), from .noise of the tank and active devices
 .include ../netlist/gantank.spice
 .include fixture.spice
 .option method=gear reltol=1e-4
-.param code=3 tune=0.25 pdlevel=1
+.param code=4 tune=0.6 pdlevel=1
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
