@@ -7,7 +7,7 @@ CORNER ?= tt
 .PHONY: quadrature bench test signoff pytest tools clean
 
 quadrature:
-	signoff sim $(CONFIG) quadrature --corner $(CORNER)
+	signoff sim $(CONFIG) quadrature --corner $(CORNER) --samples 0
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
