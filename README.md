@@ -32,7 +32,38 @@ because its resistors then see 0 V.
         +---------------------------------+
 ```
 
-RESULTS-TABLE
+## Results
+
+Every figure below is from the schematic, with estimated wire loads, in one `signoff run signoff/gantank.toml`
+of 2026-12-23 on the design of commit 36e29bf. It ran at the five locked corners and at two crossings kept as
+corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs capacitors). No layout is drawn yet, so no figure is
+extracted, and the model that the model_agreement row needs is not built.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| coverage_low | at most 2.40 GHz | 2.352 GHz | ss_cold | tuning |
+| coverage_high | at least 2.80 GHz | 2.877 GHz | ff_hot | tuning |
+| coverage_overlap | at least 25 % | 42.9 % | ss_cold | tuning |
+| startup_time | at most 150 ns | 79.3 ns | ss_hot, code 7 | startup |
+| startup_quadrature | 85 to 95 deg | 89.61 deg | ff_cold_bcs, code 0 | startup |
+| quadrature_typical | 88 to 92 deg | 90.00 deg | tt | quadrature |
+| quadrature_mismatch | mean +- 3 sigma in 85 to 95 deg | 86.02 to 94.02 deg | tt, 30 samples | quadrature |
+| swing | at least 300 mVpp | 362 mVpp | ss_hot, code 7 | startup |
+| power | at most 20 mW | 6.46 mW | tt | quadrature |
+| powerdown_current | at most 5 uA | 0.78 uA | ff_hot, code 7 | powerdown |
+| device_voltage | at most 1.6 V | 1.580 V | ss_cold_1v32, code 0 | startup |
+| function_typical | 2.40 to 2.80 GHz | 2.620 GHz | tt | quadrature |
+| function | 2.40 to 2.80 GHz | 2.501 to 2.727 GHz | every corner | quadrature |
+| model_agreement | at most 1 % | not measured | | model (not built) |
+| phase_noise (stretch, estimate) | at most -112 dBc/Hz | -110.5 dBc/Hz | tt | noise |
+
+The phase-noise figure is a Leeson estimate from `.noise` at the running operating point and counts one tank
+only. ngspice has no periodic noise analysis, so it is no phase-noise simulation. The startup bench adds a seeded
+random current across each tank, sized from the noise bench, in place of the device noise that transient runs
+leave out.
+
+The powerdown current is the sum of the magnitudes of the currents into vdd, iref, pd, band2..band0 and vtune,
+with the bench reference supply 0.24 V below and 0.12 V above vdd.
 
 ## Commands
 
