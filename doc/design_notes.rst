@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Each design failure met while building the first cut is kept here with its cause and fix. Figures are from
-schematic runs with estimated wire loads. Block runs used each block's own bench with ideal tail sinks or
-sources standing in for the neighbouring blocks; whole-circuit runs are the benches in benches/.
+Each design failure met while building the first cut is kept here with its cause and fix. Every figure is
+from the schematic with estimated wire loads, in ngspice runs of 2026-12-23. The core, bias and buffer figures
+come from block runs, each block on a bench of its own with ideal tail sinks or sources standing in for its
+neighbours. Those block benches were working decks and are not kept in the project. The whole-circuit figures
+come from `signoff sim` runs of the named bench in benches/ at the named corner, or from the sign-off run that
+README.md names.
 
 Core
 ----
