@@ -29,14 +29,17 @@ xloadq outqp outqn 0 bench_load
 * test current across the I tank, zero in transient and at DC
 iinj xdut.in xdut.ip dc 0 ac 1
 
-* lone rppd, to confirm the kit's resistors are noisy
+* lone rppd, to confirm the kit's resistors are noisy, and the run temperature for 4kTR
+btemp tempnode 0 v=temper
 xrn rnoise 0 0 rppd w=1u l=20u
 itest 0 rnoise dc 0 ac 1
 
 .control
 * steady amplitude and frequency of the I tank
-save v(xdut.ip) v(xdut.in)
+save v(xdut.ip) v(xdut.in) v(tempnode)
 tran 5p 150n 0 5p
+let kelvin = v(tempnode)[0] + 273.15
+set kelvin_value = "$&kelvin"
 let vtank = v(xdut.ip) - v(xdut.in)
 meas tran vtop max vtank from=120n to=150n
 meas tran vbottom min vtank from=120n to=150n
@@ -72,13 +75,13 @@ echo "ctank_ff = $&ctank_ff"
 echo "tank_noise_pa = $&inoise_pa"
 echo "tank_amplitude_mv = $&amplitude_mv"
 
-* rppd noise against 4kTR at 27 C, where this bench runs
+* rppd noise against 4kTR
 noise v(rnoise) itest lin 1 1e6 1e6
 set rout_value = "$&onoise_spectrum"
 ac lin 1 1e6 1e6
 let rvalue = mag(v(rnoise))
 let rout = $rout_value
-let rppd_noise_ratio = rout^2/(4*1.380649e-23*300.15*rvalue)
+let rppd_noise_ratio = rout^2/(4*1.380649e-23*$kelvin_value*rvalue)
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 .endc
 .end
