@@ -34,8 +34,8 @@ because its resistors then see 0 V.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, in one `signoff run signoff/gantank.toml`
-of 2026-12-23 on the design of commit 36e29bf. It ran at the five locked corners and at two crossings kept as
+Every figure below is from the schematic, with estimated wire loads, in the `signoff run signoff/gantank.toml`
+that `.ci/run` made on 2026-12-23 in a clean clone of commit 789109d. It ran at the five locked corners and at two crossings kept as
 corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs capacitors). No layout is drawn yet, so no figure is
 extracted, and the model that the model_agreement row needs is not built.
 
