@@ -67,7 +67,8 @@ xinv_expired2_p expired_buf expired_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 a
 
 * CORE TAIL ENABLE
 * The core tails stay off until the release, so no core can start from noise while its mirror
-* settles. Both tails and the pre-charge release then switch within one cycle of each other.
+* settles. Their footers and the pre-charge command both follow the timer edge, two and three
+* gate delays after it.
 xinv_release1_n release_bar expired_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_release1_p release_bar expired_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xinv_release2_n release release_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u ; drives 92 um of footer gates and the band2 gate
