@@ -152,6 +152,18 @@ def least_swing(time, signals, start, stop):
     return min(np.ptp(signal[inside]) for signal in signals)
 
 
+def least_envelope(time, signals, start, stop):
+    """Least cycle peak of any of the signals between start and stop."""
+    least = []
+    for signal in signals:
+        times, peaks = envelope(time, signal)
+        inside = (times >= start) & (times <= stop)
+        if not inside.any():
+            raise MeasureError(f"no cycle peak between {start:.4g} s and {stop:.4g} s")
+        least.append(peaks[inside].min())
+    return min(least)
+
+
 def falling_edge(time, signal, start):
     """First time after start at which signal falls through half of its peak after start."""
     after = time >= start
@@ -178,6 +190,28 @@ def settling_time(time, signal, tolerance=0.01):
     edge = final + np.sign(signal[last] - final) * tolerance * abs(final)
     fraction = (signal[last] - edge) / (signal[last] - signal[last + 1])
     return time[last] + fraction * (time[last + 1] - time[last])
+
+
+
+def cycle_frequency(time, signal, start, stop, cycles=8):
+    """Frequency over each run of cycles periods between rising crossings, at the middle of the run."""
+    crossings = crossings_in(time, signal, start, stop, cycles + 1)
+    spans = crossings[cycles:] - crossings[:-cycles]
+    return (crossings[cycles:] + crossings[:-cycles]) / 2, cycles / spans
+
+
+def fall_time(time, signal, start, high=0.9, low=0.1):
+    """Time from high to low share of the peak after start, over the first fall after start."""
+    middle = falling_edge(time, signal, start)
+    peak = np.max(signal[time >= start])
+    above = np.nonzero((time >= start) & (time <= middle) & (signal >= high * peak))[0]
+    below = np.nonzero((time >= middle) & (signal <= low * peak))[0]
+    if not len(above) or not len(below) or above[-1] + 1 >= len(time):
+        raise MeasureError(f"the fall does not cross both {high:.0%} and {low:.0%} of its peak")
+    first, last = above[-1], below[0]
+    start_fall = time[first] + (signal[first] - high * peak) / (signal[first] - signal[first + 1]) * (time[first + 1] - time[first])
+    end_fall = time[last - 1] + (signal[last - 1] - low * peak) / (signal[last - 1] - signal[last]) * (time[last] - time[last - 1])
+    return end_fall - start_fall
 
 
 def least_overlap_pct(bands):

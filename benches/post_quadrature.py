@@ -14,6 +14,8 @@ def main():
     time = measure.vector(waves, "time")
     signal_i = measure.differential(waves, "v(outip)", "v(outin)")
     signal_q = measure.differential(waves, "v(outqp)", "v(outqn)")
+    tank_i = measure.differential(waves, "v(xdut.ip)", "v(xdut.in)")
+    tank_q = measure.differential(waves, "v(xdut.qp)", "v(xdut.qn)")
     stop = time[-1] if arguments.stop is None else arguments.stop
     start = stop - 40e-9 if arguments.start is None else arguments.start
 
@@ -21,6 +23,7 @@ def main():
     lag = measure.q_lag_deg(time, signal_i, signal_q, start, stop)
     print(f"freq_ghz = {frequency / 1e9:.6g}")
     print(f"q_lag_deg = {lag:.6g}")
+    print(f"tank_q_lag_deg = {measure.q_lag_deg(time, tank_i, tank_q, start, stop):.6g}")
 
 
 if __name__ == "__main__":

@@ -35,7 +35,9 @@ def main():
         outputs = [measure.differential(waves, *arguments.out_i), measure.differential(waves, *arguments.out_q)]
 
         reached, lag = measure.startup(time, tank_i, tank_q, arguments.release_start)
-        swing = measure.least_swing(time, outputs, time[-1] - 0.2 * (time[-1] - time[0]), time[-1])
+        steady = time[-1] - 0.2 * (time[-1] - time[0])
+        swing = measure.least_swing(time, outputs, steady, time[-1])
+        frequency = measure.frequency(time, outputs[0], steady, time[-1])
         stress, device, terminals = measure.stress_v(waves, devices)
         released = measure.falling_edge(time, measure.vector(waves, arguments.pre), arguments.release_start)
         before = (time >= arguments.release_start) & (time <= released)
@@ -45,6 +47,7 @@ def main():
                   f"swing_mvpp = {swing * 1e3:.6g}",
                   f"stress_v = {stress:.6g}",
                   f"tail_settle_ns = {(settled - arguments.release_start) * 1e9:.6g}",
+                  f"freq_ghz = {frequency / 1e9:.6g}",
                   f"{name}: worst device {device}, terminals {terminals}, {stress:.4f} V"]
     print("\n".join(lines))
 

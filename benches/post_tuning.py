@@ -1,3 +1,4 @@
+import argparse
 import sys
 
 import measure
@@ -5,16 +6,21 @@ import measure
 CODES = range(8)
 
 
-def frequency(folder, name):
-    waves = measure.read_raw(folder / name)
+def band_ends(folder, code, windows):
+    waves = measure.read_raw(folder / f"tuning_c{code}.raw")
     time = measure.vector(waves, "time")
     signal = measure.differential(waves, "v(outip)", "v(outin)")
-    return measure.frequency(time, signal, time[-1] - 20e-9, time[-1])
+    return tuple(measure.frequency(time, signal, start, stop) for start, stop in windows)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--low", nargs=2, type=float, required=True, metavar=("FROM", "TO"), help="vtune 0.1 V window, seconds")
+    parser.add_argument("--high", nargs=2, type=float, required=True, metavar=("FROM", "TO"), help="vtune 1.1 V window, seconds")
+    arguments = parser.parse_args()
+
     folder = measure.run_folder()
-    bands = [(frequency(folder, f"tuning_c{code}_lo.raw"), frequency(folder, f"tuning_c{code}_hi.raw")) for code in CODES]
+    bands = [band_ends(folder, code, (arguments.low, arguments.high)) for code in CODES]
     overlap = measure.least_overlap_pct(bands)
 
     lines = []

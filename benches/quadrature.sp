@@ -1,7 +1,8 @@
 gantank quadrature: code 3, vtune 0.6 V, pd falls at 10 ns
 .include ../netlist/gantank.spice
 .include fixture.spice
-.option method=gear reltol=1e-4
+* Trapezoidal at a fixed 10 ps reads the frequency of gear at 5 ps in about 60 % of its time.
+.option method=trap reltol=1e-4
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -26,12 +27,12 @@ xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
 .control
-save v(outip) v(outin) v(outqp) v(outqn) v(vdd) i(vvdd) v(iref) i(viref)
-tran 5p 150n 0 5p
+save v(outip) v(outin) v(outqp) v(outqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(vdd) i(vvdd) v(iref) i(viref)
+tran 10p 150n 0 10p
 let supply = -v(vdd)*i(vvdd) + v(iref)*i(viref)
 meas tran power_avg avg supply from=110n to=150n
 let power_mw = power_avg*1e3
 echo "power_mw = $&power_mw"
-write quadrature.raw v(outip) v(outin) v(outqp) v(outqn)
+write quadrature.raw v(outip) v(outin) v(outqp) v(outqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 .endc
 .end

@@ -1,8 +1,9 @@
 gantank startup: pd falls at 10 ns, code 7 at vtune 0.1 V, then code 0 at vtune 1.1 V
 .include ../netlist/gantank.spice
 .include fixture.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .param code=7 tune=0.1
+.param tank_noise=17p noise_hold=40p
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -26,20 +27,20 @@ xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
 
 * TANK NOISE
 * Transient runs leave device noise out, so a seeded random current across each tank stands in
-* for it. Sized from the 17 pA/rtHz that the noise bench finds across a tank at tt, held for
-* 10 ps steps: sigma = sqrt(in^2 / (2 x 10 ps)) = 3.8 uA.
-inoisei xdut.in xdut.ip dc 0 trrandom(2 10p 0 3.8u 0)
-inoiseq xdut.qn xdut.qp dc 0 trrandom(2 10p 0 3.8u 0)
+* for it, at the density that the noise bench finds across a tank at tt. Each value is held for
+* 40 ps, which still covers 2.8 GHz. A 10 ps hold cut every time step and took 2.5 times as long.
+inoisei xdut.in xdut.ip dc 0 trrandom(2 {noise_hold} 0 {tank_noise/sqrt(2*noise_hold)} 0)
+inoiseq xdut.qn xdut.qp dc 0 trrandom(2 {noise_hold} 0 {tank_noise/sqrt(2*noise_hold)} 0)
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
 .control
-tran 5p 200n 0 5p
+tran 10p 180n 0 10p
 write startup_c7.raw
 alterparam code=0
 alterparam tune=1.1
 reset
-tran 5p 200n 0 5p
+tran 10p 180n 0 10p
 write startup_c0.raw
 .endc
 .end

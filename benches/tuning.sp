@@ -1,8 +1,8 @@
-gantank tuning: every band code at vtune 0.1 and 1.1 V, code set before each operating point
+gantank tuning: every band code at vtune 0.1 then 1.1 V, code set before each operating point
 .include ../netlist/gantank.spice
 .include fixture.spice
-.option method=gear reltol=1e-4
-.param code=0 tune=0.1
+.option method=trap reltol=1e-4
+.param code=0
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -19,7 +19,8 @@ vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
 rb1 b1src band1 1k
 vb0 b0src 0 {vdd*(code-2*floor(code/2))}
 rb0 b0src band0 1k
-vtn tunesrc 0 {tune}
+* vtune steps once the low end is measured
+vtn tunesrc 0 pwl(0 0.1 100n 0.1 101n 1.1)
 rtn tunesrc vtune 1k
 
 xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
@@ -32,14 +33,9 @@ let k = 0
 while k < 8
   alterparam code = $&k
   set kk = "$&k"
-  alterparam tune = 0.1
   reset
-  tran 5p 130n 0 5p
-  write tuning_c{$kk}_lo.raw v(outip) v(outin)
-  alterparam tune = 1.1
-  reset
-  tran 5p 130n 0 5p
-  write tuning_c{$kk}_hi.raw v(outip) v(outin)
+  tran 10p 120n 0 10p
+  write tuning_c{$kk}.raw v(outip) v(outin)
   let k = k + 1
 end
 .endc

@@ -83,3 +83,80 @@ Noise bench
 - The driving-point admittance of one tank in the coupled pair is no simple LC near the oscillation frequency,
   since the other core answers through the coupling pairs. Its slope gave 0.30 pF instead of about 1 pF. The
   Leeson estimate takes the tank capacitance from the steady frequency and the inductor model's 4 nH instead.
+
+Bench cost
+----------
+
+The first sign-off run took 331 CPU-minutes and its tuning runs passed signoff's 30-minute limit on a busy
+machine. We measured the quadrature deck at tt (code 3, vtune 0.6 V) in plain ngspice runs of 2026-12-23,
+each against gear at a fixed 5 ps step (2.61965 GHz, 90.00 degrees).
+
+- Trapezoidal integration at a fixed 10 ps step read 2.61959 GHz and 90.00 degrees in 57 % of the time
+  (41.6 against 73.4 CPU-seconds). At code 0, vtune 1.1 V and code 7, vtune 0.1 V it read within 0.01 %
+  of gear at 5 ps. All transient decks now use it.
+- Step control by truncation error (tmax 50 to 100 ps, trtol 1 to 7) read between -0.2 % and +0.14 % of
+  gear at 5 ps, and the error moved with the band, so we did not use it.
+- Half the step (trapezoidal at 5 ps) read 2.62407 GHz, so the frequencies of the benches sit 0.17 % below
+  a run with half the step. Gear at 2.5 ps read 2.62408 GHz.
+- A trrandom hold of 10 ps cut every time step in the startup deck. The same two 200 ns transients took
+  721 CPU-seconds with a 10 ps hold, 290 with a 50 ps hold and 207 with no noise at all (three runs at
+  once). The tank noise is now held for 40 ps with its sigma rescaled from the same density, which still
+  covers 2.8 GHz. That draws a new random sequence, so the start-up lag at tt moved from 89.99 and 90.22
+  degrees to 89.93 and 89.96 degrees. With the old 10 ps hold the trapezoidal run read 89.99 and 90.22.
+- Saving every node made the startup raw files 115 MB a transient at 10 ps (715 vectors, 528 of them
+  internal device nodes), but its CPU cost was within the scatter of runs on a loaded machine, so the
+  deck still saves every node for the stress figure.
+- The tuning deck steps vtune from 0.1 to 1.1 V at 100 ns inside one run per code, and measures each end
+  over 10 ns. The frequency settled to 5 digits within 10 ns of the step at tt, and the 16 frequencies at
+  tt equal those of the old deck to 4 digits (low 2.2394, high 2.9683 GHz, overlap 51.38 %).
+
+Quadrature under mismatch
+-------------------------
+
+The 30-sample run at tt (`signoff sim signoff/gantank.toml quadrature --corner tt`, trapezoidal deck)
+gave a sigma of 1.33 degrees at the outputs and 1.09 degrees at the tank nodes. The difference between the
+two lags in each sample, which is the buffers' share, has a sigma of 0.86 degrees and does not correlate
+with the tank lag. Single runs at tt with one device changed by one sigma of its length (2 nm) or of its
+resistance showed where the tank share comes from:
+
+=====================================  ==============
+Change                                 Q lag moves by
+=====================================  ==============
+one switching device, L + 2 nm         -0.33 degree
+one coupling device, L + 2 nm          +0.04 degree
+one coupling gate resistor, R + 1 %    -0.14 degree
+one buffer input device, L + 2 nm      0.00 degree
+2 fF on each of ip and in              -0.51 degree
+=====================================  ==============
+
+- The switching pairs dominate, since their length mismatch does not shrink with area. With the
+  switching and coupling pairs both 120 um / 0.2 um (coupling ratio 1 instead of 0.5), the same 2 nm moved
+  the lag by only -0.19 degree.
+- The buffer share comes from threshold mismatch of the 11 um / 0.2 um inputs.
+- Attempt 1, in scratch runs of the 30 samples with the same seeds: pairs of 120 um / 0.2 um for both
+  switching and coupling, gate resistors 3 um wide, buffer inputs 22 um / 0.3 um. Sigma fell to 0.80
+  degrees (tanks 0.55, buffers 0.62) and the frequency at code 3 rose 1.3 % to 2.6525 GHz. It changes the
+  drawn core, so it was not taken into the design in this step.
+- The drawn I and Q tanks must differ by less than about 2 fF a net, since 2 fF moves the lag by half a
+  degree. The extracted difference is given with the layout below.
+
+Layout of the core
+------------------
+
+- The first drawn core ran below 2.40 GHz at the ff corners (2.362 GHz at ff_hot). Drain and source
+  Metal2 strips over the fingers added about 40 fF a tank node. Drains are now tapped on the upper half of
+  each finger and sources on the lower half, and wider spacing and narrower bank straps took about 12 fF
+  more off each node.
+- Magic writes each finger as a device of its own, and leaves as and ad at 0 on the fingers whose shared
+  diffusion it gave to a neighbour. The kit's MOS subcircuit computes its own areas when they are 0, so
+  those junctions counted twice, and the core bench read 2.457 GHz at tt instead of 2.595 GHz. The fingers
+  are now merged back into one device each with their areas summed (layout/merge_fingers.py), and that
+  netlist is the one signed off. It also simulates about 30 % faster.
+- An NBL.b error came from the nBuLay that the DRC deck generates under wide NWell beside an ntap. The
+  varactor NWell was extended. An M1.b notch between two offset Metal1 pads and a TopMetal1 spacing error
+  at a trunk landing were moved apart.
+- The extracted tank nets carry 122.2 fF (ip), 124.6 fF (in), 122.9 fF (qp) and 124.9 fF (qn) to ground
+  and every other net, and each tail net 88.05 fF. I minus Q is -0.7 fF on the positive nets and -0.25 fF
+  on the negative ones, inside the 2 fF above. The core bench still reads a lag of 89.49 to 89.76 degrees
+  at the tank nodes against 90.00 on the schematic, because the coupling-gate cross wiring at the centre
+  is not mirror-symmetric.

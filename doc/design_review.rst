@@ -110,3 +110,29 @@ that run belongs to a later step, the table says so.
        core tail has a band2 leg, so codes 0 to 3 run at 1.15 mA and codes 4 to 7 at 1.5 mA.
      - Corners ff_cold_bcs and ss_cold_1v32 of the project's sign-off configuration, row device_voltage and every
        other row without a corner list.
+   * - S1
+     - A clean-clone CI run of the first circuit took 331 CPU-minutes and its tuning runs passed signoff's
+       30-minute limit on a busy machine, so the coverage rows gave no value.
+     - high
+     - Trapezoidal integration at a fixed 10 ps step, tank noise held for 40 ps, one tuning run a code with
+       vtune stepped inside it, and a 45 ns core bench.
+     - CPU time of the clean-clone CI run, in README.
+   * - S2
+     - quadrature_mismatch read 86.02 to 94.02 degrees, 1 degree inside each limit, before any layout
+       asymmetry shifts the mean.
+     - medium
+     - Not taken into the design yet. The switching pairs' length mismatch and the buffers' threshold
+       mismatch dominate, and attempt 1 in the design notes brings sigma to 0.80 degrees.
+     - Row quadrature_mismatch, and the open item quadrature_sigma.
+   * - S3
+     - Magic's finger-by-finger netlist leaves as and ad at 0 on fingers whose diffusion it gave to a
+       neighbour, and the kit's MOS subcircuit fills them in again, so the drawn core read 6 % low.
+     - high
+     - The fingers are merged back with their areas summed, and that netlist is signed off.
+     - Row core_function at every corner, signoff/gantank_core.toml, with pex checking the netlist against
+       Magic's capacitance.
+   * - S4
+     - 2 fF added to one tank's two nets moves the Q lag by 0.51 degree.
+     - medium
+     - I and Q cores mirrored. The extracted tank nets differ by under 1 fF.
+     - Extracted capacitances in the design notes.

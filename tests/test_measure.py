@@ -298,10 +298,12 @@ def test_stress_failures(tmp_path):
 
 # POST SCRIPTS
 
-def quadrature_case(folder, lag=90, drop=None):
+def quadrature_case(folder, lag=90, drop=None, tank_lag=84):
     time = uneven_time(150e-9, 5e-12)
     vectors = {"time": time, "v(outip)": 0.9 + 0.2 * sine(time, 2.5e9), "v(outin)": 0.9 - 0.2 * sine(time, 2.5e9),
-               "v(outqp)": 0.9 + 0.2 * sine(time, 2.5e9, lag), "v(outqn)": 0.9 - 0.2 * sine(time, 2.5e9, lag)}
+               "v(outqp)": 0.9 + 0.2 * sine(time, 2.5e9, lag), "v(outqn)": 0.9 - 0.2 * sine(time, 2.5e9, lag),
+               "v(xdut.ip)": 1.2 + 0.3 * sine(time, 2.5e9), "v(xdut.in)": 1.2 - 0.3 * sine(time, 2.5e9),
+               "v(xdut.qp)": 1.2 + 0.3 * sine(time, 2.5e9, tank_lag), "v(xdut.qn)": 1.2 - 0.3 * sine(time, 2.5e9, tank_lag)}
     vectors.pop(drop, None)
     write_raw(folder / "quadrature.raw", vectors)
 
@@ -309,9 +311,11 @@ def quadrature_case(folder, lag=90, drop=None):
 def test_post_quadrature(tmp_path):
     quadrature_case(tmp_path)
     assert figures(post("post_quadrature.py", tmp_path)) == [("freq_ghz", pytest.approx(2.5, rel=1e-3)),
-                                                              ("q_lag_deg", pytest.approx(90, abs=0.2))]
-    quadrature_case(tmp_path, lag=-90)
-    assert figures(post("post_quadrature.py", tmp_path, "--from", "100e-9", "--to", "140e-9"))[1][1] == pytest.approx(270, abs=0.2)
+                                                              ("q_lag_deg", pytest.approx(90, abs=0.2)),
+                                                              ("tank_q_lag_deg", pytest.approx(84, abs=0.2))]
+    quadrature_case(tmp_path, lag=-90, tank_lag=96)
+    lags = figures(post("post_quadrature.py", tmp_path, "--from", "100e-9", "--to", "140e-9"))
+    assert lags[1][1] == pytest.approx(270, abs=0.2) and lags[2][1] == pytest.approx(96, abs=0.2)
 
 
 def test_post_quadrature_failures(tmp_path):
@@ -319,6 +323,9 @@ def test_post_quadrature_failures(tmp_path):
     quadrature_case(tmp_path, drop="v(outqn)")
     done = post("post_quadrature.py", tmp_path)
     assert done.returncode != 0 and "v(outqn)" in done.stderr and " = " not in done.stdout
+    quadrature_case(tmp_path, drop="v(xdut.qp)")
+    done = post("post_quadrature.py", tmp_path)
+    assert done.returncode != 0 and "v(xdut.qp)" in done.stderr and " = " not in done.stdout
     (tmp_path / "quadrature.raw").write_bytes(b"Title: x\nBinary:\n" + bytes(80))
     assert post("post_quadrature.py", tmp_path).returncode != 0
     time = np.linspace(0, 150e-9, 1000)
@@ -363,10 +370,10 @@ def test_post_startup(tmp_path):
     assert figures(done) == [
         ("startup_ns", pytest.approx(50 + 4 * math.log(10), abs=0.1)), ("q_lag_start_deg", pytest.approx(90, abs=0.5)),
         ("swing_mvpp", pytest.approx(400, rel=1e-3)), ("stress_v", pytest.approx(1.4, abs=1e-3)),
-        ("tail_settle_ns", pytest.approx(5 * math.log(100), abs=0.1)),
+        ("tail_settle_ns", pytest.approx(5 * math.log(100), abs=0.1)), ("freq_ghz", pytest.approx(2.5, rel=1e-3)),
         ("startup_ns", pytest.approx(50 + 2 * math.log(10), abs=0.1)), ("q_lag_start_deg", pytest.approx(90, abs=0.5)),
         ("swing_mvpp", pytest.approx(400, rel=1e-3)), ("stress_v", pytest.approx(1.45, abs=1e-3)),
-        ("tail_settle_ns", pytest.approx(3 * math.log(100), abs=0.1))]
+        ("tail_settle_ns", pytest.approx(3 * math.log(100), abs=0.1)), ("freq_ghz", pytest.approx(2.5, rel=1e-3))]
     assert done.stdout.count("worst device xdut.xcore.xm1, terminals d-b") == 2
 
 
@@ -383,21 +390,26 @@ def test_post_startup_failures(tmp_path):
     assert post("post_startup.py", tmp_path, "startup_c7.raw", "--release-start", "10e-9").returncode != 0
 
 
+WINDOWS = ("--low", "5e-9", "25e-9", "--high", "35e-9", "55e-9")
+
+
 def tuning_case(folder, bands, skip=None):
-    time = uneven_time(25e-9, 4e-12)
-    for code, pair in enumerate(bands):
-        for end, frequency in zip(("lo", "hi"), pair):
-            if (code, end) != skip:
-                wave = 0.2 * sine(time, frequency * 1e9)
-                write_raw(folder / f"tuning_c{code}_{end}.raw", {"time": time, "v(outip)": 0.9 + wave, "v(outin)": 0.9 - wave})
+    """One run a code: the low frequency up to 30 ns, the high one after."""
+    time = uneven_time(55e-9, 4e-12)
+    for code, (low, high) in enumerate(bands):
+        if code != skip:
+            phase = 2 * np.pi * 1e9 * np.where(time < 30e-9, low * time, low * 30e-9 + high * (time - 30e-9))
+            wave = 0.2 * np.sin(phase)
+            write_raw(folder / f"tuning_c{code}.raw", {"time": time, "v(outip)": 0.9 + wave, "v(outin)": 0.9 - wave})
 
 
 def test_post_tuning(tmp_path):
     bands = [(2.70 - 0.06 * code, 2.80 - 0.06 * code) for code in range(8)]
     bands[5] = (2.42, 2.54)
     tuning_case(tmp_path, bands)
-    found = dict(figures(post("post_tuning.py", tmp_path)))
+    found = dict(figures(post("post_tuning.py", tmp_path, *WINDOWS)))
     assert found["freq_c0_hi_ghz"] == pytest.approx(2.80, rel=1e-3)
+    assert found["freq_c0_lo_ghz"] == pytest.approx(2.70, rel=1e-3)
     assert found["freq_c7_lo_ghz"] == pytest.approx(2.28, rel=1e-3)
     assert found["freq_c5_lo_ghz"] == pytest.approx(2.42, rel=1e-3)
     assert found["low_ghz"] == pytest.approx(2.28, rel=1e-3)
@@ -407,12 +419,70 @@ def test_post_tuning(tmp_path):
     assert found["overlap_pct"] == pytest.approx(20, abs=0.5)
     assert len(found) == 19
 
+    # Windows given the wrong way round turn every range over, which must fail
+    assert post("post_tuning.py", tmp_path, "--low", "35e-9", "55e-9", "--high", "5e-9", "25e-9").returncode != 0
+
 
 def test_post_tuning_failures(tmp_path):
     bands = [(2.70 - 0.06 * code, 2.80 - 0.06 * code) for code in range(8)]
-    tuning_case(tmp_path, bands, skip=(3, "hi"))
-    done = post("post_tuning.py", tmp_path)
-    assert done.returncode != 0 and "tuning_c3_hi.raw" in done.stderr and " = " not in done.stdout
+    tuning_case(tmp_path, bands, skip=3)
+    done = post("post_tuning.py", tmp_path, *WINDOWS)
+    assert done.returncode != 0 and "tuning_c3.raw" in done.stderr and " = " not in done.stdout
     bands[2] = (2.60, 2.55)
     tuning_case(tmp_path, bands)
+    assert post("post_tuning.py", tmp_path, *WINDOWS).returncode != 0
     assert post("post_tuning.py", tmp_path).returncode != 0
+    assert post("post_tuning.py", tmp_path, "--low", "60e-9", "70e-9", "--high", "35e-9", "55e-9").returncode != 0
+
+
+# EXTRACTED NETLIST
+
+def merge_fingers(source, output):
+    return subprocess.run([sys.executable, "layout/merge_fingers.py", str(source), str(output)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def merged_devices(path):
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5].startswith("sg13_lv"):
+            devices[words[0]] = (words[1:5], {key: value for key, _, value in (item.partition("=") for item in words[6:])})
+    return devices
+
+
+def test_merge_fingers(tmp_path):
+    source = ROOT / "tests" / "cases" / "fingers.spice"
+    done = merge_fingers(source, tmp_path / "merged.spice")
+    assert done.returncode == 0, done.stderr
+    devices = merged_devices(tmp_path / "merged.spice")
+
+    # Three fingers of l 0.2 um become one device, the 0.3 um one stays, the shorted dummy goes
+    assert sorted(devices) == ["X0", "X3", "X5"]
+    nodes, sizes = devices["X0"]
+    assert nodes == ["a", "g", "t", "vss"]
+    assert float(sizes["w"]) == pytest.approx(12e-6) and sizes["ng"] == "3"
+
+    # Areas follow their nets whichever way round each finger was written: a has 2p + 1p, t has 3p + 0.5p
+    assert float(sizes["ad"]) == pytest.approx(3e-12) and float(sizes["as"]) == pytest.approx(3.5e-12)
+    assert float(sizes["pd"]) == pytest.approx(14e-6) and float(sizes["ps"]) == pytest.approx(13e-6)
+
+    # A varactor has drain and source on one net, so its area is split between them
+    nodes, sizes = devices["X5"]
+    assert float(sizes["ad"]) == pytest.approx(4e-12) and float(sizes["as"]) == pytest.approx(4e-12)
+    text = (tmp_path / "merged.spice").read_text()
+    assert "X7 a b vss cap_cmim" in text and "Cw0 a b 1.5e-15" in text
+
+
+def test_merge_fingers_failures(tmp_path):
+    assert merge_fingers(tmp_path / "missing.spice", tmp_path / "out.spice").returncode != 0
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt x a b\nX0 a b a vss sg13_lv_nmos w=4u l=0.2u ad=two\n.ends x\n")
+    done = merge_fingers(garbled, tmp_path / "out.spice")
+    assert done.returncode != 0 and "two" in done.stderr
+    garbled.write_text(".subckt x a b\nX0 a b a vss sg13_lv_nmos w=4u\n.ends x\n")
+    assert merge_fingers(garbled, tmp_path / "out.spice").returncode != 0
+    garbled.write_text(".subckt x a b\nX0 a b a vss sg13_lv_nmos w=4u\n+ l=0.2u\n.ends x\n")
+    assert merge_fingers(garbled, tmp_path / "out.spice").returncode != 0
+    garbled.write_text("X0 a b a vss sg13_lv_nmos w=4u l=0.2u\n")
+    assert merge_fingers(garbled, tmp_path / "out.spice").returncode != 0
