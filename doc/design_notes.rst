@@ -160,3 +160,12 @@ Layout of the core
   on the negative ones, inside the 2 fF above. The core bench still reads a lag of 89.49 to 89.76 degrees
   at the tank nodes against 90.00 on the schematic, because the coupling-gate cross wiring at the centre
   is not mirror-symmetric.
+
+Runs outside CI
+---------------
+
+- With the pre inverter's pull-down cut to 0.15 um at L 8 um (a 3.5 to 5.4 ns fall), the tanks kicked
+  pre below ground through the pre-charge switches, and the inverter's PMOS saw 1.81 V at ff_cold. The
+  product's 3 um pull-down holds pre, so nothing was changed, but the pre driver must stay strong.
+- The first band-step deck stepped the code at 100 ns, inside the start-up at ss_hot. The steps are now at
+  150 and 300 ns.

@@ -76,24 +76,89 @@ Every crossing meets every row. The worst figures are:
 - coverage: code 7 at vtune 0.1 V reaches at most 2.344 GHz (sf_cold_1v08_bcs), and code 0 at vtune
   1.1 V at least 2.875 GHz (ff_hot_1v08_wcs).
 
-Band step, power-down pulses and pre-charge sweep
--------------------------------------------------
+Band step
+---------
 
-The targets below are written and their measurement scripts are tested on signals with known answers,
-but they were not simulated in this session, so they have no figures yet.
+`make bandstep` runs benches/bandstep.sp at ss_hot and ff_hot: code 3 at vtune 0.6 V, pd falling at
+10 ns, the band code stepped to 4 at 150 ns and back to 3 at 300 ns through 1 kOhm with 100 ps edges.
+For each step the post script prints the frequency before and after, the time to settle within 0.1 % of
+the final frequency (8-cycle readings), the least differential envelope on the outputs on the way, and the
+Q lag at the end of the segment. Both corners took 356 CPU-seconds in a first run with the steps at 100
+and 250 ns. That first run put step 1 inside the start-up at ss_hot (11 mV of envelope before it), so
+the steps were moved later and the run was made again. The figures are from the second run.
 
-- `make bandstep` runs benches/bandstep.sp at ss_hot and ff_hot: code 3 at vtune 0.6 V, the band code
-  stepped to 4 at 100 ns and back to 3 at 250 ns through 1 kOhm with 100 ps edges. For each step it
-  prints the frequency before and after, the time to settle within 0.1 % of the final frequency (8-cycle
-  readings), the least differential envelope on the outputs, and the Q lag at the end of the segment.
-- `make pdpulse` runs benches/pdpulse.sp at tt and ss_cold, at code 7 and vtune 0.1 V with the startup
-  bench's tank noise: pd low for 30 ns and for 50 ns, both shorter than the release delay, then low for
-  good at 110 ns, then pd high for 3 ns at 260 ns and for 30 ns at 410 ns. For each restart it prints the
-  release delay, the restart time to 90 % of final amplitude, the Q lag at that point and at the end,
-  and the swing. A restart whose final swing stays under 100 mVpp fails the target.
-- `make precharge` copies the netlists into build/precharge/VARIANT/ and runs the startup bench at tt and
-  ff_cold on each copy: the rppd of each pre-charge switch (xrpi, xrpq) at double length (about half the
-  current), nominal and half length (about double), and the last inverter of the pre command
-  (xinv_pre2_n) cut to 0.15 um wide at L 1 um and 8 um to slow the fall of pre. It adds the release
-  delay, the steer current (held in the inductor half before the release) and the fall time of pre to
-  the startup figures.
+======  ===========  ===============  ==============  =========  ===================  ==================  =========
+Corner  Step         freq_before_ghz  freq_after_ghz  settle_ns  envelope_before_mv   least_envelope_mv   q_lag_deg
+======  ===========  ===============  ==============  =========  ===================  ==================  =========
+ss_hot  3 to 4       2.7170           2.6345          10.7       182.0                150.6               90.00
+ss_hot  4 to 3       2.6345           2.7170          21.0       213.1                173.8               90.00
+ff_hot  3 to 4       2.5005           2.4161          14.3       219.4                173.9               90.00
+ff_hot  4 to 3       2.4161           2.5005          23.5       260.2                206.2               90.00
+======  ===========  ===============  ==============  =========  ===================  ==================  =========
+
+- The frequency settles to 0.1 % within 24 ns of either step, and I leads Q afterwards at both corners.
+- The envelope dips by 17 to 21 % during a step and never stops. Step 4 to 3 is the slower one, since
+  bit 2 turns off and its plates rise through the plate resistors.
+- At ss_hot the envelope before step 1 (182 mV) is still below the steady 213 mV, so the oscillator was
+  still settling at 150 ns there.
+
+Power-down pulses
+-----------------
+
+`make pdpulse` runs benches/pdpulse.sp at tt and ss_cold, at code 7 and vtune 0.1 V with the startup
+bench's tank noise: pd low for 30 ns and for 50 ns, both shorter than the release delay, then low for
+good at 110 ns, then pd high for 3 ns at 260 ns and for 30 ns at 410 ns. For each restart the post script
+prints the release delay, the restart time to 90 % of final amplitude, the Q lag at that point and at the
+end, and the swing. Both corners took 875 CPU-seconds.
+
+=======  ===============================  ==========  ==========  ===============  =========  ==========
+Corner   Case                             release_ns  restart_ns  q_lag_start_deg  q_lag_deg  swing_mvpp
+=======  ===============================  ==========  ==========  ===============  =========  ==========
+tt       30 and 50 ns pd low, no release  -           -           -                -          -
+tt       start at 110 ns                  57.1        69.5        90.02            90.01      470.7
+tt       3 ns pd pulse while running      0.45        22.5        89.99            90.00      470.6
+tt       30 ns pd pulse while running     60.7        73.4        89.97            89.97      470.7
+ss_cold  30 and 50 ns pd low, no release  -           -           -                -          -
+ss_cold  start at 110 ns                  54.6        64.7        90.17            90.01      444.1
+ss_cold  3 ns pd pulse while running      0.52        20.5        89.92            89.99      444.2
+ss_cold  30 ns pd pulse while running     62.4        72.1        90.38            89.99      444.2
+=======  ===============================  ==========  ==========  ===============  =========  ==========
+
+- During the pd-low pulses that end before the release the tanks peak at 3.4 mV (tt) and 3.3 mV
+  (ss_cold), so nothing starts, and the next start is a normal one.
+- After the 3 ns pd pulse the release follows 0.45 to 0.52 ns after pd falls again, so the timer had not
+  been reset, and the outputs are back at 90 % of their swing in about 21 ns with I leading Q.
+- No state sticks: every restart reaches the same swing and a lag within 0.4 degree of 90.
+
+Pre-charge sweep
+----------------
+
+`make precharge` copies the netlists into build/precharge/VARIANT/ and runs the startup bench at tt and
+ff_cold on each copy: the rppd of each pre-charge switch (xrpi, xrpq) at double length (half the steer),
+nominal and half length (double the steer), and the pull-down of the last pre inverter (xinv_pre2_n) cut to
+0.15 um wide at L 1 um and at L 8 um, which slows the fall of pre. It adds the release delay, the steer
+current held in the inductor half before the release and the fall time of pre to the startup figures. The
+ten runs took 3494 CPU-seconds.
+
+===========  =======  ====  ==========  ===========  ===========  ===============  ========
+Variant      Corner   Code  steer (uA)  pre fall     startup_ns   q_lag_start_deg  stress_v
+===========  =======  ====  ==========  ===========  ===========  ===============  ========
+half         tt       7, 0  56          26 ps        74.3, 69.4   89.98, 89.92     1.437
+half         ff_cold  7, 0  58          19 ps        68.6, 65.0   90.07, 89.97     1.563
+nominal      tt       7, 0  108         27 ps        73.2, 69.1   89.96, 89.93     1.437
+nominal      ff_cold  7, 0  112         19 ps        67.9, 64.8   90.10, 89.75     1.563
+double       tt       7, 0  197         28 ps        72.6, 69.0   89.95, 89.91     1.438
+double       ff_cold  7, 0  210         20 ps        67.5, 64.6   90.08, 89.60     1.563
+slow edge    tt       7, 0  108         0.55 ns      73.4, 69.3   90.07, 90.02     1.437
+slow edge    ff_cold  7, 0  112         0.36 ns      68.0, 64.8   90.07, 89.89     1.563
+slower edge  tt       7, 0  205 to 213  5.4 ns       75.4, 69.8   89.97, 89.96     1.664
+slower edge  ff_cold  7, 0  136 to 141  3.5 ns       70.4, 65.3   89.92, 89.94     1.808
+===========  =======  ====  ==========  ===========  ===========  ===============  ========
+
+- Start-up time and lag hardly move between half and double the steer, or with a pre edge 200 times
+  slower.
+- The slowest edge breaks the device voltage row: 1.664 V at tt and 1.808 V at ff_cold across drain and
+  source of the pre inverter's PMOS (xinv_pre2_p). The weak pull-down leaves pre loosely held, and the
+  tanks kick it below ground through the pre-charge switches. The product's inverter (3 um pull-down, 19
+  to 28 ps fall) holds pre, and with the 0.55 ns edge that PMOS sees 1.544 V at ff_cold. The pre driver must
+  therefore stay strong, and this case is kept here rather than as a corner, since no corner slows it.
