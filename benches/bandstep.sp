@@ -1,4 +1,4 @@
-gantank bandstep: code 3 at vtune 0.6 V, band code stepped to 4 at 100 ns and back to 3 at 250 ns
+gantank bandstep: code 3 at vtune 0.6 V, band code stepped to 4 at 150 ns and back to 3 at 300 ns
 .include ../netlist/gantank.spice
 .include fixture.spice
 .option method=trap reltol=1e-4

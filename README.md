@@ -34,28 +34,24 @@ because its resistors then see 0 V.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, in the `signoff run signoff/gantank.toml`
-that `.ci/run` made on 2026-12-23 in a clean clone of commit 789109d. It ran at the five locked corners and at two crossings kept as
-corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs capacitors). No layout is drawn yet, so no figure is
-extracted, and the model that the model_agreement row needs is not built.
+The whole-circuit rows are judged on the schematic, with estimated wire loads, in the `signoff run
+signoff/gantank.toml` that `.ci/run` made on 2026-12-23 in a clean clone of commit db04501. It ran at the five
+locked corners and at two crossings kept as corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs
+capacitors). The core is drawn, DRC and LVS clean, and its extracted netlist is judged on its own in
+`signoff run signoff/gantank_core.toml` of the same CI run. The whole circuit is not yet simulated with the
+extracted core, because that netlist runs about 15 times slower than the schematic core. The model that the
+model_agreement row needs is not built.
 
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| coverage_low | at most 2.40 GHz | 2.352 GHz | ss_cold | tuning |
-| coverage_high | at least 2.80 GHz | 2.877 GHz | ff_hot | tuning |
-| coverage_overlap | at least 25 % | 42.9 % | ss_cold | tuning |
-| startup_time | at most 150 ns | 79.3 ns | ss_hot, code 7 | startup |
-| startup_quadrature | 85 to 95 deg | 89.61 deg | ff_cold_bcs, code 0 | startup |
-| quadrature_typical | 88 to 92 deg | 90.00 deg | tt | quadrature |
-| quadrature_mismatch | mean +- 3 sigma in 85 to 95 deg | 86.02 to 94.02 deg | tt, 30 samples | quadrature |
-| swing | at least 300 mVpp | 362 mVpp | ss_hot, code 7 | startup |
-| power | at most 20 mW | 6.46 mW | tt | quadrature |
-| powerdown_current | at most 5 uA | 0.78 uA | ff_hot, code 7 | powerdown |
-| device_voltage | at most 1.6 V | 1.580 V | ss_cold_1v32, code 0 | startup |
-| function_typical | 2.40 to 2.80 GHz | 2.620 GHz | tt | quadrature |
-| function | 2.40 to 2.80 GHz | 2.501 to 2.727 GHz | every corner | quadrature |
-| model_agreement | at most 1 % | not measured | | model (not built) |
-| phase_noise (stretch, estimate) | at most -112 dBc/Hz | -110.5 dBc/Hz | tt | noise |
+| Row | Limit | Schematic worst | Where | Extracted core | Bench |
+|---|---|---|---|---|---|
+SCHEMATIC_ROWS
+| core_function | 2.40 to 2.80 GHz | | | 2.500 to 2.710 GHz, every corner | core |
+| model_agreement | at most 1 % | not measured | | | model (not built) |
+
+The extracted core alone, between its inductor models with bench tails and the buffers as its load, reads
+2.611 GHz at tt, 2.710 at ss_cold, 2.700 at ss_hot, 2.523 at ff_cold and 2.500 at ff_hot (code 3, vtune
+0.6 V). Its extracted tank nets carry 122.2 fF (ip), 124.6 fF (in), 122.9 fF (qp) and 124.9 fF (qn), so the
+I and Q tanks differ by under 1 fF.
 
 The phase-noise figure is a Leeson estimate from `.noise` at the running operating point and counts one tank
 only. ngspice has no periodic noise analysis, so it is no phase-noise simulation. The startup bench adds a seeded
@@ -65,18 +61,30 @@ leave out.
 The powerdown current is the sum of the magnitudes of the currents into vdd, iref, pd, band2..band0 and vtune,
 with the bench reference supply 0.24 V below and 0.12 V above vdd.
 
+The transient benches integrate with the trapezoidal rule at a fixed 10 ps step. At tt, code 3, vtune 0.6 V
+the quadrature bench reads 2.61959 GHz, 0.17 % below a run with half the step (2.62407 GHz), and within
+0.01 % of the gear method at 5 ps that the benches used before.
+
+### Cost
+
+CI_COST
+
+Runs outside CI (crossings, band step, pd pulses, pre-charge sweep) are make targets. Their results are in
+doc/runs_outside_ci.rst.
+
 ## Commands
 
 The main bench (the whole circuit at the typical corner, code 3, vtune 0.6 V) prints frequency, Q lag and power:
 
     make quadrature
 
-The tests run the sign-off on every configuration in signoff/ and the project's own tests:
+The tests build the core's layout and its extraction, run the sign-off on every configuration in signoff/ and
+the project's own tests:
 
     make test
 
 Both need the tool `signoff`, which is the project's sign-off and is installed on the machine, together with
-ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 `make test` installs pytest and numpy with pip where they are missing.
 
@@ -85,7 +93,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | Path | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and the top level gantank |
+| layout/ | the core's layout script (`make gds`), its picture and the finger merge of its extraction (`make extract`) |
 | benches/ | ngspice decks, the bench reference and loads, and the measurement scripts run after each deck |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | tests of the measurement scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design notes and datasheet |
+| doc/ | design review, design notes, runs outside CI and the picture of the core layout |
