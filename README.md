@@ -39,12 +39,26 @@ signoff/gantank.toml` that `.ci/run` made on 2026-12-23 in a clean clone of comm
 locked corners and at two crossings kept as corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs
 capacitors). The core is drawn, DRC and LVS clean, and its extracted netlist is judged on its own in
 `signoff run signoff/gantank_core.toml` of the same CI run. The whole circuit is not yet simulated with the
-extracted core, because that netlist runs about 15 times slower than the schematic core. The model that the
+extracted core, because that netlist runs about 13 times slower than the schematic core (the core bench at tt: 225 against 17
+CPU-seconds). The model that the
 model_agreement row needs is not built.
 
 | Row | Limit | Schematic worst | Where | Extracted core | Bench |
 |---|---|---|---|---|---|
-SCHEMATIC_ROWS
+| coverage_low | at most 2.40 GHz | 2.352 GHz | ss_cold | | tuning |
+| coverage_high | at least 2.80 GHz | 2.877 GHz | ff_hot | | tuning |
+| coverage_overlap | at least 25 % | 42.9 % | ss_cold | | tuning |
+| startup_time | at most 150 ns | 79.5 ns | ss_hot | | startup |
+| startup_quadrature | 85 to 95 deg | 89.53 deg | ff_cold_bcs | | startup |
+| quadrature_typical | 88 to 92 deg | 90.00 deg | tt | | quadrature |
+| quadrature_mismatch | mean +- 3 sigma in 85 to 95 deg | 86.02 to 94.02 deg | tt, 30 samples | | quadrature |
+| swing | at least 300 mVpp | 365 mVpp | ss_hot | | startup |
+| power | at most 20 mW | 6.46 mW | tt | | quadrature |
+| powerdown_current | at most 5 uA | 0.78 uA | ff_hot | | powerdown |
+| device_voltage | at most 1.6 V | 1.583 V | ss_cold_1v32 | | startup |
+| function_typical | 2.40 to 2.80 GHz | 2.620 GHz | tt | | quadrature |
+| function | 2.40 to 2.80 GHz | 2.501 to 2.727 GHz | every corner | | quadrature |
+| phase_noise (stretch, estimate) | at most -112 dBc/Hz | -110.5 dBc/Hz | tt | | noise |
 | core_function | 2.40 to 2.80 GHz | | | 2.500 to 2.710 GHz, every corner | core |
 | model_agreement | at most 1 % | not measured | | | model (not built) |
 
@@ -67,7 +81,12 @@ the quadrature bench reads 2.61959 GHz, 0.17 % below a run with half the step (2
 
 ### Cost
 
-CI_COST
+A clean-clone `.ci/run` of commit c91b26c on 2026-12-23, with nothing else running on the 8-core machine, took
+8855 s user and 75 s system time (148.8 CPU-minutes) and 22.8 minutes. The same run of commit db04501, made
+while other simulations shared the machine, took 164 CPU-minutes and 30.5 minutes, so the budget of 150
+CPU-minutes is met only on an idle machine (listed in signoff/pending). The costliest runs, read from the ngspice processes
+of the idle run, were the tuning bench (7.1 to 7.8 CPU-minutes a corner, worst at ff_cold_bcs), the extracted core bench (3.5 to 3.7)
+and the startup bench (4.1 to 4.8). No run passed 10 CPU-minutes.
 
 Runs outside CI (crossings, band step, pd pulses, pre-charge sweep) are make targets. Their results are in
 doc/runs_outside_ci.rst.
