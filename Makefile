@@ -7,10 +7,10 @@ CORNER ?= tt
 
 .PHONY: quadrature bench test signoff pytest tools clean
 
-quadrature:
+quadrature: extract
 	signoff sim $(CONFIG) quadrature --corner $(CORNER) --samples 0
 
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: tools signoff pytest
@@ -63,20 +63,20 @@ STARTUP_ROWS := --row startup_ns=startup_time --row q_lag_start_deg=startup_quad
 .PHONY: crossings bandstep pdpulse precharge
 
 # A row missed is a result, so signoff's exit code is set aside and collect.py fails only on a run or figure that is missing.
-crossings:
+crossings: extract
 	mkdir -p $(OUTSIDE_LOG)
 	-$(call CPU_TIME,startup) signoff sim $(OUTSIDE) startup --corner $(subst $() ,$(comma),$(CROSSINGS)) --samples 0 -j $(OUTSIDE_JOBS) > $(OUTSIDE_LOG)/crossings.log 2>&1
 	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.startup/spec/startup $(CROSSINGS) --limits $(LIMITS) $(STARTUP_ROWS) \
 		--cases startup_c7.raw,startup_c0.raw --figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz --out $(OUTSIDE_LOG)/crossings.txt
 
-bandstep:
+bandstep: extract
 	mkdir -p $(OUTSIDE_LOG)
 	$(call CPU_TIME,bandstep) signoff sim $(OUTSIDE) bandstep --corner ss_hot,ff_hot --samples 0 -j $(OUTSIDE_JOBS) > $(OUTSIDE_LOG)/bandstep.log 2>&1 || (tail $(OUTSIDE_LOG)/bandstep.log; false)
 	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.bandstep/spec/bandstep ss_hot ff_hot --cases step1,step2 \
 		--figures freq_before_ghz,freq_after_ghz,settle_ns,envelope_before_mv,least_envelope_mv,q_lag_deg \
 		--limits $(LIMITS) --row q_lag_deg=startup_quadrature --out $(OUTSIDE_LOG)/bandstep.txt
 
-pdpulse:
+pdpulse: extract
 	mkdir -p $(OUTSIDE_LOG)
 	$(call CPU_TIME,pdpulse) signoff sim $(OUTSIDE) pdpulse --corner tt,ss_cold --samples 0 -j $(OUTSIDE_JOBS) > $(OUTSIDE_LOG)/pdpulse.log 2>&1 || (tail $(OUTSIDE_LOG)/pdpulse.log; false)
 	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.pdpulse/spec/pdpulse tt ss_cold --cases aborted,restart1,restart2,restart3 \

@@ -1,7 +1,7 @@
 gantank bandstep: code 3 at vtune 0.6 V, band code stepped to 4 at 150 ns and back to 3 at 300 ns
 .include ../netlist/gantank.spice
 .include fixture.spice
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 .param up=150n down=300n edge=0.1n
 
 * SUPPLIES

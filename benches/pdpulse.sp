@@ -1,8 +1,8 @@
 gantank pdpulse: pd pulled back high before the release twice, then pd pulses of 3 ns and 30 ns while running
 .include ../netlist/gantank.spice
 .include fixture.spice
-.option method=trap reltol=1e-4
-.param tank_noise=17p noise_hold=40p
+.option method=trap reltol=1e-4 klu
+.param tank_noise=23.7p noise_hold=40p
 
 * SUPPLIES
 vvdd vdd 0 {vdd}

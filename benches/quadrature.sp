@@ -1,8 +1,9 @@
-gantank quadrature: code 3, vtune 0.6 V, pd falls at 10 ns
+gantank quadrature: code 3, vtune 0.6 V, running from the operating point, measured from 30 to 50 ns
 .include ../netlist/gantank.spice
 .include fixture.spice
 * Trapezoidal at a fixed 10 ps reads the frequency of gear at 5 ps in about 60 % of its time.
-.option method=trap reltol=1e-4
+* KLU solves the extracted core's coupling capacitors about six times faster than the default solver.
+.option method=trap reltol=1e-4 klu
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -11,7 +12,7 @@ xref irefm vref 0 bench_iref
 viref irefm iref 0
 
 * CONTROLS
-vpd pdsrc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+vpd pdsrc 0 0
 rpd pdsrc pd 1k
 vb2 b2src 0 0
 rb2 b2src band2 1k
@@ -26,11 +27,17 @@ xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
+* SEED
+* The operating point is taken with pd low, so the release has passed and the tails run. The
+* positive tank nets are held 20 mV low for it, as the pre-charge pulls them, and the cores grow
+* from there. The start-up itself, from pd falling, is the startup bench's.
+.ic v(xdut.ip)={vdd-0.02} v(xdut.qp)={vdd-0.02}
+
 .control
 save v(outip) v(outin) v(outqp) v(outqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(vdd) i(vvdd) v(iref) i(viref)
-tran 10p 150n 0 10p
+tran 10p 50n 0 10p
 let supply = -v(vdd)*i(vvdd) + v(iref)*i(viref)
-meas tran power_avg avg supply from=110n to=150n
+meas tran power_avg avg supply from=30n to=50n
 let power_mw = power_avg*1e3
 echo "power_mw = $&power_mw"
 write quadrature.raw v(outip) v(outin) v(outqp) v(outqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)

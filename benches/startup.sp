@@ -1,9 +1,9 @@
 gantank startup: pd falls at 10 ns, code 7 at vtune 0.1 V, then code 0 at vtune 1.1 V
 .include ../netlist/gantank.spice
 .include fixture.spice
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 .param code=7 tune=0.1
-.param tank_noise=17p noise_hold=40p
+.param tank_noise=23.7p noise_hold=40p
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -35,12 +35,12 @@ xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
 .control
-tran 10p 180n 0 10p
+tran 10p 150n 0 10p
 write startup_c7.raw
 alterparam code=0
 alterparam tune=1.1
 reset
-tran 10p 180n 0 10p
+tran 10p 150n 0 10p
 write startup_c0.raw
 .endc
 .end

@@ -1,7 +1,7 @@
-gantank tuning: every band code at vtune 0.1 then 1.1 V, code set before each operating point
+gantank tuning: every band code at vtune 0.1 then 1.1 V, running from each operating point
 .include ../netlist/gantank.spice
 .include fixture.spice
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 .param code=0
 
 * SUPPLIES
@@ -11,7 +11,7 @@ xref irefm vref 0 bench_iref
 viref irefm iref 0
 
 * CONTROLS
-vpd pdsrc 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vpd pdsrc 0 0
 rpd pdsrc pd 1k
 vb2 b2src 0 {vdd*floor(code/4)}
 rb2 b2src band2 1k
@@ -20,12 +20,16 @@ rb1 b1src band1 1k
 vb0 b0src 0 {vdd*(code-2*floor(code/2))}
 rb0 b0src band0 1k
 * vtune steps once the low end is measured
-vtn tunesrc 0 pwl(0 0.1 100n 0.1 101n 1.1)
+vtn tunesrc 0 pwl(0 0.1 35n 0.1 36n 1.1)
 rtn tunesrc vtune 1k
 
 xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
+
+* SEED
+* pd is low for the operating point, and the positive tank nets are held 20 mV low for it.
+.ic v(xdut.ip)={vdd-0.02} v(xdut.qp)={vdd-0.02}
 
 .control
 save v(outip) v(outin)
@@ -34,7 +38,7 @@ while k < 8
   alterparam code = $&k
   set kk = "$&k"
   reset
-  tran 10p 120n 0 10p
+  tran 10p 55n 0 10p
   write tuning_c{$kk}.raw v(outip) v(outin)
   let k = k + 1
 end

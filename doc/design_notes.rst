@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each design failure met while building the first cut is kept here with its cause and fix. Every figure is
-from the schematic with estimated wire loads, in ngspice runs of 2026-12-23. The core, bias and buffer figures
+from the schematic with estimated wire loads, in ngspice runs of 2026-12-23, unless it is named as extracted. The core, bias and buffer figures
 come from block runs, each block on a bench of its own with ideal tail sinks or sources standing in for its
 neighbours. Those block benches were working decks and are not kept in the project. The whole-circuit figures
 come from `signoff sim` runs of the named bench in benches/ at the named corner, or from the sign-off run that
@@ -15,7 +15,8 @@ Core
   frequencies to two 9.9 um halves.
 - Pairs of 48 um / 0.15 um with 24 um coupling pairs barely started at ff_hot, code 7: their negative
   conductance of about 2.9 mS against about 2.5 mS of tank loss gave 0.09 e-fold a nanosecond and 0.10 V
-  of swing, still settling at 60 ns. The pairs are 160 um / 0.2 um and the coupling pairs 80 um / 0.2 um.
+  of swing, still settling at 60 ns. The pairs were made 160 um / 0.2 um with coupling pairs of
+  80 um / 0.2 um, and later 120 um / 0.2 um for both, for quadrature matching (see below).
 - With the first pairs the device voltage at ff_cold, code 0, vtune 1.1 V was 1.625 V. The wider pairs
   clip the peaks harder (1.589 V), and the band2 tail leg below takes it further down.
 - A 90 kOhm LSB resistor settled with a time constant of 17.9 ns, since the plate junctions add
@@ -51,7 +52,9 @@ Buffer
 ------
 
 - An input pair of 6 um / 0.3 um gave only 281 mVpp at ss_hot. L 0.2 um is the longest that keeps margin.
-- 12 um / 0.2 um loaded each tank node with 26.8 fF. 11 um keeps it near 25 fF.
+- 12 um / 0.2 um loaded each tank node with 26.8 fF. 11 um kept it near 25 fF. The inputs are now
+  22 um / 0.3 um, which cuts their share of the quadrature spread from 0.86 to 0.62 degree for a heavier tank
+  load (see Quadrature under mismatch).
 
 Whole circuit
 -------------
@@ -83,6 +86,10 @@ Noise bench
 - The driving-point admittance of one tank in the coupled pair is no simple LC near the oscillation frequency,
   since the other core answers through the coupling pairs. Its slope gave 0.30 pF instead of about 1 pF. The
   Leeson estimate takes the tank capacitance from the steady frequency and the inductor model's 4 nH instead.
+- With coupling pairs as wide as the switching pairs the noise current across a tank at tt rose from 17 to
+  23.7 pA/rtHz and the estimate from -110.5 to -105.7 dBc/Hz at 1 MHz (schematic, `signoff sim
+  signoff/gantank.toml noise --schematic`). The startup and pd-pulse decks take their tank noise from this
+  figure, so both now use 23.7 pA/rtHz.
 
 Bench cost
 ----------
@@ -110,6 +117,29 @@ each against gear at a fixed 5 ps step (2.61965 GHz, 90.00 degrees).
   over 10 ns. The frequency settled to 5 digits within 10 ns of the step at tt, and the 16 frequencies at
   tt equal those of the old deck to 4 digits (low 2.2394, high 2.9683 GHz, overlap 51.38 %).
 
+The extracted core made every whole-circuit run too slow for the budget, and a second round of
+measurements, again in plain ngspice and `signoff sim` runs of 2026-12-23, found where the time went.
+
+- With the default sparse solver the extracted core bench took 226 CPU-seconds at tt against 23 for the
+  schematic core. Its 1818 coupling capacitors make a much denser matrix. KLU (`options = "klu"` in both
+  configurations) took 35 CPU-seconds, with the same frequency and lag to the printed digit (2.61131 GHz,
+  89.6452 degrees), and leaves the schematic runs as they were (21.7 against 22.6 CPU-seconds).
+- Merging the five series legs of each bank resistor, with the capacitance of the inner nodes shared
+  between the ends, took the extracted core bench to 14.5 CPU-seconds but moved the frequency by -0.28 %.
+  The legs carry 13 kOhm each, which is comparable to a femtofarad at 2.6 GHz, so they are kept.
+- Before the release each 10 ps step took about 2 Newton iterations and while oscillating about 4, so the
+  wait for the release was about a third of a run. The quadrature and tuning decks now take their operating
+  point with pd low, which is the running state after the release, hold the positive tank nets 20 mV low
+  for it as the pre-charge does, and let the cores grow from there. The start-up from pd falling stays in
+  the startup bench. The quadrature deck stops at 50 ns and is measured from 30 to 50 ns. At tt it took
+  19970 Newton iterations against 46489, and at tt, ss_hot and ff_cold_bcs it gave the same frequency and
+  lag to 5 digits (2.6531, 2.7555 and 2.6928 GHz, 90.00 degrees) and power within 0.02 %.
+- The tuning deck measures the low end from 25 to 35 ns and the high end from 45 to 55 ns, with vtune
+  stepped at 35 ns. At tt and ss_hot its 16 frequencies were within 0.07 % of the old deck (the largest
+  move was code 7 at ss_hot, 2.3782 against 2.3799 GHz).
+- The startup deck stops at 150 ns instead of 180 ns. At ss_hot, ff_cold_bcs and ss_cold_1v32 every figure
+  stayed within 0.04 % and 0.01 degree of the 180 ns run.
+
 Quadrature under mismatch
 -------------------------
 
@@ -135,8 +165,11 @@ one buffer input device, L + 2 nm      0.00 degree
 - The buffer share comes from threshold mismatch of the 11 um / 0.2 um inputs.
 - Attempt 1, in scratch runs of the 30 samples with the same seeds: pairs of 120 um / 0.2 um for both
   switching and coupling, gate resistors 3 um wide, buffer inputs 22 um / 0.3 um. Sigma fell to 0.80
-  degrees (tanks 0.55, buffers 0.62) and the frequency at code 3 rose 1.3 % to 2.6525 GHz. It changes the
-  drawn core, so it was not taken into the design in this step.
+  degrees (tanks 0.55, buffers 0.62) and the frequency at code 3 rose 1.3 % to 2.6525 GHz.
+- Attempt 1 is now the design, with the pair row redrawn. The 30 samples on the schematic with the present
+  decks (`signoff sim signoff/gantank.toml quadrature --corner tt --schematic`) give a sigma of 0.80
+  degrees at the outputs, 0.55 at the tank nodes and 0.62 for the buffers' share, uncorrelated with the
+  tank share, and a mean of 89.98 degrees (87.59 to 92.37 degrees at three sigma).
 - The drawn I and Q tanks must differ by less than about 2 fF a net, since 2 fF moves the lag by half a
   degree. The extracted difference is given with the layout below.
 
@@ -155,11 +188,22 @@ Layout of the core
 - An NBL.b error came from the nBuLay that the DRC deck generates under wide NWell beside an ntap. The
   varactor NWell was extended. An M1.b notch between two offset Metal1 pads and a TopMetal1 spacing error
   at a trunk landing were moved apart.
-- The extracted tank nets carry 122.2 fF (ip), 124.6 fF (in), 122.9 fF (qp) and 124.9 fF (qn) to ground
-  and every other net, and each tail net 88.05 fF. I minus Q is -0.7 fF on the positive nets and -0.25 fF
-  on the negative ones, inside the 2 fF above. The core bench still reads a lag of 89.49 to 89.76 degrees
-  at the tank nodes against 90.00 on the schematic, because the coupling-gate cross wiring at the centre
-  is not mirror-symmetric.
+- The first drawn core's tank nets carried 122.2 fF (ip), 124.6 fF (in), 122.9 fF (qp) and 124.9 fF (qn),
+  inside 1 fF between I and Q, and still the core bench read a lag of 89.49 to 89.76 degrees at the tank
+  nodes. The coupling-gate cross wiring at the centre was not mirror-symmetric. Balancing the totals alone
+  left 89.91 degrees. Single capacitors added to the extracted netlist showed that the lag moves by about
+  0.30 degree per fF between two coupling gates or between a coupling gate and its own device's drain,
+  0.20 between an I and a Q tank net, 0.07 from a gate to ground and 0.03 from a tank net to ground. The
+  eight gate-resistor risers now start from one common foot, so each is the mirror of its partner, the tank
+  taps reach TopMetal1 only at the core edge, and a vss shield runs up the centre line. Every mirrored pair
+  of couplings differs by 0.05 fF or less.
+- With the pairs of 120 um / 0.2 um (order ABCEECBA, two segments of 15 fingers a device, dummies at the
+  ends, 320 x 113 um as before) the extracted tank nets carry 117.41 fF (ip), 117.66 fF (in), 117.38 fF
+  (qp) and 117.66 fF (qn), and each tail net 84.29 fF. I minus Q is +0.03 fF on the positive nets and
+  0.00 fF on the negative ones. The gate nets carry 24.67 (gqp), 24.66 (gin), 25.81 (gqn) and 25.80 fF
+  (gip). The core bench at tt reads 2.6417 GHz and 89.98 degrees at the tank nodes (`signoff sim
+  signoff/gantank_core.toml core --corner tt`), against 2.6678 GHz and 90.01 degrees for the same deck on
+  the schematic core.
 
 Runs outside CI
 ---------------

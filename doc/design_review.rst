@@ -115,15 +115,17 @@ that run belongs to a later step, the table says so.
        30-minute limit on a busy machine, so the coverage rows gave no value.
      - high
      - Trapezoidal integration at a fixed 10 ps step, tank noise held for 40 ps, one tuning run a code with
-       vtune stepped inside it, and a 45 ns core bench.
+       vtune stepped inside it, and a 45 ns core bench. Then the KLU solver, the quadrature and tuning decks
+       started from the running operating point, and a 150 ns startup deck.
      - CPU time of the clean-clone CI run, in README.
    * - S2
      - quadrature_mismatch read 86.02 to 94.02 degrees, 1 degree inside each limit, before any layout
        asymmetry shifts the mean.
      - medium
-     - Not taken into the design yet. The switching pairs' length mismatch and the buffers' threshold
-       mismatch dominate, and attempt 1 in the design notes brings sigma to 0.80 degrees.
-     - Row quadrature_mismatch, and the open item quadrature_sigma.
+     - The switching pairs' length mismatch and the buffers' threshold mismatch dominated. Switching and
+       coupling pairs are now both 120 um / 0.2 um, the gate resistors 3 um wide and the buffer inputs
+       22 um / 0.3 um, which brings sigma to 0.80 degrees on the schematic.
+     - Row quadrature_mismatch (statistic 3sigma) on the extracted core, with sigma in README.
    * - S3
      - Magic's finger-by-finger netlist leaves as and ad at 0 on fingers whose diffusion it gave to a
        neighbour, and the kit's MOS subcircuit fills them in again, so the drawn core read 6 % low.
@@ -134,5 +136,19 @@ that run belongs to a later step, the table says so.
    * - S4
      - 2 fF added to one tank's two nets moves the Q lag by 0.51 degree.
      - medium
-     - I and Q cores mirrored. The extracted tank nets differ by under 1 fF.
-     - Extracted capacitances in the design notes.
+     - I and Q cores mirrored, and the coupling-gate cross wiring balanced coupling by coupling. The
+       extracted tank nets differ by 0.03 fF or less between I and Q.
+     - Extracted capacitances in the design notes, rows quadrature_typical and core_function.
+   * - S5
+     - The whole circuit with the extracted core ran about 13 times slower than with the schematic core under
+       ngspice's default sparse solver, which would have put every run past the budget.
+     - high
+     - The benches solve with KLU, which reads the same figures. Every row of the sign-off configuration is
+       judged with the extracted core.
+     - CPU time of the clean-clone CI run, in README. The run's cells.spice names the core as extracted.
+   * - S6
+     - Coupling pairs as wide as the switching pairs add their noise to the tank. The Leeson estimate at tt
+       fell from -110.5 to -105.7 dBc/Hz.
+     - low
+     - None. The stretch goal was missed before as well, and the quadrature spread gates the macro.
+     - Row phase_noise (stretch, estimate), noise bench.

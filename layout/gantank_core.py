@@ -4,9 +4,9 @@ import pya
 
 # DEVICE SIZES
 # Widths and lengths in um, as written in the core, bank and varactor netlists.
-SWITCH = dict(w=160, l=0.2, ng=40)        # xsip xsin xsqp xsqn
-COUPLING = dict(w=80, l=0.2, ng=20)       # xcip xcin xcqp xcqn
-GATE_RESISTOR = dict(w=2, l=2.1)          # xrgqp xrgqn xrgin xrgip
+SWITCH = dict(w=120, l=0.2, ng=30)        # xsip xsin xsqp xsqn
+COUPLING = dict(w=120, l=0.2, ng=30)      # xcip xcin xcqp xcqn
+GATE_RESISTOR = dict(w=3, l=2.1)          # xrgqp xrgqn xrgin xrgip
 PRECHARGE_RESISTOR = dict(w=0.5, l=20)    # xrpi xrpq
 PRECHARGE_SWITCH = dict(w=1, l=0.13, ng=1)
 INVERTER_N = dict(w=1, l=0.13, ng=1)
@@ -20,7 +20,7 @@ VARACTOR = dict(w=70, l=0.5, ng=28)
 
 # ARRANGEMENT
 RESISTOR_LEGS = 5                         # series legs of one bank resistor
-PAIR_ORDER = 'ABBACEECABBA'               # A, B switching; C, E coupling
+PAIR_ORDER = 'ABCEECBA'                   # A, B switching; C, E coupling
 VARACTOR_ORDER = 'ABBAABBA'
 BANK_ORDER = ['dummy', 2, 1, 2, 0, 2, 1, 2, 'fixed', 'dummy']
 
@@ -356,9 +356,10 @@ for k, kind in enumerate(order):
     gx, gy = centre(device['pads'][0])
     if gate_net in TANK_Y:
         riser(gx, gy, TANK_Y[gate_net], 'Metal2', 'TopMetal1')
+        pair_risers.append((gx, gate_net))
     else:
         riser(gx, gy, COUPLING_GATE_Y[gate_net[1]], 'Metal2', 'Metal4')
-    pair_risers += [gx, dx]
+    pair_risers.append((dx, drain_net))
     tail_x.append((middle, device['source']))
 
 # tail
@@ -373,14 +374,16 @@ pin_tail = (EDGE_X - 2.0, TAIL_Y[0], EDGE_X, TAIL_Y[1])
 # substrate ties along the row
 line('Metal1', PAIR_Y - 1.55, 0.3, pair_x0 + (len(order) - 1) * PAIR_PITCH + 2.0, 0.7)
 via(SPINE_X, PAIR_Y - 1.55, 'Metal1', 'Metal3')
-line('Metal4', COUPLING_GATE_Y['p'], 0, pair_x0 + 9 * PAIR_PITCH)
-line('Metal4', COUPLING_GATE_Y['n'], 0, pair_x0 + 9 * PAIR_PITCH)
-tank_line('p', 0, pair_x0 + 13 * PAIR_PITCH)
-tank_line('n', 0, pair_x0 + 13 * PAIR_PITCH)
+last_coupling = max(order.rindex('C'), order.rindex('E'))
+line('Metal4', COUPLING_GATE_Y['p'], 0, pair_x0 + (last_coupling + 1) * PAIR_PITCH)
+line('Metal4', COUPLING_GATE_Y['n'], 0, pair_x0 + (last_coupling + 1) * PAIR_PITCH)
+tank_line('p', 0, pair_x0 + (len(order) - 1) * PAIR_PITCH)
+tank_line('n', 0, pair_x0 + (len(order) - 1) * PAIR_PITCH)
 
 # VARACTOR ROW
-# The row is shifted off centre by the least amount that keeps its gate risers clear of
-# those of the pair row, because both land on the same two tank lines.
+# The row is shifted off centre by the least amount that keeps its gate risers clear of the pair
+# risers they meet: those landing on the same tank line and, for the risers down to the p line,
+# those passing it on their way up to the n line.
 varactor_side = segment(VARACTOR, VARACTOR['ng'] // VARACTOR_ORDER.count('A'))
 assert varactor_side['ng'] * VARACTOR_ORDER.count('A') == VARACTOR['ng']
 active = active_width(varactor_side)
@@ -389,7 +392,8 @@ var_centred = TRUNK_X - (len(VARACTOR_ORDER) * VARACTOR_PITCH - 2.1) / 2
 shifts = sorted((snap(0.05 * step) for step in range(-100, 101)), key=abs)
 var_x0 = next(var_centred + shift for shift in shifts
               if all(abs(var_centred + shift + j * VARACTOR_PITCH - 0.555 - other) > 0.9
-                     for j in range(len(VARACTOR_ORDER)) for other in pair_risers))
+                     for j, kind in enumerate(VARACTOR_ORDER)
+                     for other, net in pair_risers if kind == 'A' or net == 'n'))
 for j, kind in enumerate(VARACTOR_ORDER):
     x = var_x0 + j * VARACTOR_PITCH
     device = mos('pmos', x, VARACTOR_Y, flip=True, **varactor_side)
@@ -461,25 +465,38 @@ for y in list(BIT_Y.values()) + list(BANK_VSS_Y) + list(BITN_Y.values()) + [PRE_
 line('Metal4', VTUNE_Y, -GAP, GAP, 0.6)
 
 # COUPLING GATE RESISTORS
-# Each resistor runs across the centre from one core's coupling gate line to the other tank.
-links = [  # y, left (I) target, right (Q) target, left riser x, right riser x
-    (23.0, ('gate', 'p'), ('tank', 'p'), -3.0, 5.4),
-    (26.0, ('gate', 'n'), ('tank', 'n'), -3.8, 4.6),
-    (29.0, ('tank', 'n'), ('gate', 'p'), -4.6, 3.0),
-    (32.0, ('tank', 'p'), ('gate', 'n'), -5.4, 3.8),
+# Each resistor runs across the centre from one core's coupling gate line to the other tank. Of the
+# orders of levels and risers, this one leaves the least difference between the couplings of each
+# net and those of its partner in the other core (ip and qp, in and qn, gqp and gin, gqn and gip).
+links = [  # y, then target and riser x on the I side and on the Q side
+    (18.0, ('gate', 'p', -4.4), ('tank', 'p', 8.4)),
+    (22.0, ('gate', 'n', -6.4), ('tank', 'n', 2.4)),
+    (26.0, ('tank', 'n', -2.4), ('gate', 'p', 4.4)),
+    (30.0, ('tank', 'p', -8.4), ('gate', 'n', 6.4)),
 ]
-for y, left, right, left_x, right_x in links:
+
+# Every riser starts at the foot of the lowest resistor, so that it mirrors its partner's whatever
+# level its resistor sits on. The tank risers end on Metal5 and join TopMetal1 at the core edge,
+# because TopMetal1 pads facing each other across the centre coupled in to qn.
+foot = min(y for y, _, _ in links) + GATE_RESISTOR['w'] / 2
+for y, left, right in links:
     place('rppd', 1.05, y, rotation=90, w=f"{GATE_RESISTOR['w']}u", l=f"{GATE_RESISTOR['l']}u", b=0)
-    for head_x, (kind, name), rx in ((-1.33, left, left_x), (1.33, right, right_x)):
-        via(head_x, y + 1.0, 'Metal1', 'Metal2')
-        box('Metal2', head_x, y + 0.8, rx, y + 1.2)
+    head_y = y + GATE_RESISTOR['w'] / 2
+    for head_x, (kind, name, rx) in ((-1.33, left), (1.33, right)):
         side = -1 if rx < 0 else 1
+        box('Metal1', head_x, head_y - 0.2, rx, head_y + 0.2)
+        via(rx, head_y, 'Metal1', 'Metal3')
         if kind == 'gate':
-            riser(rx, y + 1.0, COUPLING_GATE_Y[name], 'Metal2', 'Metal4')
+            riser(rx, foot, COUPLING_GATE_Y[name], 'Metal3', 'Metal4')
             box('Metal4', side * GAP, COUPLING_GATE_Y[name] - 0.25, rx - side * 0.21, COUPLING_GATE_Y[name] + 0.25)
         else:
-            riser(rx, y + 1.0, TANK_Y[name], 'Metal2', 'TopMetal1')
-            box('TopMetal1', side * GAP, TANK_Y[name] - 0.9, rx - side * 0.82, TANK_Y[name] + 0.9)
+            riser(rx, foot, TANK_Y[name], 'Metal3', 'Metal5')
+            box('Metal5', rx, TANK_Y[name] - 0.31, side * (GAP + 0.6), TANK_Y[name] + 0.31)
+            via(side * (GAP + 0.6), TANK_Y[name], 'Metal5', 'TopMetal1')
+
+# vss shield between the innermost risers, tied below to the bank's vss line
+box('Metal3', -0.16, BANK_VSS_Y[1], 0.16, 43.5)
+via(0.0, BANK_VSS_Y[1], 'Metal3', 'Metal4')
 
 # BAND INVERTERS
 band_pins = []

@@ -5,7 +5,7 @@ xr1 vdd outp vss rppd w=4u l=2.8u b=0
 xr2 vdd outn vss rppd w=4u l=2.8u b=0
 
 * input pair
-* L 0.2 um for offset, W held to 25 fF on the tank
-xm1 outn inp tail vss sg13_lv_nmos w=11u l=0.2u ng=4 as=2.475p ad=1.65p ps=18.3u pd=12.2u
-xm2 outp inn tail vss sg13_lv_nmos w=11u l=0.2u ng=4 as=2.475p ad=1.65p ps=18.3u pd=12.2u
+* 22 um / 0.3 um holds the offset part of the quadrature spread near 0.6 deg
+xm1 outn inp tail vss sg13_lv_nmos w=22u l=0.3u ng=8 as=4.125p ad=3.3p ps=30.5u pd=24.4u
+xm2 outp inn tail vss sg13_lv_nmos w=22u l=0.3u ng=8 as=4.125p ad=3.3p ps=30.5u pd=24.4u
 .ends gantank_buffer

@@ -5,23 +5,26 @@
 
 * SWITCHING PAIRS
 * Wide enough for a start-up margin at ff_hot, code 7. L of 0.2 um for quadrature matching.
-xsip ip in tail_i vss sg13_lv_nmos w=160u l=0.2u ng=40 as=25.2p ad=24p ps=180.6u pd=172u
-xsin in ip tail_i vss sg13_lv_nmos w=160u l=0.2u ng=40 as=25.2p ad=24p ps=180.6u pd=172u
-xsqp qp qn tail_q vss sg13_lv_nmos w=160u l=0.2u ng=40 as=25.2p ad=24p ps=180.6u pd=172u
-xsqn qn qp tail_q vss sg13_lv_nmos w=160u l=0.2u ng=40 as=25.2p ad=24p ps=180.6u pd=172u
+* The coupling pairs are as wide as the switching pairs, which about halves the lag's sensitivity
+* to tank and switch mismatch against a coupling of half the switching width.
+xsip ip in tail_i vss sg13_lv_nmos w=120u l=0.2u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
+xsin in ip tail_i vss sg13_lv_nmos w=120u l=0.2u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
+xsqp qp qn tail_q vss sg13_lv_nmos w=120u l=0.2u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
+xsqn qn qp tail_q vss sg13_lv_nmos w=120u l=0.2u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
 
 * COUPLING PAIRS
-* Half the switching width. I takes Q straight and Q takes I crossed, and the gate resistors
+* I takes Q straight and Q takes I crossed, and the gate resistors
 * delay the coupling by about 25 degrees at mid band (22 to 28 over the range). The lag makes
 * the mode with I leading Q grow faster, so the phase sequence does not depend on the seed.
-xcip ip gqp tail_i vss sg13_lv_nmos w=80u l=0.2u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
-xcin in gqn tail_i vss sg13_lv_nmos w=80u l=0.2u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
-xcqp qp gin tail_q vss sg13_lv_nmos w=80u l=0.2u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
-xcqn qn gip tail_q vss sg13_lv_nmos w=80u l=0.2u ng=20 as=13.2p ad=12p ps=94.6u pd=86u
-xrgqp qp gqp vss rppd w=2u l=2.1u b=0
-xrgqn qn gqn vss rppd w=2u l=2.1u b=0
-xrgin in gin vss rppd w=2u l=2.1u b=0
-xrgip ip gip vss rppd w=2u l=2.1u b=0
+* The gate resistors are 3 um wide for matching, so they keep the RC of the wider gates.
+xcip ip gqp tail_i vss sg13_lv_nmos w=120u l=0.2u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
+xcin in gqn tail_i vss sg13_lv_nmos w=120u l=0.2u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
+xcqp qp gin tail_q vss sg13_lv_nmos w=120u l=0.2u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
+xcqn qn gip tail_q vss sg13_lv_nmos w=120u l=0.2u ng=30 as=19.2p ad=18p ps=137.6u pd=129u
+xrgqp qp gqp vss rppd w=3u l=2.1u b=0
+xrgqn qn gqn vss rppd w=3u l=2.1u b=0
+xrgin in gin vss rppd w=3u l=2.1u b=0
+xrgip ip gip vss rppd w=3u l=2.1u b=0
 
 * PRE-CHARGE
 * About 0.1 mA through one half of each inductor while pre is high. The resistor sits on the

@@ -34,38 +34,40 @@ because its resistors then see 0 V.
 
 ## Results
 
-The whole-circuit rows are judged on the schematic, with estimated wire loads, in the `signoff run
-signoff/gantank.toml` that `.ci/run` made on 2026-12-23 in a clean clone of commit db04501. It ran at the five
-locked corners and at two crossings kept as corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs
-capacitors). The core is drawn, DRC and LVS clean, and its extracted netlist is judged on its own in
-`signoff run signoff/gantank_core.toml` of the same CI run. The whole circuit is not yet simulated with the
-extracted core, because that netlist runs about 13 times slower than the schematic core (the core bench at tt: 225 against 17
-CPU-seconds). The model that the
-model_agreement row needs is not built.
+Every row is judged with the drawn core's extraction in `signoff run signoff/gantank.toml` (`make signoff`,
+2026-12-23, on the sources of the commit that brought this table), at the five locked corners and at two crossings kept as
+corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs capacitors). The bias block and the buffers are not
+drawn, so they are simulated from their netlists with estimated wire loads on the nets between blocks
+(inductor leads, buffer inputs, tail lines), and signoff labels these rows "schematic". Each run's cells.spice
+names gantank_core "extracted by the project". The schematic column comes from `signoff sim
+signoff/gantank.toml BENCH --schematic` runs of every bench at every corner on 2026-12-23, with the netlists of
+the same commit. The model that the model_agreement row needs is not built.
 
-| Row | Limit | Schematic worst | Where | Extracted core | Bench |
-|---|---|---|---|---|---|
-| coverage_low | at most 2.40 GHz | 2.352 GHz | ss_cold | | tuning |
-| coverage_high | at least 2.80 GHz | 2.877 GHz | ff_hot | | tuning |
-| coverage_overlap | at least 25 % | 42.9 % | ss_cold | | tuning |
-| startup_time | at most 150 ns | 79.5 ns | ss_hot | | startup |
-| startup_quadrature | 85 to 95 deg | 89.53 deg | ff_cold_bcs | | startup |
-| quadrature_typical | 88 to 92 deg | 90.00 deg | tt | | quadrature |
-| quadrature_mismatch | mean +- 3 sigma in 85 to 95 deg | 86.02 to 94.02 deg | tt, 30 samples | | quadrature |
-| swing | at least 300 mVpp | 365 mVpp | ss_hot | | startup |
-| power | at most 20 mW | 6.46 mW | tt | | quadrature |
-| powerdown_current | at most 5 uA | 0.78 uA | ff_hot | | powerdown |
-| device_voltage | at most 1.6 V | 1.583 V | ss_cold_1v32 | | startup |
-| function_typical | 2.40 to 2.80 GHz | 2.620 GHz | tt | | quadrature |
-| function | 2.40 to 2.80 GHz | 2.501 to 2.727 GHz | every corner | | quadrature |
-| phase_noise (stretch, estimate) | at most -112 dBc/Hz | -110.5 dBc/Hz | tt | | noise |
-| core_function | 2.40 to 2.80 GHz | | | 2.500 to 2.710 GHz, every corner | core |
-| model_agreement | at most 1 % | not measured | | | model (not built) |
+| Row | Limit | Extracted core, worst | Where | Schematic, worst | Where | Bench |
+|---|---|---|---|---|---|---|
+| coverage_low | at most 2.40 GHz | 2.380 GHz | ss_cold | 2.383 GHz | ss_hot | tuning |
+| coverage_high | at least 2.80 GHz | 2.882 GHz | ff_cold | 2.928 GHz | ff_cold | tuning |
+| coverage_overlap | at least 25 % | 44.0 % | ss_cold | 44.2 % | ss_cold | tuning |
+| startup_time | at most 150 ns | 87.2 ns | ss_hot | 87.8 ns | ss_hot | startup |
+| startup_quadrature | 85 to 95 deg | 89.83 to 90.09 deg | every corner | 89.81 to 90.14 deg | every corner | startup |
+| quadrature_typical | 88 to 92 deg | 89.98 deg | tt | 90.00 deg | tt | quadrature |
+| quadrature_mismatch | mean +- 3 sigma in 85 to 95 deg | 87.48 to 92.66 deg | tt, 30 samples | 87.59 to 92.37 deg | tt, 30 samples | quadrature |
+| swing | at least 300 mVpp | 347 mVpp | ss_hot | 345 mVpp | ss_hot | startup |
+| power | at most 20 mW | 6.54 mW | tt | 6.54 mW | tt | quadrature |
+| powerdown_current | at most 5 uA | 0.77 uA | ff_hot | 0.78 uA | ff_hot | powerdown |
+| device_voltage | at most 1.6 V | 1.520 V | ff_cold_bcs | 1.523 V | ss_cold_1v32 | startup |
+| function_typical | 2.40 to 2.80 GHz | 2.635 GHz | tt | 2.660 GHz | tt | quadrature |
+| function | 2.40 to 2.80 GHz | 2.527 to 2.730 GHz | every corner | 2.544 to 2.763 GHz | every corner | quadrature |
+| phase_noise (stretch, estimate) | at most -112 dBc/Hz | -105.5 dBc/Hz | tt | -105.7 dBc/Hz | tt | noise |
+| core_function | 2.40 to 2.80 GHz | 2.536 to 2.735 GHz | every corner | | | core |
+| model_agreement | at most 1 % | not measured | | not measured | | model (not built) |
 
-The extracted core alone, between its inductor models with bench tails and the buffers as its load, reads
-2.611 GHz at tt, 2.710 at ss_cold, 2.700 at ss_hot, 2.523 at ff_cold and 2.500 at ff_hot (code 3, vtune
-0.6 V). Its extracted tank nets carry 122.2 fF (ip), 124.6 fF (in), 122.9 fF (qp) and 124.9 fF (qn), so the
-I and Q tanks differ by under 1 fF.
+The quadrature spread over the 30 fixed-seed mismatch samples at tt has a sigma of 0.86 degrees with the
+extracted core (0.80 on the schematic). Its tank-node part is 0.51 degrees and the buffers' part
+0.61 degrees. The drawn core alone (`signoff run signoff/gantank_core.toml` of the same day), between
+its inductor models with bench tails and the buffers as its load, reads 2.642 GHz at tt, 2.735 at ss_cold, 2.735 at ss_hot, 2.548 at ff_cold and 2.536 at ff_hot, with a lag of 89.85 to 89.98 degrees at the tank nodes, at code 3, vtune 0.6 V.
+Its extracted tank nets carry 117.41 fF (ip), 117.66 fF (in), 117.38 fF (qp) and 117.66 fF (qn), so the I and
+Q tanks differ by 0.03 fF or less.
 
 The phase-noise figure is a Leeson estimate from `.noise` at the running operating point and counts one tank
 only. ngspice has no periodic noise analysis, so it is no phase-noise simulation. The startup bench adds a seeded
@@ -75,18 +77,19 @@ leave out.
 The powerdown current is the sum of the magnitudes of the currents into vdd, iref, pd, band2..band0 and vtune,
 with the bench reference supply 0.24 V below and 0.12 V above vdd.
 
-The transient benches integrate with the trapezoidal rule at a fixed 10 ps step. At tt, code 3, vtune 0.6 V
-the quadrature bench reads 2.61959 GHz, 0.17 % below a run with half the step (2.62407 GHz), and within
-0.01 % of the gear method at 5 ps that the benches used before.
+The quadrature and tuning benches take their operating point with pd low, the running state after the release,
+with the positive tank nets held 20 mV low as the pre-charge holds them, and let the cores grow from there. The
+startup bench covers the start from pd falling. The transient benches integrate with the trapezoidal rule at a
+fixed 10 ps step and solve with KLU. At tt, code 3, vtune 0.6 V the quadrature bench read 2.61959 GHz on the
+first circuit's schematic, 0.17 % below a run with half the step (2.62407 GHz), and within 0.01 % of the gear
+method at 5 ps that the benches used before. The design notes give each bench change with its figures.
 
 ### Cost
 
-A clean-clone `.ci/run` of commit c91b26c on 2026-12-23, with nothing else running on the 8-core machine, took
-8855 s user and 75 s system time (148.8 CPU-minutes) and 22.8 minutes. The same run of commit db04501, made
-while other simulations shared the machine, took 164 CPU-minutes and 30.5 minutes, so the budget of 150
-CPU-minutes is met only on an idle machine (listed in signoff/pending). The costliest runs, read from the ngspice processes
-of the idle run, were the tuning bench (7.1 to 7.8 CPU-minutes a corner, worst at ff_cold_bcs), the extracted core bench (3.5 to 3.7)
-and the startup bench (4.1 to 4.8). No run passed 10 CPU-minutes.
+The benches' CPU time, read from `signoff sim` runs of 2026-12-23 with four corners at once on the 8-core
+machine, with the extracted core: the whole `signoff run signoff/gantank.toml` took 60.2 CPU-minutes (user) and
+17 minutes, and `signoff run signoff/gantank_core.toml` 1.4 CPU-minutes. On the schematic the tuning bench took
+2.1 CPU-minutes a corner, the startup bench 1.6 to 2.1 and the 37 quadrature runs 15 CPU-seconds each.
 
 Runs outside CI (crossings, band step, pd pulses, pre-charge sweep) are make targets. Their results are in
 doc/runs_outside_ci.rst.
