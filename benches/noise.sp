@@ -1,8 +1,9 @@
 gantank noise: Leeson estimate at 1 MHz offset, code 4 at vtune 0.6 V (about 2.5 GHz), from .noise of the tank and active devices
 .include ../netlist/gantank.spice
 .include fixture.spice
-.option method=gear reltol=1e-4
-.param code=4 tune=0.6 pdlevel=1
+* .noise refuses KLU, so this deck keeps the default solver and a short transient.
+.option method=trap reltol=1e-4
+.param code=4 tune=0.6
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -11,7 +12,7 @@ xref irefm vref 0 bench_iref
 viref irefm iref 0
 
 * CONTROLS
-vpd pdsrc 0 pwl(0 {vdd*pdlevel} 10n {vdd*pdlevel} 10.1n 0)
+vpd pdsrc 0 0
 rpd pdsrc pd 1k
 vb2 b2src 0 {vdd*floor(code/4)}
 rb2 b2src band2 1k
@@ -26,6 +27,10 @@ xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
+* SEED
+* pd is low for the operating point, and the positive tank nets are held 20 mV low for it.
+.ic v(xdut.ip)={vdd-0.02} v(xdut.qp)={vdd-0.02}
+
 * test current across the I tank, zero in transient and at DC
 iinj xdut.in xdut.ip dc 0 ac 1
 
@@ -37,20 +42,19 @@ itest 0 rnoise dc 0 ac 1
 .control
 * steady amplitude and frequency of the I tank
 save v(xdut.ip) v(xdut.in) v(tempnode)
-tran 5p 150n 0 5p
+tran 10p 50n 0 10p
 let kelvin = v(tempnode)[0] + 273.15
 set kelvin_value = "$&kelvin"
 let vtank = v(xdut.ip) - v(xdut.in)
-meas tran vtop max vtank from=120n to=150n
-meas tran vbottom min vtank from=120n to=150n
-meas tran period40 trig vtank val=0 td=110n rise=1 targ vtank val=0 td=110n rise=41
+meas tran vtop max vtank from=30n to=50n
+meas tran vbottom min vtank from=30n to=50n
+meas tran period40 trig vtank val=0 td=30n rise=1 targ vtank val=0 td=30n rise=41
 let amplitude = (vtop - vbottom)/2
 let f0 = 40/period40
 set amplitude_value = "$&amplitude"
 set f0_value = "$&f0"
 
-* noise current across the I tank at the running operating point (pd low at DC)
-alterparam pdlevel=0
+* noise current across the I tank at the running operating point
 reset
 noise v(xdut.ip, xdut.in) iinj lin 1 $f0_value $f0_value
 set inoise_value = "$&inoise_spectrum"

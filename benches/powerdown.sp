@@ -1,7 +1,7 @@
 gantank powerdown: pd held high, codes 0 and 7, bench reference supply below and above vdd
 .include ../netlist/gantank.spice
 .include fixture.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .param code=0 refstep=-0.24
 
 * SUPPLIES

@@ -139,6 +139,14 @@ measurements, again in plain ngspice and `signoff sim` runs of 2026-12-23, found
   move was code 7 at ss_hot, 2.3782 against 2.3799 GHz).
 - The startup deck stops at 150 ns instead of 180 ns. At ss_hot, ff_cold_bcs and ss_cold_1v32 every figure
   stayed within 0.04 % and 0.01 degree of the 180 ns run.
+- ngspice refuses .noise with KLU, so the noise deck kept the default solver, and with the extracted core
+  its 150 ns gear transient at 5 ps took 587 s in the clean-clone CI run of commit 82b0775. It now starts
+  from the running operating point like the quadrature deck and integrates 50 ns with the trapezoidal rule
+  at 10 ps, measuring from 30 to 50 ns. In plain ngspice runs of that CI run's deck at tt it read
+  -105.545 against -105.531 dBc/Hz, 2.55659 against 2.55675 GHz and 377.1 against 376.2 mV of tank
+  amplitude, and `signoff sim signoff/gantank.toml noise` took 169 CPU-seconds.
+- The powerdown deck solves with KLU. At ff_hot it read the same 0.77291 uA in 29 CPU-seconds, where the
+  CI run of commit 82b0775 took 199 s.
 
 Quadrature under mismatch
 -------------------------
