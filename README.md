@@ -34,8 +34,8 @@ because its resistors then see 0 V.
 
 ## Results
 
-Every row is judged with the drawn core's extraction in `signoff run signoff/gantank.toml` (`make signoff`,
-2026-12-23, on the sources of the commit that brought this table), at the five locked corners and at two crossings kept as
+Every row is judged with the drawn core's extraction in the `signoff run signoff/gantank.toml` that `.ci/run`
+made on 2026-12-23 in a clean clone of commit ade75fa, at the five locked corners and at two crossings kept as
 corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs capacitors). The bias block and the buffers are not
 drawn, so they are simulated from their netlists with estimated wire loads on the nets between blocks
 (inductor leads, buffer inputs, tail lines), and signoff labels these rows "schematic". Each run's cells.spice
@@ -64,8 +64,10 @@ the same commit. The model that the model_agreement row needs is not built.
 
 The quadrature spread over the 30 fixed-seed mismatch samples at tt has a sigma of 0.86 degrees with the
 extracted core (0.80 on the schematic). Its tank-node part is 0.51 degrees and the buffers' part
-0.61 degrees. The drawn core alone (`signoff run signoff/gantank_core.toml` of the same day), between
-its inductor models with bench tails and the buffers as its load, reads 2.642 GHz at tt, 2.735 at ss_cold, 2.735 at ss_hot, 2.548 at ff_cold and 2.536 at ff_hot, with a lag of 89.85 to 89.98 degrees at the tank nodes, at code 3, vtune 0.6 V.
+0.61 degrees. The drawn core alone (`signoff run signoff/gantank_core.toml`, same CI run, SIGNOFF PASS), between
+its inductor models with bench tails and the buffers as its load, reads 2.642 GHz at tt, 2.735 at ss_cold,
+2.735 at ss_hot, 2.548 at ff_cold and 2.536 at ff_hot, with a lag of 89.85 to 89.98 degrees at the tank
+nodes, at code 3, vtune 0.6 V.
 Its extracted tank nets carry 117.41 fF (ip), 117.66 fF (in), 117.38 fF (qp) and 117.66 fF (qn), so the I and
 Q tanks differ by 0.03 fF or less.
 
@@ -77,19 +79,22 @@ leave out.
 The powerdown current is the sum of the magnitudes of the currents into vdd, iref, pd, band2..band0 and vtune,
 with the bench reference supply 0.24 V below and 0.12 V above vdd.
 
-The quadrature and tuning benches take their operating point with pd low, the running state after the release,
+The quadrature, tuning and noise benches take their operating point with pd low, the running state after the release,
 with the positive tank nets held 20 mV low as the pre-charge holds them, and let the cores grow from there. The
 startup bench covers the start from pd falling. The transient benches integrate with the trapezoidal rule at a
-fixed 10 ps step and solve with KLU. At tt, code 3, vtune 0.6 V the quadrature bench read 2.61959 GHz on the
+fixed 10 ps step and solve with KLU, except the noise bench, since ngspice refuses .noise with KLU. At tt, code 3, vtune 0.6 V the quadrature bench read 2.61959 GHz on the
 first circuit's schematic, 0.17 % below a run with half the step (2.62407 GHz), and within 0.01 % of the gear
 method at 5 ps that the benches used before. The design notes give each bench change with its figures.
 
 ### Cost
 
-The benches' CPU time, read from `signoff sim` runs of 2026-12-23 with four corners at once on the 8-core
-machine, with the extracted core: the whole `signoff run signoff/gantank.toml` took 60.2 CPU-minutes (user) and
-17 minutes, and `signoff run signoff/gantank_core.toml` 1.4 CPU-minutes. On the schematic the tuning bench took
-2.1 CPU-minutes a corner, the startup bench 1.6 to 2.1 and the 37 quadrature runs 15 CPU-seconds each.
+The clean-clone `.ci/run` of commit ade75fa on 2026-12-23 took 3765 s user and 64 s system time (63.8
+CPU-minutes) and 11.7 minutes on the otherwise idle 8-core machine, against the budget of 150 CPU-minutes.
+Each simulation is one single-threaded ngspice process, so its CPU time is at most its wall time, which the
+run folders give. The longest runs were the startup bench at ff_cold_bcs and ss_cold_1v32 (188 and 187 s), the
+tuning bench at ss_cold_1v32 and ff_cold (186 s each) and the noise bench at tt (185 s), with the runs
+sharing the cores, so no run came near 10 CPU-minutes. The drawn core's own configuration took 21 s for its
+five core benches.
 
 Runs outside CI (crossings, band step, pd pulses, pre-charge sweep) are make targets. Their results are in
 doc/runs_outside_ci.rst.
