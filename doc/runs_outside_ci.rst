@@ -7,7 +7,8 @@ make target, and each target can be run again as the circuit changes. The figure
 with the kit's models through `signoff sim`, seed 1, on 2026-12-23, for the design with pairs of
 120 um / 0.2 um. The crossings, band step and pd pulses simulate the drawn core's merged extraction with the
 bias block and buffers from their netlists, as the sign-off configuration does. The pre-charge sweep changes
-devices of the core, so it runs on the schematic with estimated wire loads (gantank_wires). The same runs of
+devices of the core, so it runs on the schematic with estimated wire loads (gantank_wires). Those estimates
+now cover only the nets outside the drawn core, so the sweep carries no wiring inside the core. The same runs of
 the first circuit (pairs of 160 um and 80 um, schematic only) also met every row, with the exception of the
 slowest pre edge below.
 

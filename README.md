@@ -41,7 +41,8 @@ drawn, so they are simulated from their netlists with estimated wire loads on th
 (inductor leads, buffer inputs, tail lines), and signoff labels these rows "schematic". Each run's cells.spice
 names gantank_core "extracted by the project". The schematic column comes from `signoff sim
 signoff/gantank.toml BENCH --schematic` runs of every bench at every corner on 2026-12-23, with the netlists of
-the same commit. The model that the model_agreement row needs is not built.
+the same commit. Its wire estimates cover only the nets outside the drawn core, so it carries no wiring inside
+the core and reads about 1 % higher in frequency than the extracted column. The model that the model_agreement row needs is not built.
 
 | Row | Limit | Extracted core, worst | Where | Schematic, worst | Where | Bench |
 |---|---|---|---|---|---|---|
