@@ -29,7 +29,12 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/gds/gantank_core.gds
 
-.PHONY: gds extract layout_png
+.PHONY: gds extract layout_png model_tb
+
+model_tb:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/gantank_tb.vvp model/gantank.sv model/gantank_tb.sv
+	vvp -n build/model/gantank_tb.vvp
 
 gds:
 	mkdir -p $(dir $(GDS))

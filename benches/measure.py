@@ -1,4 +1,5 @@
 import itertools
+import math
 import os
 import re
 from pathlib import Path
@@ -212,6 +213,39 @@ def fall_time(time, signal, start, high=0.9, low=0.1):
     start_fall = time[first] + (signal[first] - high * peak) / (signal[first] - signal[first + 1]) * (time[first + 1] - time[first])
     end_fall = time[last - 1] + (signal[last - 1] - low * peak) / (signal[last - 1] - signal[last]) * (time[last] - time[last - 1])
     return end_fall - start_fall
+
+
+def phasor(time, signal, frequency, start, stop):
+    """Complex amplitude of the signal at the frequency, over the whole periods between start and stop."""
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 1:
+        raise MeasureError(f"no whole period of {frequency:.4g} Hz between {start:.4g} s and {stop:.4g} s")
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"{start:.4g} s to {stop:.4g} s runs outside the data, {time[0]:.4g} s to {time[-1]:.4g} s")
+    inside = window(time, start, stop)
+    if inside.sum() < 8 * periods:
+        raise MeasureError(f"{inside.sum()} points for {periods} periods, too few to resolve the fundamental")
+    grid = np.linspace(start, stop, 64 * periods + 1)
+    values = np.interp(grid, time, signal) * np.exp(-2j * np.pi * frequency * grid)
+    return 2 * np.trapezoid(values, grid) / (stop - start)
+
+
+def growth(times, peaks, release, final, low=0.05, high=0.8):
+    """Growth rate and seed of an envelope that follows final / sqrt(1 + (final**2 / seed**2 - 1) exp(-2 rate t)).
+
+    That form makes log((final / peak)**2 - 1) a straight line in the time t since the release, so the fit
+    takes the cycles between low and high shares of the final amplitude.
+    """
+    if final <= 0:
+        raise MeasureError("final amplitude is not positive")
+    chosen = (times > release) & (peaks > low * final) & (peaks < high * final)
+    if chosen.sum() < 4:
+        raise MeasureError(f"{chosen.sum()} cycles between {low:.0%} and {high:.0%} of the final amplitude, 4 needed")
+    slope, intercept = np.polyfit(times[chosen] - release, np.log((final / peaks[chosen]) ** 2 - 1), 1)
+    if slope >= 0:
+        raise MeasureError("the envelope does not grow")
+    return -slope / 2, final / math.sqrt(math.exp(intercept) + 1)
 
 
 def least_overlap_pct(bands):

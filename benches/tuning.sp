@@ -20,7 +20,7 @@ rb1 b1src band1 1k
 vb0 b0src 0 {vdd*(code-2*floor(code/2))}
 rb0 b0src band0 1k
 * vtune steps once the low end is measured
-vtn tunesrc 0 pwl(0 0.1 35n 0.1 36n 1.1)
+vtn tunesrc 0 pwl(0 0.1 25n 0.1 26n 1.1)
 rtn tunesrc vtune 1k
 
 xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
@@ -38,7 +38,7 @@ while k < 8
   alterparam code = $&k
   set kk = "$&k"
   reset
-  tran 10p 55n 0 10p
+  tran 10p 40n 0 10p
   write tuning_c{$kk}.raw v(outip) v(outin)
   let k = k + 1
 end

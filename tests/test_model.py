@@ -1,0 +1,221 @@
+import cmath
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+
+from test_measure import uneven_time  # noqa: E402
+
+MeasureError = measure.MeasureError
+ModelError = model.ModelError
+ICARUS = shutil.which("iverilog") and shutil.which("vvp")
+
+
+# FUNDAMENTAL
+
+def test_phasor_gives_amplitude_and_phase():
+    time = uneven_time(6e-9, 2e-12)
+    signal = 0.3 * np.cos(2 * np.pi * 2.6e9 * time + math.radians(30)) + 0.1 * np.cos(2 * np.pi * 7.8e9 * time) + 1.2
+    value = measure.phasor(time, signal, 2.6e9, 1e-9, 5e-9)
+    assert abs(value) == pytest.approx(0.3, rel=2e-3)
+    assert math.degrees(cmath.phase(value)) == pytest.approx(30, abs=0.2)
+
+
+def test_phasor_of_a_lagging_wave_has_negative_phase():
+    time = uneven_time(6e-9, 2e-12, seed=3)
+    value = measure.phasor(time, np.sin(2 * np.pi * 2.6e9 * time), 2.6e9, 1e-9, 5e-9)
+    assert math.degrees(cmath.phase(value)) == pytest.approx(-90, abs=0.2)
+
+
+def test_phasor_needs_a_whole_period():
+    time = uneven_time(6e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        measure.phasor(time, np.sin(time), 2.6e9, 1e-9, 1.2e-9)
+
+
+def test_phasor_needs_the_window_inside_the_data():
+    time = uneven_time(6e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        measure.phasor(time, np.sin(2 * np.pi * 2.6e9 * time), 2.6e9, 4e-9, 8e-9)
+
+
+def test_phasor_needs_points():
+    time = np.linspace(0, 6e-9, 20)
+    with pytest.raises(MeasureError):
+        measure.phasor(time, np.sin(2 * np.pi * 2.6e9 * time), 2.6e9, 1e-9, 5e-9)
+
+
+# ENVELOPE GROWTH
+
+def van_der_pol(time, final, seed, rate):
+    return final / np.sqrt(1 + ((final / seed) ** 2 - 1) * np.exp(-2 * rate * time))
+
+
+def test_growth_returns_rate_and_seed():
+    times = np.arange(0, 40e-9, 0.38e-9) + 5e-9
+    peaks = van_der_pol(times - 5e-9, 0.26, 4e-3, 0.4e9)
+    rate, seed = measure.growth(times, peaks, 5e-9, 0.26)
+    assert rate == pytest.approx(0.4e9, rel=1e-3)
+    assert seed == pytest.approx(4e-3, rel=1e-2)
+
+
+def test_growth_doubles_with_a_faster_envelope():
+    times = np.arange(0, 40e-9, 0.38e-9)
+    slow = measure.growth(times, van_der_pol(times, 0.26, 4e-3, 0.3e9), 0.0, 0.26)[0]
+    fast = measure.growth(times, van_der_pol(times, 0.26, 4e-3, 0.6e9), 0.0, 0.26)[0]
+    assert fast / slow == pytest.approx(2, rel=2e-2)
+
+
+def test_growth_refuses_a_flat_envelope():
+    times = np.arange(0, 40e-9, 0.38e-9)
+    with pytest.raises(MeasureError):
+        measure.growth(times, np.full(len(times), 0.1), 0.0, 0.26)
+
+
+def test_growth_refuses_a_falling_envelope():
+    times = np.arange(0, 40e-9, 0.38e-9)
+    peaks = van_der_pol(times, 0.26, 4e-3, 0.4e9)[::-1].copy()
+    with pytest.raises(MeasureError):
+        measure.growth(times, peaks, 0.0, 0.26)
+
+
+# INDUCTOR
+
+def test_inductor_parameters_from_admittances():
+    resistance, inductance, winding = 6.54, 4e-9, 10e-15
+    low, high = 2 * math.pi * 100e6, 2 * math.pi * 2.6e9
+    admittance = lambda omega: 1 / complex(resistance, omega * inductance) + 1j * omega * winding  # noqa: E731
+    found = model.inductor_parameters(admittance(low), low, admittance(high), high)
+    assert found["INDUCTOR_RESISTANCE"] == pytest.approx(resistance, rel=1e-3)
+    assert found["INDUCTANCE"] == pytest.approx(inductance, rel=1e-3)
+    assert found["INDUCTOR_CAPACITANCE"] == pytest.approx(winding, rel=2e-2)
+
+
+def test_inductor_with_a_negative_resistance_fails():
+    with pytest.raises(ModelError):
+        model.inductor_parameters(complex(-0.1, -0.05), 1e9, complex(1e-3, -1e-2), 1e10)
+
+
+# TANK ADMITTANCES
+
+OMEGA = 2 * math.pi * 2.6e9
+
+
+def admittances(capacitance, transconductance, delay, swapped=False):
+    susceptance = transconductance * math.cos(math.atan(OMEGA * delay))
+    conductance = transconductance * math.sin(math.atan(OMEGA * delay))
+    lag = complex(-1.6e-3 + conductance, OMEGA * capacitance - susceptance)
+    lead = complex(-1.6e-3 - conductance, OMEGA * capacitance + susceptance)
+    return {"i": lag, "q": lead if swapped else lag}, {"i": lead, "q": lag if swapped else lead}
+
+
+def test_tank_figures_recover_capacitance_and_coupling():
+    capacitance, transconductance, delay = model.tank_figures(*admittances(1.08e-12, 1.8e-3, 30e-12), OMEGA)
+    assert capacitance == pytest.approx(1.08e-12, rel=1e-6)
+    assert transconductance == pytest.approx(1.8e-3, rel=1e-6)
+    assert delay == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_tank_figures_take_the_coupling_by_size():
+    # a reversed cross in one core turns its coupling the other way; the model keeps the healthy lock
+    healthy = model.tank_figures(*admittances(1.08e-12, 1.8e-3, 30e-12), OMEGA)
+    reversed_cross = model.tank_figures(*admittances(1.08e-12, 1.8e-3, 30e-12, swapped=True), OMEGA)
+    assert reversed_cross == pytest.approx(healthy, rel=1e-6)
+
+
+def test_tank_figures_without_coupling_fail():
+    lag = {"i": complex(-1e-3, 1e-2), "q": complex(-1e-3, 1e-2)}
+    with pytest.raises(ModelError):
+        model.tank_figures(lag, dict(lag), OMEGA)
+
+
+# COMPARISON
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_comparison_picks_the_largest_error_by_size(order):
+    transistors = {0: (2.70e9, 2.90e9), 1: (2.60e9, 2.80e9)}
+    model_points = {(0, 0.1): (2.70e9 * 1.004,), (0, 1.1): (2.90e9 * 0.992,), (1, 0.1): (2.60e9,), (1, 1.1): (2.80e9 * 1.001,)}
+    ordered = dict(list(transistors.items())[::order])
+    rows, worst = model.comparison(model_points, ordered)
+    assert worst == pytest.approx(0.8, rel=1e-6)
+    assert {(row[0], row[1]): round(row[4], 6) for row in rows}[0, "hi"] == pytest.approx(-0.8)
+
+
+def test_tuning_windows_from_the_configuration(tmp_path):
+    assert model.tuning_windows() == ((17e-9, 25e-9), (32e-9, 40e-9))
+    config = tmp_path / "broken.toml"
+    config.write_text('[[bench]]\nname = "tuning"\npost = "python3 benches/post_tuning.py --low 17e-9"\n')
+    with pytest.raises(ModelError):
+        model.tuning_windows(config)
+
+
+def test_printed_needs_exactly_one_line():
+    assert model.printed("a = 1\nb = 2.5\n", "b") == 2.5
+    with pytest.raises(ModelError):
+        model.printed("a = 1\n", "b")
+    with pytest.raises(ModelError):
+        model.printed("b = 1\nb = 2\n", "b")
+    with pytest.raises(ValueError):
+        model.printed("b = garbled\n", "b")
+
+
+def test_environment_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(ModelError):
+        model.environment()
+
+
+def test_ngspice_error_fails_the_run(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nr1 a 0 1k\nx1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ModelError):
+        model.ngspice(deck, [])
+
+
+def test_ngspice_missing_output_fails_the_run(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "quiet.sp"
+    deck.write_text("quiet deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    model.ngspice(deck, [])
+    with pytest.raises(ModelError):
+        model.ngspice(deck, ["quiet.raw"])
+
+
+# MODEL IN ICARUS
+
+def test_testbench_passes():
+    if not ICARUS:
+        pytest.fail("Icarus Verilog is not installed")
+    result = subprocess.run(["make", "-s", "model_tb"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "gantank_tb: PASS" in result.stdout
+    assert result.stdout.count("gantank: input out of range or unknown") == 5
+
+
+def test_model_points_with_plan_values(tmp_path):
+    if not ICARUS:
+        pytest.fail("Icarus Verilog is not installed")
+    model.write_parameters(tmp_path, {"INDUCTANCE": 4e-9}, 1.2, 27.0)
+    points = model.model_points(tmp_path)
+    assert len(points) == 8 * (model.TUNE_STEPS + 1)
+    for code in range(8):
+        assert points[code, 0.1][0] < points[code, 0.6][0] < points[code, 1.1][0]
+    for code in range(7):
+        assert points[code + 1, 0.6][0] < points[code, 0.6][0]
+
+    # the quadrature lock sits above the tank's own resonance
+    assert all(values[0] > values[1] for values in points.values())
