@@ -36,9 +36,12 @@ model_tb:
 	iverilog -g2012 -o build/model/gantank_tb.vvp model/gantank.sv model/gantank_tb.sv
 	vvp -n build/model/gantank_tb.vvp
 
+# The kit's PCell library writes its preprocessed code under a fixed name in the temporary folder and
+# removes it after use, so builds that run side by side (the planted faults) each get a folder of their own.
 gds:
 	mkdir -p $(dir $(GDS))
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/gantank_core.py -rd output=$(GDS)
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/gantank_core.py -rd output=$(GDS); \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # Magic writes each finger as a device of its own and leaves as and ad at 0 on the fingers whose shared
 # diffusion went to a neighbour, where the kit's MOS subcircuit then computes its own areas. The fingers

@@ -29,8 +29,7 @@ AMPLITUDE_STEP = 1.25
 SUPPLY_STEP = 0.06
 TEMPERATURE_STEP = 20.0
 BIAS_SAMPLES = (145e-9, 195e-9)               # band2 low, then high
-STARTUP_RELEASE = 5.05e-9
-STARTUP_WINDOW = (35e-9, 45e-9)
+STARTUP_WINDOW = (95e-9, 115e-9)             # steady, for the reference frequency
 TUNE_STEPS = 20                               # model points 0.05 V apart
 
 NGSPICE_FAILURES = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|doAnalyses", re.IGNORECASE | re.MULTILINE)
@@ -150,9 +149,11 @@ def startup(folder, header, netlist):
     waves = measure.read_raw(folder / "startup.raw")
     time = measure.vector(waves, "time")
     signal = measure.differential(waves, "v(ip)", "v(in)")
+    pd_fall = measure.falling_edge(time, measure.vector(waves, "v(pd)"), 0.0)
+    release = measure.falling_edge(time, measure.vector(waves, "v(pre)"), pd_fall)
     times, peaks = measure.envelope(time, signal)
     final = measure.final_amplitude(times, peaks, time)
-    rate, seed = measure.growth(times, peaks, STARTUP_RELEASE, final)
+    rate, seed = measure.growth(times, peaks, release, final)
     return {"FINAL_AMPLITUDE": final, "REFERENCE_FREQUENCY": measure.frequency(time, signal, *STARTUP_WINDOW),
             "SEED_AMPLITUDE": seed, "GROWTH_RATE": rate}
 
@@ -266,14 +267,17 @@ def model_points(folder):
     (folder / "model_points.log").write_text(result.stdout + result.stderr)
     if re.search(r"error|warning", result.stdout + result.stderr, re.IGNORECASE):
         raise ModelError("the model reported an error; see model_points.log")
-    points = {}
+    points, startups = {}, {}
     for line in result.stdout.splitlines():
-        if line.startswith("point "):
-            code, tune, measured, computed, resonance, amplitude = line.split()[1:]
+        words = line.split()
+        if words[:1] == ["point"]:
+            code, tune, measured, computed, resonance, amplitude = words[1:]
             points[int(code), round(float(tune), 4)] = (float(measured), float(resonance), float(amplitude))
-    if len(points) != 8 * (TUNE_STEPS + 1):
-        raise ModelError(f"the model gave {len(points)} points, {8 * (TUNE_STEPS + 1)} expected")
-    return points
+        elif words[:1] == ["startup"]:
+            startups[int(words[1]), round(float(words[2]), 4)] = float(words[3])
+    if len(points) != 8 * (TUNE_STEPS + 1) or len(startups) != 2:
+        raise ModelError(f"the model gave {len(points)} points and {len(startups)} start-ups, {8 * (TUNE_STEPS + 1)} and 2 expected")
+    return points, startups
 
 
 # TRANSISTORS
@@ -363,12 +367,14 @@ def main():
                                       parameters["FINAL_AMPLITUDE"]))
     parameters.update({"CHARACTERISED_VDD": vdd, "CHARACTERISED_TEMPERATURE": temperature})
     write_parameters(folder, parameters, vdd, temperature)
-    model = model_points(folder)
+    model, startups = model_points(folder)
 
     transistors = transistor_points(folder, header, netlist)
     rows, worst = comparison(model, transistors)
     write_tables(folder, parameters, model, rows)
     print(report(parameters, model, rows, worst))
+    print("\n".join(f"model_startup_c{code}_{'lo' if tune == TUNE_POINTS[0] else 'hi'}_ns = {value * 1e9:.4g}"
+                    for (code, tune), value in startups.items()))
 
 
 if __name__ == "__main__":

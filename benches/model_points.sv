@@ -20,8 +20,21 @@ module model_points;
 
   gantank #(`GANTANK_PARAMETERS) dut (.*);
 
-  initial begin
+  task automatic startup(input logic [2:0] code, input real tune);
+    realtime fall;
+    pd = 1'b1;
+    band = code;
+    vtune = tune;
     #1000 pd = 1'b0;
+    fall = $realtime;
+    do @(amplitude); while (!(frequency > 0.0 && amplitude >= 0.9 * dut.final_value));
+    $display("startup %0d %.4f %.6e", code, tune, ($realtime - fall) * 1.0e-12);
+  endtask
+
+  initial begin
+    // start-up from pd falling, at the band edges that the startup bench runs
+    startup(3'd7, 0.1);
+    startup(3'd0, 1.1);
     @(posedge outip);
 
     for (int code = 0; code < 8; code++) begin

@@ -1,4 +1,4 @@
-gantank model block run: the core from the pre-charge release, code 3, vtune 0.6 V
+gantank model block run: the core and the bias block from pd falling, code 3, vtune 0.6 V
 .include $ROOT/netlist/gantank_inductor.spice
 .include $ROOT/netlist/gantank_wires.spice
 .include $ROOT/benches/fixture.spice
@@ -11,10 +11,8 @@ xref irefm vref 0 bench_iref
 viref irefm iref 0
 
 * CONTROLS
-* pd is low for the operating point, so the tails run, and pre holds the seed until 5 ns.
-vpd pd 0 0
-vpre presrc 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
-rpre presrc pre 100
+vpd pdsrc 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+rpd pdsrc pd 1k
 vb2 b2src 0 0
 rb2 b2src band2 1k
 vb1 b1src 0 {vdd}
@@ -25,20 +23,19 @@ vtn tunesrc 0 0.6
 rtn tunesrc vtune 1k
 
 * BLOCKS
-* The bias block's own pre-charge output is left open, so the source above releases the seed.
 xli ip in vdd 0 gantank_inductor
 xlq qp qn vdd 0 gantank_inductor
 xcore ip in qp qn tail_i tail_q pre band2 band1 band0 vtune vdd 0 gantank_core
 xwires ip in qp qn tail_i tail_q 0 gantank_wires
-xbias iref pd band2 tail_i tail_q btail_i btail_q pre_open vdd 0 gantank_bias
+xbias iref pd band2 tail_i tail_q btail_i btail_q pre vdd 0 gantank_bias
 xbufi ip in outip outin btail_i vdd 0 gantank_buffer
 xbufq qp qn outqp outqn btail_q vdd 0 gantank_buffer
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
 .control
-save v(ip) v(in) v(qp) v(qn)
-tran 10p 45n 0 10p
+save v(ip) v(in) v(qp) v(qn) v(pd) v(pre)
+tran 10p 115n 0 10p
 write startup.raw
 .endc
 .end

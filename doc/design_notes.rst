@@ -137,6 +137,10 @@ measurements, again in plain ngspice and `signoff sim` runs of 2026-12-23, found
 - The tuning deck measures the low end from 25 to 35 ns and the high end from 45 to 55 ns, with vtune
   stepped at 35 ns. At tt and ss_hot its 16 frequencies were within 0.07 % of the old deck (the largest
   move was code 7 at ss_hot, 2.3782 against 2.3799 GHz).
+- With the model bench running the same 16 points at every corner, the tuning deck was cut again to 40 ns a
+  code, with vtune stepped at 25 ns and the ends measured from 17 to 25 ns and from 32 to 40 ns. At tt its 16
+  frequencies matched the 55 ns deck to 5 digits (2.7536 to 2.2761 GHz at vtune 0.1 V, 2.9583 to 2.3852 GHz
+  at 1.1 V), and at ss_hot code 7 at vtune 0.1 V read 2.37888 GHz against 2.379 GHz in the CI run of ade75fa.
 - The startup deck stops at 150 ns instead of 180 ns. At ss_hot, ff_cold_bcs and ss_cold_1v32 every figure
   stayed within 0.04 % and 0.01 degree of the 180 ns run.
 - ngspice refuses .noise with KLU, so the noise deck kept the default solver, and with the extracted core
@@ -147,6 +151,37 @@ measurements, again in plain ngspice and `signoff sim` runs of 2026-12-23, found
   amplitude, and `signoff sim signoff/gantank.toml noise` took 169 CPU-seconds.
 - The powerdown deck solves with KLU. At ff_hot it read the same 0.77291 uA in 29 CPU-seconds, where the
   CI run of commit 82b0775 took 199 s.
+
+Model
+-----
+
+The model's frequency comes from the tank's phase condition with the coupling current in quadrature, and
+its parameters from driven block runs (README.md, Model). These points came up while it was built, in
+`signoff sim signoff/gantank.toml model` runs and plain ngspice runs of the same decks, with the extracted
+core.
+
+- The first driven runs held the Q tank at vdd and drove the I tank alone. At code 3, vtune 0.1 V, tt that
+  read 1073.9 fF, against 1080.2 fF from the mean of the runs with Q held behind and ahead of I, because the
+  shared tail then carries a different waveform. The bench takes the mean of the two quadrature drives.
+- The coupling susceptance varies across the band. At tt, driven at each point's own frequency and
+  amplitude, it was 1.655 mS at code 3, vtune 0.1 V and 1.344 mS at code 0, vtune 1.1 V. Taking the first
+  for both would put code 0 at vtune 1.1 V about 1 % high by the phase condition. The model therefore takes
+  a transconductance and a delay (1.83 mS and 30.2 ps at the first point, 1.55 mS and 31.0 ps at the
+  second), scales the transconductance with the amplitude, and gets the susceptance at each frequency from
+  the delay.
+- A first driven run at code 7 read 1225 and 1156 fF for the I and Q tanks from cycles 4 to 10 of a 4 ns run
+  at 2.276 GHz, and 1189.8 and 1191.6 fF from cycles 10 to 20 of a 10 ns run. The cause was not found. The
+  bench drives codes 0 to 4 only, at 2.6 GHz, where cycles 1 to 5 read within 0.03 fF of cycles 4 to 10 and
+  the two tanks agree within 0.01 fF at tt, ss_cold and ff_hot.
+- The first model timed the release in a process of its own. At pd falling the oscillation loop could run
+  before it and see the old release time, so the outputs moved at once. The testbench caught it, and the
+  release is now timed inside the oscillation loop.
+- The fundamental of a run shorter than its window was taken over values held past the last point. The
+  measurement now fails when its window leaves the data.
+- The model reads 0.2 to 0.6 % above the transistors at most points. The transistor side carries most of it,
+  since at tt the 10 ps step reads 0.13 to 0.22 % below a 5 ps step at codes 0 and 7. Against the 5 ps
+  points the model is within 0.38 %. The rest is left to the large-signal effects that a sine drive
+  leaves out, the harmonics of the tank voltage among them.
 
 Quadrature under mismatch
 -------------------------

@@ -91,9 +91,9 @@ that run belongs to a later step, the table says so.
        30 fF more than estimated on a 0.76 pF tank would lose about 2 % at the top of the band and still pass
        every row of kind models.
      - high
-     - Not built yet. The drawn core gets its own configuration of kind analog with those rows, whose limits
-       file is locked when drawing starts.
-     - Pending until the core is drawn.
+     - The drawn core has its own configuration of kind analog with the row core_function, and every row of
+       the sign-off configuration, model_agreement included, is judged with the core's merged extraction.
+     - signoff/gantank_core.toml and signoff/gantank.toml; the run's cells.spice names the core as extracted.
    * - N3
      - ff_hot, vdd 1.32 V, reference supply 1.20 V: parking iref at vdd drives the bench mirror's drain above
        its source and tens of uA flow between the supplies. Summed with sign, the two currents cancel and the
@@ -152,3 +152,11 @@ that run belongs to a later step, the table says so.
      - low
      - None. The stretch goal was missed before as well, and the quadrature spread gates the macro.
      - Row phase_noise (stretch, estimate), noise bench.
+   * - S7
+     - A model whose coupling offset came from the frequency of the coupled cores would follow a coupling pair
+       with its cross reversed, since the block run would lock the same way as the whole circuit. The fault
+       coupling_polarity would then pass model_agreement.
+     - medium
+     - The tanks are driven in quadrature with Q behind and then ahead of I, and each tank's coupling is taken
+       by its size, so the model keeps the healthy quadrature lock whatever the wiring.
+     - Fault coupling_polarity against row model_agreement, and the tank-figure tests in tests/test_model.py.

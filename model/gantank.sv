@@ -35,12 +35,15 @@ module gantank #(
   parameter real DRIVE_AMPLITUDE = 0.26,               // V, differential peak
 
   // AMPLITUDE AND START-UP
-  parameter real FINAL_AMPLITUDE = 0.26,               // V, differential peak, band2 low
-  parameter real REFERENCE_FREQUENCY = 2.6e9,          // Hz, where FINAL_AMPLITUDE holds
+  // FINAL_AMPLITUDE, REFERENCE_FREQUENCY and GROWTH_RATE hold at REFERENCE_CODE and REFERENCE_VTUNE.
+  parameter logic [2:0] REFERENCE_CODE = 3'd3,
+  parameter real REFERENCE_VTUNE = 0.6,                // V
+  parameter real FINAL_AMPLITUDE = 0.26,               // V, differential peak
+  parameter real REFERENCE_FREQUENCY = 2.6e9,          // Hz
+  parameter real GROWTH_RATE = 0.5e9,                  // 1/s, envelope while small
   parameter real TAIL_RATIO_BAND2 = 1.3,               // tail current, band2 high over low
   parameter real RELEASE_DELAY = 60.0e-9,              // s, pd falling to pre-charge release
-  parameter real SEED_AMPLITUDE = 5.0e-3,              // V, differential peak at the release
-  parameter real GROWTH_RATE = 0.3e9,                  // 1/s, envelope
+  parameter real SEED_AMPLITUDE = 0.3e-3,              // V, differential peak at the release
   parameter real OUTPUT_SHARE = 0.5,                   // of the final amplitude, where the buffers switch fully
 
   // OPERATING RANGE
@@ -150,8 +153,19 @@ module gantank #(
 
   // START-UP
 
-  function automatic real envelope(input real since_release, input real final_value);
-    envelope = final_value / $sqrt(1.0 + ((final_value / SEED_AMPLITUDE) ** 2 - 1.0) * $exp(-2.0 * GROWTH_RATE * since_release));
+  // The pairs' small-signal conductance follows the tail current, and the tank's loss and capacitance
+  // set how fast the envelope grows from it.
+  function automatic real growth_rate(input real omega, input real capacitance, input logic band2);
+    real reference_capacitance, pair_conductance;
+    reference_capacitance = tank_capacitance(REFERENCE_CODE, REFERENCE_VTUNE, CHARACTERISED_VDD, CHARACTERISED_TEMPERATURE)
+                          + INDUCTOR_CAPACITANCE;
+    pair_conductance = 2.0 * GROWTH_RATE * reference_capacitance + 1.0 / parallel_resistance(2.0 * PI * REFERENCE_FREQUENCY);
+    growth_rate = (pair_conductance * (band2 ? TAIL_RATIO_BAND2 : 1.0) - 1.0 / parallel_resistance(omega))
+                / (2.0 * (capacitance + INDUCTOR_CAPACITANCE));
+  endfunction
+
+  function automatic real envelope(input real since_release, input real final_value, input real rate);
+    envelope = final_value / $sqrt(1.0 + ((final_value / SEED_AMPLITUDE) ** 2 - 1.0) * $exp(-2.0 * rate * since_release));
   endfunction
 
   // OSCILLATION
@@ -194,7 +208,8 @@ module gantank #(
         capacitance = tank_capacitance(band, vtune, vdd, temperature);
         frequency = solve_frequency(capacitance, band[2], 1.0);
         final_value = final_amplitude(2.0 * PI * frequency, band[2]);
-        amplitude = envelope(($realtime - release_time) * 1.0e-12, final_value);
+        amplitude = envelope(($realtime - release_time) * 1.0e-12, final_value,
+                             growth_rate(2.0 * PI * frequency, capacitance, band[2]));
         if (amplitude >= OUTPUT_SHARE * final_value) begin
           case (quarter)
             0: {outip, outin} = 2'b10;

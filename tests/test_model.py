@@ -210,8 +210,11 @@ def test_model_points_with_plan_values(tmp_path):
     if not ICARUS:
         pytest.fail("Icarus Verilog is not installed")
     model.write_parameters(tmp_path, {"INDUCTANCE": 4e-9}, 1.2, 27.0)
-    points = model.model_points(tmp_path)
+    points, startups = model.model_points(tmp_path)
     assert len(points) == 8 * (model.TUNE_STEPS + 1)
+
+    # the plan's release delay is 60 ns, and code 7 starts more slowly than code 0
+    assert 60e-9 < startups[0, 1.1] < startups[7, 0.1] < 90e-9
     for code in range(8):
         assert points[code, 0.1][0] < points[code, 0.6][0] < points[code, 1.1][0]
     for code in range(7):
