@@ -173,11 +173,25 @@ core.
   at 2.276 GHz, and 1189.8 and 1191.6 fF from cycles 10 to 20 of a 10 ns run. The cause was not found. The
   bench drives codes 0 to 4 only, at 2.6 GHz, where cycles 1 to 5 read within 0.03 fF of cycles 4 to 10 and
   the two tanks agree within 0.01 fF at tt, ss_cold and ff_hot.
+- The first start-up block run held pre from a source with the tails already running, as the core bench
+  does. At tt it read a seed of 2.55 mV and a growth rate of 0.654 per ns, so the model reached 90 % of its
+  amplitude at code 7, vtune 0.1 V 68.5 ns after pd fell, 7.7 ns before the startup bench (76.2 ns). The
+  block run now starts from pd falling through the bias block, which releases a seed of 0.29 mV together
+  with the tails. With one growth rate for every code, code 0 then started later than code 7, against the
+  transistors, so the model now takes the pairs' conductance from the reference growth rate and lets the
+  tank's loss and capacitance at each code set the rate.
 - The first model timed the release in a process of its own. At pd falling the oscillation loop could run
   before it and see the old release time, so the outputs moved at once. The testbench caught it, and the
   release is now timed inside the oscillation loop.
 - The fundamental of a run shorter than its window was taken over values held past the last point. The
   measurement now fails when its window leaves the data.
+- The first CI run with the model (commit 4d4021c) failed in its faults check. The two planted faults build
+  their layouts side by side, and the kit's PCell library writes its preprocessed varactor code under one fixed
+  name in the temporary folder and removes it after use, so one build lost the file under the other
+  (FileNotFoundError on SVaricap_code_pre.py). Every layout build now gets a temporary folder of its own, and
+  three builds run side by side gave the same GDS. Its spec check had met every row, with the same figures as
+  the run of a790d20 except model_agreement, which moved by at most 0.001 % when the start-up block run changed
+  in between.
 - The model reads 0.2 to 0.6 % above the transistors at most points. The transistor side carries most of it,
   since at tt the 10 ps step reads 0.13 to 0.22 % below a 5 ps step at codes 0 and 7. Against the 5 ps
   points the model is within 0.38 %. The rest is left to the large-signal effects that a sine drive

@@ -45,14 +45,12 @@ def frequency_against_vtune(run, output):
     figure.savefig(output / "frequency_vtune.png", dpi=110)
 
 
-def model_envelope(run, corner, time):
-    parameters = {row["name"]: float(row["value"]) for row in rows(run / "model" / corner / "model_parameters.csv")}
-    final = next(float(row["amplitude_v"]) for row in rows(run / "model" / corner / "model_points.csv")
-                 if int(row["code"]) == 7 and float(row["vtune"]) == 0.1)
-    since = time - PD_FALL - parameters["RELEASE_DELAY"]
-    seed, rate = parameters["SEED_AMPLITUDE"], parameters["GROWTH_RATE"]
-    growing = final / np.sqrt(1 + ((final / seed) ** 2 - 1) * np.exp(-2 * rate * np.maximum(since, 0)))
-    return np.where(since > 0, growing, 0.0)
+def printed(path, name):
+    for line in Path(path).read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        if key == name:
+            return float(value)
+    raise KeyError(f"{path}: no line '{name} = ...'")
 
 
 def startup(run, output, corner="tt"):
@@ -61,14 +59,13 @@ def startup(run, output, corner="tt"):
     figure, axis = plt.subplots(figsize=(8, 3.4))
     axis.plot(time * 1e9, measure.differential(waves, "v(xdut.ip)", "v(xdut.in)"), lw=0.5, label="I tank, extracted core")
     axis.plot(time * 1e9, measure.differential(waves, "v(xdut.qp)", "v(xdut.qn)"), lw=0.5, label="Q tank, extracted core")
-    envelope = model_envelope(run, corner, time)
-    axis.plot(time * 1e9, envelope, "k--", lw=1, label="model envelope")
-    axis.plot(time * 1e9, -envelope, "k--", lw=1)
+    model_ns = printed(run / "model" / corner / "command.log", "model_startup_c7_lo_ns")
+    axis.axvline(PD_FALL * 1e9 + model_ns, color="k", ls="--", lw=1, label="model reaches 90 % of its amplitude")
     axis.axvline(PD_FALL * 1e9, color="0.5", lw=0.8)
     axis.text(PD_FALL * 1e9 + 1, 0.9 * axis.get_ylim()[1], "pd falls", fontsize=8)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("differential tank voltage (V)")
-    axis.set_title(f"start-up at {corner}, code 7, vtune 0.1 V")
+    axis.set_title(f"start-up at {corner}, code 7, vtune 0.1 V, pd falling at {PD_FALL * 1e9:.0f} ns")
     axis.legend(loc="lower left", fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
