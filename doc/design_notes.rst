@@ -188,8 +188,8 @@ core.
 - The first CI run with the model (commit 4d4021c) failed in its faults check. The two planted faults build
   their layouts side by side, and the kit's PCell library writes its preprocessed varactor code under one fixed
   name in the temporary folder and removes it after use, so one build lost the file under the other
-  (FileNotFoundError on SVaricap_code_pre.py). Every layout build now gets a temporary folder of its own, and
-  three builds run side by side gave the same GDS. Its spec check had met every row, with the same figures as
+  (FileNotFoundError on SVaricap_code_pre.py). Every layout build now gets a temporary folder of its own. Three
+  builds then ran side by side without error, and two of their GDS files compared equal byte for byte. Its spec check had met every row, with the same figures as
   the run of a790d20 except model_agreement, which moved by at most 0.001 % when the start-up block run changed
   in between.
 - The model reads 0.2 to 0.6 % above the transistors at most points. The transistor side carries most of it,

@@ -2,7 +2,8 @@
 `timescale 1ps / 1fs
 
 module gantank #(
-  // The defaults are the plan's budgets. The model bench overrides every one from block runs at its corner.
+  // The model bench sets the inductor, tank, coupling, amplitude and start-up parameters from block runs at
+  // its corner. The defaults are round values near the plan's budgets, for the testbench.
 
   // INDUCTOR
   parameter real INDUCTANCE = 4.0e-9,                  // H, differential

@@ -140,6 +140,29 @@ def test_tank_figures_without_coupling_fail():
         model.tank_figures(lag, dict(lag), OMEGA)
 
 
+def test_tank_parameters_from_figures():
+    delay, transconductance = 30e-12, 1.8e-3
+    figures = {f"tune{index}": (900e-15 - 30e-15 * index, transconductance, delay) for index in range(5)}
+    figures.update({"code1": (946e-15, transconductance, delay), "code2": (1012e-15, transconductance, delay),
+                    "code4": (1140e-15, 2.2e-3, 32e-12), "amplitude": (840e-15, transconductance / 1.25 ** 0.5, delay),
+                    "supply": (837e-15, transconductance, delay), "temperature": (842e-15, transconductance, delay)})
+    found = model.tank_parameters(figures, 0.29)
+    assert found["TANK_CAPACITANCE"] == pytest.approx(780e-15)
+    assert found["VARACTOR_CAPACITANCE_0"] == pytest.approx(120e-15)
+    assert found["VARACTOR_CAPACITANCE_4"] == 0
+    assert [found[f"BIT{bit}_CAPACITANCE"] for bit in range(3)] == pytest.approx([106e-15, 172e-15, 300e-15])
+    assert found["SUPPLY_COEFFICIENT"] == pytest.approx(-3e-15 / model.SUPPLY_STEP)
+    assert found["TEMPERATURE_COEFFICIENT"] == pytest.approx(2e-15 / model.TEMPERATURE_STEP)
+    assert found["COUPLING_TRANSCONDUCTANCE_BAND2"] == pytest.approx(2.2e-3)
+    assert found["COUPLING_DELAY"] == pytest.approx(31e-12)
+    assert found["COUPLING_EXPONENT"] == pytest.approx(0.5)
+
+
+def test_tank_parameters_need_every_run():
+    with pytest.raises(KeyError):
+        model.tank_parameters({"tune0": (900e-15, 1.8e-3, 30e-12)}, 0.29)
+
+
 # COMPARISON
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -184,6 +184,6 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | layout/ | the core's layout script (`make gds`), its picture and the finger merge of its extraction (`make extract`) |
 | benches/ | ngspice decks, the bench reference and loads, and the measurement scripts run after each deck |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | tests of the measurement scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the measurement scripts, the model bench and the model, their inputs in tests/cases/, planted faults in tests/faults/ |
 | model/ | the real-number SystemVerilog model and its testbench |
 | doc/ | datasheet with its plots and their script (doc/plots.py), design review, design notes, runs outside CI and the picture of the core layout |
