@@ -129,7 +129,7 @@ def inductor_parameters(low, omega_low, high, omega_high):
 
 # BIAS BLOCK
 
-def bias(folder, header, netlist, vdd):
+def bias(folder, header, netlist):
     ngspice(deck("model_bias.sp", folder, header, netlist), ["bias.raw"])
     waves = measure.read_raw(folder / "bias.raw")
     time = measure.vector(waves, "time")
@@ -361,7 +361,7 @@ def main():
     write_spiceinit(folder, kit_folder(header))
 
     parameters = inductor(folder, header, netlist)
-    parameters.update(bias(folder, header, netlist, vdd))
+    parameters.update(bias(folder, header, netlist))
     parameters.update(startup(folder, header, netlist))
     parameters.update(tank_parameters(tanks(folder, header, netlist, parameters["FINAL_AMPLITUDE"], temperature),
                                       parameters["FINAL_AMPLITUDE"]))

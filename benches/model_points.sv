@@ -52,4 +52,10 @@ module model_points;
     $finish;
   end
 
+  // A model that never starts or stops oscillating must fail here, not hang the bench.
+  initial begin
+    #5.0e6;
+    $fatal(1, "model_points: time-out");
+  end
+
 endmodule

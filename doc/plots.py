@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+import model  # noqa: E402
 
 TUNING_CORNERS = ("ss_cold", "tt", "ff_hot")
 PD_FALL = 10e-9
@@ -45,21 +46,13 @@ def frequency_against_vtune(run, output):
     figure.savefig(output / "frequency_vtune.png", dpi=110)
 
 
-def printed(path, name):
-    for line in Path(path).read_text().splitlines():
-        key, _, value = line.partition(" = ")
-        if key == name:
-            return float(value)
-    raise KeyError(f"{path}: no line '{name} = ...'")
-
-
 def startup(run, output, corner="tt"):
     waves = measure.read_raw(run / "startup" / corner / "startup_c7.raw")
     time = measure.vector(waves, "time")
     figure, axis = plt.subplots(figsize=(8, 3.4))
     axis.plot(time * 1e9, measure.differential(waves, "v(xdut.ip)", "v(xdut.in)"), lw=0.5, label="I tank, extracted core")
     axis.plot(time * 1e9, measure.differential(waves, "v(xdut.qp)", "v(xdut.qn)"), lw=0.5, label="Q tank, extracted core")
-    model_ns = printed(run / "model" / corner / "command.log", "model_startup_c7_lo_ns")
+    model_ns = model.printed((run / "model" / corner / "command.log").read_text(), "model_startup_c7_lo_ns")
     axis.axvline(PD_FALL * 1e9 + model_ns, color="k", ls="--", lw=1, label="model reaches 90 % of its amplitude")
     axis.axvline(PD_FALL * 1e9, color="0.5", lw=0.8)
     axis.text(PD_FALL * 1e9 + 1, 0.9 * axis.get_ylim()[1], "pd falls", fontsize=8)
@@ -101,5 +94,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, KeyError, StopIteration, measure.MeasureError) as error:
+    except (OSError, KeyError, StopIteration, measure.MeasureError, model.ModelError) as error:
         sys.exit(f"plots: {error}")

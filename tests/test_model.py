@@ -245,3 +245,11 @@ def test_model_points_with_plan_values(tmp_path):
 
     # the quadrature lock sits above the tank's own resonance
     assert all(values[0] > values[1] for values in points.values())
+
+
+def test_model_points_fail_when_the_model_never_starts(tmp_path):
+    if not ICARUS:
+        pytest.fail("Icarus Verilog is not installed")
+    model.write_parameters(tmp_path, {"GROWTH_RATE": 1e3}, 1.2, 27.0)
+    with pytest.raises(subprocess.CalledProcessError):
+        model.model_points(tmp_path)
