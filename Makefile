@@ -64,13 +64,16 @@ OUTSIDE_JOBS ?= 3
 LIMITS := signoff/gantank.limits.toml
 CPU_TIME = /usr/bin/time -a -o $(OUTSIDE_LOG)/cpu.txt -f "$@ $(1): user %U s, system %S s, elapsed %e s"
 comma := ,
-CROSSINGS := $(foreach process,sf fs,$(foreach temp,cold hot,$(foreach supply,1v08 1v32,$(foreach passives,bcs wcs,$(process)_$(temp)_$(supply)_$(passives))))) ff_hot_1v08_wcs ss_cold_wcs
+REFERENCE_BOUNDS := ss_hot_1v08_resbcs_capwcs ff_cold_bcs ss_cold_1v32
+CROSSINGS := $(foreach process,ss ff sf fs,$(foreach temp,cold hot,$(foreach supply,1v08 1v32,$(foreach passives,bcs wcs resbcs_capwcs,$(process)_$(temp)_$(supply)_$(passives))))) \
+	ff_cold_bcs ss_cold_1v32 $(foreach corner,$(REFERENCE_BOUNDS),$(corner)_40ua $(corner)_60ua)
 STARTUP_ROWS := --row startup_ns=startup_time --row q_lag_start_deg=startup_quadrature --row swing_mvpp=swing \
 	--row stress_v=device_voltage --row startup_c7.raw:freq_ghz=coverage_low --row startup_c0.raw:freq_ghz=coverage_high
 
-.PHONY: crossings bandstep pdpulse precharge
+.PHONY: crossings bandstep pdpulse precharge coils tuninggain modelterms
 
 # A row missed is a result, so signoff's exit code is set aside and collect.py fails only on a run or figure that is missing.
+# CROSSINGS may be given on the command line to run a few of them.
 crossings: extract
 	mkdir -p $(OUTSIDE_LOG)
 	-$(call CPU_TIME,startup) signoff sim $(OUTSIDE) startup --corner $(subst $() ,$(comma),$(CROSSINGS)) --samples 0 -j $(OUTSIDE_JOBS) > $(OUTSIDE_LOG)/crossings.log 2>&1
@@ -111,3 +114,52 @@ precharge:
 			--cases startup_c7.raw,startup_c0.raw --figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz,release_ns,precharge_ua,pre_fall_ns \
 			--out $(OUTSIDE_LOG)/precharge_$$variant.txt || status=1; \
 	done; exit $$status
+
+# COIL ENDS
+# Copies of the inductor model in build/coils/, one for each end of the coil range. The low band edge
+# is judged with the smallest and lossiest coil at the corners where code 7 runs highest, and the high
+# edge with the largest and best coil where code 0 runs lowest. Each run is VARIANT:BENCH:CORNERS.
+COILS := small large
+COIL_small := 3.84e-9,8
+COIL_large := 4.16e-9,16
+COIL_RUNS := large:startup:ff_cold_bcs,ss_cold_1v32 small:startup:ss_hot small:bandedges:ss_cold,ss_hot,ss_cold_1v32 \
+	large:bandedges:ff_cold,ff_hot,ff_cold_bcs
+COIL_CASES_startup := startup_c7.raw,startup_c0.raw
+COIL_CASES_bandedges := tuning_c7.raw,tuning_c0.raw
+part = $(word $(1),$(subst :, ,$(2)))
+
+coils: extract
+	mkdir -p $(OUTSIDE_LOG)
+	$(foreach variant,$(COILS),$(PYTHON) benches/variant.py netlist build/coils/$(variant) --coil $(COIL_$(variant)) &&) true
+	-printf "%s %s %s\n" $(subst :, ,$(COIL_RUNS)) | $(call CPU_TIME,startup bandedges) xargs -n 3 -P $(OUTSIDE_JOBS) sh -c \
+		'signoff sim benches/coils.toml $$1 -D variant=$$0 --corner $$2 --samples 0 -j 1 > $(OUTSIDE_LOG)/coils_$$0_$$1.log 2>&1'
+	$(PYTHON) benches/collect.py $(foreach run,$(COIL_RUNS),--set $(call part,1,$(run)) \
+		build/signoff/coils-$(call part,1,$(run)).sim.$(call part,2,$(run))/spec/$(call part,2,$(run)) $(call part,3,$(run)) $(COIL_CASES_$(call part,2,$(run)))) \
+		--figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz --case tuning_c7.raw=freq_ghz --case tuning_c0.raw=freq_ghz \
+		--limits $(LIMITS) $(STARTUP_ROWS) --row tuning_c7.raw:freq_ghz=coverage_low --row tuning_c0.raw:freq_ghz=coverage_high \
+		--out $(OUTSIDE_LOG)/coils.txt
+
+# TUNING GAIN
+# The supply sets the varactors' bias window (vdd - vtune), and ss_cold and ff_cold hold the supply ends
+# with the highest and the lowest bands.
+TUNINGGAIN_CORNERS := tt ss_cold ff_cold
+GAINS := gain_100mv_mhz_per_v,gain_350mv_mhz_per_v,gain_600mv_mhz_per_v,gain_850mv_mhz_per_v,gain_1100mv_mhz_per_v,gain_ratio,drift_mhz
+PUSHED := $(GAINS),pushing_mhz_per_v,pushing_share
+
+tuninggain: extract
+	mkdir -p $(OUTSIDE_LOG)
+	$(call CPU_TIME,tuninggain) signoff sim $(OUTSIDE) tuninggain --corner $(subst $() ,$(comma),$(TUNINGGAIN_CORNERS)) --samples 0 -j $(OUTSIDE_JOBS) \
+		> $(OUTSIDE_LOG)/tuninggain.log 2>&1 || (tail $(OUTSIDE_LOG)/tuninggain.log; false)
+	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.tuninggain/spec/tuninggain $(TUNINGGAIN_CORNERS) \
+		--cases $(subst $() ,$(comma),$(foreach code,0 1 2 3 4 5 6 7,tuninggain_c$(code).raw)) --figures $(GAINS) \
+		$(foreach code,0 3 7,--case tuninggain_c$(code).raw=$(PUSHED)) --out $(OUTSIDE_LOG)/tuninggain.txt
+
+# MODEL SUPPLY AND TEMPERATURE TERMS
+# The model with its parameters from the block runs at tt, against the transistors at tt process with
+# vdd and temperature moved, at code 3, vtune 0.6 V.
+modelterms: extract
+	mkdir -p $(OUTSIDE_LOG)
+	$(call CPU_TIME,modelterms) signoff sim $(OUTSIDE) modelterms --corner tt --samples 0 > $(OUTSIDE_LOG)/modelterms.log 2>&1 \
+		|| (tail $(OUTSIDE_LOG)/modelterms.log; false)
+	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.modelterms/spec/modelterms tt --cases nominal,vdd_1v08,vdd_1v32,temp_cold,temp_hot \
+		--figures model_ghz,transistor_ghz,error_pct,shift_error_pct --log command.log --out $(OUTSIDE_LOG)/modelterms.txt

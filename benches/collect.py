@@ -60,21 +60,25 @@ def misses(case, figures, rules):
     return found
 
 
-def table(lines, names):
-    header = ["corner", "case", *names, "rows missed"]
-    rows = [header] + [[corner, case, *(f"{figures[name]:.5g}" if name in figures else "-" for name in names), "; ".join(missed) or "none"]
-                       for corner, case, figures, missed in lines]
+def table(lines, names, labelled=False):
+    header = ["set"] * labelled + ["corner", "case", *names, "rows missed"]
+    rows = [header] + [[*[label] * labelled, corner, case, *(f"{figures[name]:.5g}" if name in figures else "-" for name in names),
+                        "; ".join(missed) or "none"]
+                       for label, corner, case, figures, missed in lines]
     widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folder", type=Path, help="signoff's folder of the bench, one subfolder a corner")
-    parser.add_argument("corners", nargs="+")
+    parser.add_argument("folder", type=Path, nargs="?", help="signoff's folder of the bench, one subfolder a corner")
+    parser.add_argument("corners", nargs="*")
+    parser.add_argument("--set", nargs=4, action="append", default=[], dest="sets", metavar=("LABEL", "FOLDER", "CORNERS", "CASES"),
+                        help="in place of FOLDER and corners: a labelled folder, its corners and the cases that each prints, with commas")
     parser.add_argument("--figures", required=True, help="figures that every case must print, with commas between them")
     parser.add_argument("--case", action="append", default=[], metavar="CASE=FIGURES", help="figures of one case in place of --figures")
     parser.add_argument("--cases", help="cases that every corner must print, with commas between them")
+    parser.add_argument("--log", default="post.log", help="the log in each corner's folder: post.log of a deck, command.log of a command")
     parser.add_argument("--limits", help="limits file that holds the rows")
     parser.add_argument("--row", action="append", default=[], metavar="[CASE:]FIGURE=ROW", help="judge a figure against a row")
     parser.add_argument("--out", type=Path, help="also write the table here")
@@ -97,25 +101,35 @@ def main():
             raise measure.MeasureError(f"--row {rule}: not [CASE:]FIGURE=ROW with a figure of --figures")
         rules[key] = (row, row_limits(arguments.limits, row))
 
-    lines, errors = [], []
-    for corner in arguments.corners:
-        log = arguments.folder / corner / "post.log"
-        try:
-            found = cases(log.read_text())
-            labels = [case for case, _ in found]
-            if arguments.cases and labels != arguments.cases.split(","):
-                raise measure.MeasureError(f"cases {labels} where {arguments.cases.split(',')} are expected")
-            if not found:
-                raise measure.MeasureError("no case")
-            for case, figures in found:
-                if absent := [name for name in special.get(case, names) if name not in figures]:
-                    raise measure.MeasureError(f"{case} lacks {', '.join(absent)}")
-                lines.append((corner, case, figures, misses(case, figures, rules)))
-        except (OSError, measure.MeasureError) as error:
-            errors.append(f"{corner}: {error}")
+    if arguments.sets and (arguments.folder or arguments.corners or arguments.cases):
+        raise measure.MeasureError("give either FOLDER with its corners and --cases, or --set")
+    if arguments.sets:
+        groups = [(label, Path(folder), corners.split(","), expected.split(",")) for label, folder, corners, expected in arguments.sets]
+    elif arguments.folder and arguments.corners:
+        groups = [("", arguments.folder, arguments.corners, arguments.cases.split(",") if arguments.cases else None)]
+    else:
+        raise measure.MeasureError("no corner to collect")
 
-    text = table(lines, columns)
-    missed = [f"{corner} {case}: {miss}" for corner, case, _, found in lines for miss in found]
+    lines, errors = [], []
+    for label, folder, corners, expected in groups:
+        for corner in corners:
+            log = folder / corner / arguments.log
+            try:
+                found = cases(log.read_text())
+                labels = [case for case, _ in found]
+                if expected and labels != expected:
+                    raise measure.MeasureError(f"cases {labels} where {expected} are expected")
+                if not found:
+                    raise measure.MeasureError("no case")
+                for case, figures in found:
+                    if absent := [name for name in special.get(case, names) if name not in figures]:
+                        raise measure.MeasureError(f"{case} lacks {', '.join(absent)}")
+                    lines.append((label, corner, case, figures, misses(case, figures, rules)))
+            except (OSError, measure.MeasureError) as error:
+                errors.append(f"{label} {corner}: {error}".lstrip())
+
+    text = table(lines, columns, bool(arguments.sets))
+    missed = [f"{label} {corner} {case}: {miss}".lstrip() for label, corner, case, _, found in lines for miss in found]
     text += "\n\n" + ("\n".join(["rows missed:", *missed]) if missed else "no row missed") + "\n"
     if errors:
         text += "\n" + "\n".join(["runs that failed:", *errors]) + "\n"
@@ -123,7 +137,7 @@ def main():
     if arguments.out:
         arguments.out.write_text(text)
     if errors:
-        sys.exit(f"collect: {len(errors)} of {len(arguments.corners)} corners failed")
+        sys.exit(f"collect: {len(errors)} of {sum(len(group[2]) for group in groups)} corners failed")
 
 
 if __name__ == "__main__":

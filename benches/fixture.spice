@@ -1,10 +1,14 @@
 * BENCH PARTS
 * not part of the macro
 
+* A corner may set reference_current. signoff writes a corner's .param after a deck's body, and the last
+* one counts. The model bench's own decks take the header first, so this default wins there.
+.param reference_current=50u
+
 .subckt bench_iref out vref vss
-* compliance-limited PMOS mirror on its own supply; the ideal 50 uA sits
+* compliance-limited PMOS mirror on its own supply; the ideal reference sits
 * behind the bench diode, outside the macro
-iset ref vss 50u
+iset ref vss {reference_current}
 xm1 ref ref vref vref sg13_lv_pmos w=8u l=1u ng=4 as=2.4p ad=2.4p ps=12.8u pd=12.8u
 xm2 out ref vref vref sg13_lv_pmos w=8u l=1u ng=4 as=2.4p ad=2.4p ps=12.8u pd=12.8u
 .ends bench_iref

@@ -1,6 +1,9 @@
 import math
+import re
+import shlex
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -11,6 +14,9 @@ import measure  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import collect  # noqa: E402
+import model  # noqa: E402
+import model_terms  # noqa: E402
+import post_tuninggain  # noqa: E402
 import variant  # noqa: E402
 
 MeasureError = measure.MeasureError
@@ -139,6 +145,16 @@ def test_collect_case_figures(tmp_path):
     assert done.stdout.splitlines()[2].split() == ["tt", "restart1", "80", "-", "none"]
     assert run_collect(tmp_path, "tt", "--figures", "restart_ns").returncode != 0
     assert run_collect(tmp_path, "tt", "--figures", "restart_ns", "--case", "aborted").returncode != 0
+
+
+def test_collect_command_log(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("error_pct = 0.25\nnominal: vdd 1.2 V\nerror_pct = -0.15\nvdd_1v08: vdd 1.08 V\n")
+    done = run_collect(tmp_path, "tt", "--figures", "error_pct", "--cases", "nominal,vdd_1v08", "--log", "command.log")
+    assert done.returncode == 0, done.stderr
+    assert [line.split()[:3] for line in done.stdout.splitlines()[1:3]] == [["tt", "nominal", "0.25"], ["tt", "vdd_1v08", "-0.15"]]
+    done = run_collect(tmp_path, "tt", "--figures", "error_pct", "--cases", "nominal,vdd_1v08")
+    assert done.returncode != 0 and "post.log" in done.stdout
 
 
 # POST SCRIPTS
@@ -303,3 +319,315 @@ def test_variant_failures(tmp_path, edit, words):
     done = subprocess.run([sys.executable, "benches/variant.py", str(CASES / "variant"), str(tmp_path / "bad"), edit],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0 and words in done.stderr
+
+
+def test_variant_element_value():
+    assert variant.edit_line("l1 p a 1.25n", ["value*0.96"]) == "l1 p a 1.2n"
+    assert variant.edit_line("r1 a ct 3.27 ; loss", ["value=3.92"]) == "r1 a ct 3.92 ; loss"
+    assert variant.edit_line("k12 l1 l2 0.6", ["value*0.5"]) == "k12 l1 l2 0.3"
+    with pytest.raises(variant.VariantError, match="no R, L, C or K"):
+        variant.edit_line("xrpi ip prei vss rppd w=0.5u l=20u", ["value*2"])
+    with pytest.raises(variant.VariantError, match="no number"):
+        variant.edit_line("r1 a ct {rloss}", ["value*2"])
+
+
+def differential_inductance(values):
+    return values["l1"] + values["l2"] + 2 * values["k12"] * math.sqrt(values["l1"] * values["l2"])
+
+
+@pytest.mark.parametrize("inductance, quality", [(4e-9, 10), (3.84e-9, 8), (4.16e-9, 16)])
+def test_variant_coil(tmp_path, inductance, quality):
+    done = subprocess.run([sys.executable, "benches/variant.py", "netlist", str(tmp_path / "coil"), "--coil", f"{inductance},{quality}"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    product = variant.element_values((ROOT / "netlist" / "gantank_inductor.spice").read_text())
+    values = variant.element_values((tmp_path / "coil" / "gantank_inductor.spice").read_text())
+    assert differential_inductance(values) == pytest.approx(inductance, rel=1e-5)
+    omega = 2 * math.pi * 2.6e9
+    assert omega * inductance / (values["r1"] + values["r2"]) == pytest.approx(quality, rel=1e-5)
+    assert values["r1"] == values["r2"] and values["l1"] == values["l2"]
+    assert (values["k12"], values["c1"], values["c2"]) == (product["k12"], product["c1"], product["c2"])
+
+    # The specification's coil comes back as the product model within its rounding
+    if quality == 10:
+        assert values["r1"] == pytest.approx(product["r1"], rel=2e-3) and values["l1"] == pytest.approx(product["l1"], rel=1e-9)
+    assert (tmp_path / "coil" / "gantank_core.spice").read_text() == (ROOT / "netlist" / "gantank_core.spice").read_text()
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--coil", "4e-9"], "INDUCTANCE,Q"),
+    (["--coil", "4e-9,0"], "not a coil"),
+    (["--coil", "4nH,10"], "INDUCTANCE,Q"),
+])
+def test_variant_coil_failures(tmp_path, arguments, words):
+    done = subprocess.run([sys.executable, "benches/variant.py", "netlist", str(tmp_path / "bad"), *arguments], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and words in done.stderr
+
+
+def test_variant_coil_needs_every_element():
+    text = (ROOT / "netlist" / "gantank_inductor.spice").read_text().replace("k12 l1 l2 0.6", "")
+    with pytest.raises(variant.VariantError, match="k12"):
+        variant.coil_edits(text, 4e-9, 10)
+    with pytest.raises(variant.VariantError, match="no number"):
+        variant.element_values("r1 a b 3.2x7")
+
+
+# COLLECT SETS
+
+def set_folders(tmp_path):
+    for label in ("small", "large"):
+        (tmp_path / label / "ss_hot").mkdir(parents=True)
+    (tmp_path / "small" / "ss_hot" / "post.log").write_text((CASES / "collect_post.log").read_text())
+    (tmp_path / "large" / "ss_hot" / "post.log").write_text("freq_ghz = 2.39\ntuning_c7.raw: code 7\nfreq_ghz = 2.81\ntuning_c0.raw: code 0\n")
+
+
+def test_collect_sets(tmp_path):
+    set_folders(tmp_path)
+    rules = ["--limits", str(CASES / "collect.limits.toml"), "--row", "startup_ns=startup_time",
+             "--row", "tuning_c7.raw:freq_ghz=coverage_low", "--row", "tuning_c0.raw:freq_ghz=coverage_high"]
+    done = subprocess.run([sys.executable, "benches/collect.py", "--set", "small", str(tmp_path / "small"), "ss_hot", "startup_c7.raw,startup_c0.raw",
+                           "--set", "large", str(tmp_path / "large"), "ss_hot", "tuning_c7.raw,tuning_c0.raw", "--figures", "startup_ns,freq_ghz",
+                           "--case", "tuning_c7.raw=freq_ghz", "--case", "tuning_c0.raw=freq_ghz", *rules], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0].split()[:4] == ["set", "corner", "case", "startup_ns"]
+    assert lines[1].split()[:4] == ["small", "ss_hot", "startup_c7.raw", "72.5"]
+    assert lines[4].split() == ["large", "ss_hot", "tuning_c0.raw", "-", "2.81", "none"]
+    assert "small ss_hot startup_c0.raw: startup_time startup_ns 151.5" in done.stdout
+    assert "coverage" not in done.stdout.split("rows missed:")[1]
+
+    # A case of another set, a missing log or a mix with the plain form fails
+    base = [sys.executable, "benches/collect.py", "--figures", "freq_ghz"]
+    wrong = subprocess.run([*base, "--set", "large", str(tmp_path / "large"), "ss_hot", "startup_c7.raw,startup_c0.raw"], cwd=ROOT, capture_output=True, text=True)
+    assert wrong.returncode != 0 and "large ss_hot: cases" in wrong.stdout
+    absent = subprocess.run([*base, "--set", "large", str(tmp_path / "large"), "ss_hot,ff_cold", "tuning_c7.raw,tuning_c0.raw"], cwd=ROOT, capture_output=True, text=True)
+    assert absent.returncode != 0 and "large ff_cold" in absent.stdout
+    mixed = subprocess.run([*base, str(tmp_path / "large"), "ss_hot", "--set", "large", str(tmp_path / "large"), "ss_hot", "tuning_c7.raw,tuning_c0.raw"],
+                           cwd=ROOT, capture_output=True, text=True)
+    assert mixed.returncode != 0 and "either" in mixed.stderr
+    assert subprocess.run(base, cwd=ROOT, capture_output=True, text=True).returncode != 0
+
+
+# BAND EDGES
+
+def edge_raw(path, before, after, stop):
+    """The first frequency up to 26 ns, then the second, on the outputs."""
+    time = np.append(uneven_time(stop, 5e-12)[:-1], stop)
+    frequency = np.where(time < 26e-9, before, after)
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(frequency[1:] * np.diff(time))])
+    write_raw(path, {"time": time, "v(outip)": 0.9 + 0.1 * np.sin(phase), "v(outin)": 0.9 - 0.1 * np.sin(phase)})
+
+
+def test_post_bandedges(tmp_path):
+    edge_raw(tmp_path / "tuning_c7.raw", 2.35e9, 2.2e9, 25e-9)
+    edge_raw(tmp_path / "tuning_c0.raw", 2.7e9, 2.9e9, 40e-9)
+    done = post("post_bandedges.py", tmp_path, "--low", "17e-9", "25e-9", "--high", "32e-9", "40e-9")
+    assert figures(done) == [("freq_ghz", pytest.approx(2.35, rel=1e-4)), ("freq_ghz", pytest.approx(2.9, rel=1e-4))]
+    assert [line.split(":")[0] for line in done.stdout.splitlines() if " = " not in line] == ["tuning_c7.raw", "tuning_c0.raw"]
+
+    # A run that stops before its window, or a missing one, fails
+    edge_raw(tmp_path / "tuning_c0.raw", 2.7e9, 2.9e9, 30e-9)
+    done = post("post_bandedges.py", tmp_path, "--low", "17e-9", "25e-9", "--high", "32e-9", "40e-9")
+    assert done.returncode != 0 and "before its window ends" in done.stderr
+    (tmp_path / "tuning_c0.raw").unlink()
+    assert post("post_bandedges.py", tmp_path, "--low", "17e-9", "25e-9", "--high", "32e-9", "40e-9").returncode != 0
+
+
+# TUNING GAIN
+
+def pwl_points(deck, source, vdd):
+    """Times and values of a source's pwl in the deck, with {vdd} expressions evaluated."""
+    text = re.sub(r"\n\+", " ", deck)
+    points = re.search(rf"(?m)^{source} \S+ \S+ pwl\(([^)]*)\)", text)[1].split()
+
+    def value(word):
+        if word.startswith("{"):
+            return eval(word.strip("{}"), {"vdd": vdd})
+        return float(word[:-1]) * 1e-9 if word.endswith("n") else float(word)
+
+    numbers = [value(word) for word in points]
+    return numbers[0::2], numbers[1::2]
+
+
+def post_line(bench):
+    benches = tomllib.loads((ROOT / "benches" / "outside_ci.toml").read_text())["bench"]
+    words = shlex.split(next(entry["post"] for entry in benches if entry["name"] == bench))
+    return words[2:]
+
+
+def tuninggain_case(folder, frequency, vdd=1.2, short_codes=(), garbled=(), drift=0.0):
+    """Raw files of every code from the deck's own levels, with the frequency a function of vtune and vdd."""
+    deck = (ROOT / "benches" / "tuninggain.sp").read_text()
+    tune_times, tune_values = pwl_points(deck, "vtn", vdd)
+    supply_times, supply_values = pwl_points(deck, "vvdd", vdd)
+    for code in range(8):
+        stop = 132e-9 if code in (0, 3, 7) and code not in short_codes else 103e-9
+        # ngspice steps onto every corner of a pwl, so each level's last sample falls on its end
+        corners = [moment for moment in tune_times + supply_times if 0 < moment < stop]
+        time = np.unique(np.concatenate([uneven_time(stop, 5e-12, seed=code + 1), corners, [stop]]))
+        tune, supply = np.interp(time, tune_times, tune_values), np.interp(time, supply_times, supply_values)
+        hertz = frequency(tune, supply - vdd) + code * 50e6 + drift * time
+        phase = 2 * np.pi * np.concatenate([[0], np.cumsum(hertz[1:] * np.diff(time))])
+        vectors = {"time": time, "v(outip)": 0.9 + 0.1 * np.sin(phase), "v(outin)": 0.9 - 0.1 * np.sin(phase), "v(vtune)": tune, "v(vdd)": supply}
+        if code in garbled:
+            vectors.pop("v(vtune)")
+        write_raw(folder / f"tuninggain_c{code}.raw", vectors)
+
+
+def falling_gain(tune, supply_offset):
+    return 2.5e9 + 300e6 * tune - 100e6 * tune ** 2 - 150e6 * supply_offset
+
+
+def test_post_tuninggain(tmp_path):
+    # Gain 300 - 200 vtune MHz/V, which central differences give exactly, and -150 MHz/V of pushing
+    tuninggain_case(tmp_path, falling_gain)
+    done = post("post_tuninggain.py", tmp_path, *post_line("tuninggain"))
+    found = collect.cases(done.stdout)
+    assert [case for case, _ in found] == [f"tuninggain_c{code}.raw" for code in range(8)]
+    for case, values in found:
+        for point in (100, 350, 600, 850, 1100):
+            assert values[f"gain_{point}mv_mhz_per_v"] == pytest.approx(300 - 0.2 * point, rel=2e-3)
+        assert values["gain_ratio"] == pytest.approx(280 / 80, rel=3e-3)
+        if case in ("tuninggain_c0.raw", "tuninggain_c3.raw", "tuninggain_c7.raw"):
+            assert values["pushing_mhz_per_v"] == pytest.approx(-150, rel=2e-3)
+            assert values["pushing_share"] == pytest.approx(150 / 180, rel=3e-3)
+        else:
+            assert "pushing_mhz_per_v" not in values
+        assert values["drift_mhz"] < 0.05
+
+
+def test_post_tuninggain_rising_gain(tmp_path):
+    # The least gain now falls at the bottom, and the pushing is positive
+    tuninggain_case(tmp_path, lambda tune, offset: 2.4e9 + 100e6 * tune + 100e6 * tune ** 2 + 40e6 * offset, vdd=1.08)
+    values = dict(collect.cases(post("post_tuninggain.py", tmp_path, *post_line("tuninggain")).stdout))["tuninggain_c3.raw"]
+    assert values["gain_100mv_mhz_per_v"] == pytest.approx(120, rel=2e-3) and values["gain_1100mv_mhz_per_v"] == pytest.approx(320, rel=2e-3)
+    assert values["gain_ratio"] == pytest.approx(320 / 120, rel=3e-3)
+    assert values["pushing_mhz_per_v"] == pytest.approx(40, rel=5e-3)
+
+
+@pytest.mark.parametrize("case, words", [
+    ({"short_codes": (3,)}, "0 levels at vtune 0.6 V and vdd 1.23 V"),
+    ({"garbled": (5,)}, "no vector v(vtune)"),
+])
+def test_post_tuninggain_failures(tmp_path, case, words):
+    tuninggain_case(tmp_path, falling_gain, **case)
+    done = post("post_tuninggain.py", tmp_path, *post_line("tuninggain"))
+    assert done.returncode != 0 and words in done.stderr and " = " not in done.stdout
+
+
+def test_post_tuninggain_refuses(tmp_path):
+    # A band that tunes the wrong way somewhere has no gain ratio
+    tuninggain_case(tmp_path, lambda tune, offset: 2.5e9 + 100e6 * (tune - 0.6) ** 2)
+    done = post("post_tuninggain.py", tmp_path, *post_line("tuninggain"))
+    assert done.returncode != 0 and "not positive" in done.stderr
+
+    # Levels closer together than the settling time, or windows before the cores have grown
+    tuninggain_case(tmp_path, falling_gain)
+    arguments = post_line("tuninggain")
+    settle = arguments.index("--settle") + 1
+    assert post("post_tuninggain.py", tmp_path, *arguments[:settle], "6e-9", *arguments[settle + 1:]).returncode != 0
+    start = arguments.index("--start") + 1
+    done = post("post_tuninggain.py", tmp_path, *arguments[:start], "18e-9", *arguments[start + 1:])
+    assert done.returncode != 0 and "before" in done.stderr
+    (tmp_path / "tuninggain_c6.raw").unlink()
+    assert post("post_tuninggain.py", tmp_path, *arguments).returncode != 0
+
+
+def test_post_tuninggain_drift(tmp_path):
+    # 0.1 MHz/ns drifts the halves of a 5 ns window 0.25 MHz apart
+    tuninggain_case(tmp_path, falling_gain, drift=1e14)
+    found = collect.cases(post("post_tuninggain.py", tmp_path, *post_line("tuninggain")).stdout)
+    assert [values["drift_mhz"] for _, values in found] == [pytest.approx(0.25, rel=0.1)] * 8
+
+
+def test_tuninggain_plateaus():
+    time = np.linspace(0, 10e-9, 1001)
+    tune = np.interp(time, [0, 3e-9, 3.2e-9, 10e-9], [0.05, 0.05, 0.15, 0.15])
+    supply = np.interp(time, [0, 6e-9, 6.2e-9, 10e-9], [1.2, 1.2, 1.23, 1.23])
+    found = post_tuninggain.plateaus(time, tune, supply)
+    assert found == [pytest.approx(level, abs=1e-15) for level in ((0, 3e-9, 0.05, 1.2), (3.2e-9, 6e-9, 0.15, 1.2), (6.2e-9, 10e-9, 0.15, 1.23))]
+
+
+# CROSSINGS AND REFERENCE CURRENT
+
+def make_dry(target, *settings):
+    done = subprocess.run(["make", "-n", "--no-print-directory", target, *settings], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def outside_corners():
+    corners = {}
+    for path in ("signoff/gantank.limits.toml", "signoff/gantank.toml", "benches/outside_ci.toml"):
+        corners |= {corner["name"]: corner for corner in tomllib.loads((ROOT / path).read_text()).get("corner", [])}
+    return corners
+
+
+def test_crossings_cover_the_set():
+    names = re.search(r"startup --corner (\S+)", make_dry("crossings"))[1].split(",")
+    corners = outside_corners()
+    assert len(names) == len(set(names)) == 56
+    assert set(names) <= set(corners)
+    for process in ("ss", "ff", "sf", "fs"):
+        for temp, celsius in (("cold", -40), ("hot", 95)):
+            for supply, volts in (("1v08", 1.08), ("1v32", 1.32)):
+                for passives, res, cap in (("bcs", "bcs", "bcs"), ("wcs", "wcs", "wcs"), ("resbcs_capwcs", "bcs", "wcs")):
+                    corner = corners[f"{process}_{temp}_{supply}_{passives}"]
+                    assert (corner["process"], corner["temp"], corner["vdd"], corner["res"], corner["cap"]) == (process, celsius, volts, res, cap)
+                    assert "params" not in corner
+    for base in ("ss_hot_1v08_resbcs_capwcs", "ff_cold_bcs", "ss_cold_1v32"):
+        assert base in names
+        for current in (40, 60):
+            corner = corners[f"{base}_{current}ua"]
+            assert corner["params"] == {"reference_current": pytest.approx(current * 1e-6)}
+            assert {key: value for key, value in corner.items() if key not in ("name", "params")} == \
+                {key: value for key, value in corners[base].items() if key != "name"}
+
+    # A few crossings can be run on their own
+    assert re.search(r"startup --corner ss_hot_1v32_wcs,ff_cold_bcs_60ua ", make_dry("crossings", "CROSSINGS=ss_hot_1v32_wcs ff_cold_bcs_60ua"))
+
+
+def test_bench_reference_default():
+    fixture = (ROOT / "benches" / "fixture.spice").read_text()
+    assert re.findall(r"(?m)^\.param reference_current=(\S+)$", fixture) == ["50u"]
+    assert re.search(r"(?m)^iset ref vss \{reference_current\}$", fixture)
+
+
+def test_coil_runs_and_their_collection():
+    dry = make_dry("coils")
+    assert "variant.py netlist build/coils/small --coil 3.84e-9,8" in dry and "variant.py netlist build/coils/large --coil 4.16e-9,16" in dry
+    runs = re.search(r'printf "%s %s %s\\n" (.*?) \|', dry)[1].split()
+    runs = [tuple(runs[index:index + 3]) for index in range(0, len(runs), 3)]
+    assert sorted(runs) == sorted([("small", "bandedges", "ss_cold,ss_hot,ss_cold_1v32"), ("large", "bandedges", "ff_cold,ff_hot,ff_cold_bcs"),
+                                   ("small", "startup", "ss_hot"), ("large", "startup", "ff_cold_bcs,ss_cold_1v32")])
+    for variant_name, bench, corners in runs:
+        assert f"--set {variant_name} build/signoff/coils-{variant_name}.sim.{bench}/spec/{bench} {corners} " in dry
+
+
+# MODEL TERMS
+
+def test_model_terms_header():
+    header = ".lib /kit/cornerMOSlv.lib mos_tt\n.option seed=1 \n.temp 27\n.param vdd=1.2\n.param reference_current=4e-05\n"
+    moved = model_terms.moved_header(header, 1.08, -40)
+    assert moved == header.replace(".temp 27", ".temp -40").replace(".param vdd=1.2", ".param vdd=1.08")
+    with pytest.raises(model.ModelError, match="temperature 0 times"):
+        model_terms.moved_header(header.replace(".temp 27\n", ""), 1.08, 27)
+    with pytest.raises(model.ModelError, match="vdd 2 times"):
+        model_terms.moved_header(header + ".param vdd=1.2\n", 1.08, 27)
+
+
+def test_model_terms_errors():
+    # The model reads 1 % high at nominal; its supply shift is 0.5 % short of the transistors' and its cold shift right
+    rows = model_terms.errors({"nominal": (2.626e9, 2.6e9), "vdd_1v08": (2.626e9 * 1.015, 2.6e9 * 1.02), "temp_cold": (2.626e9 * 0.99, 2.6e9 * 0.99)})
+    assert rows["nominal"][2:] == (pytest.approx(1.0), pytest.approx(0, abs=1e-12))
+    assert rows["vdd_1v08"][2] == pytest.approx((1.01 * 1.015 / 1.02 - 1) * 100) and rows["vdd_1v08"][3] == pytest.approx(-0.5)
+    assert rows["temp_cold"][2] == pytest.approx(1.0) and rows["temp_cold"][3] == pytest.approx(0, abs=1e-12)
+    with pytest.raises(KeyError):
+        model_terms.errors({"vdd_1v08": (2.6e9, 2.6e9)})
+
+
+def test_model_terms_window(tmp_path):
+    assert model_terms.quadrature_window() == (30e-9, 50e-9)
+    (tmp_path / "none.toml").write_text('[[bench]]\nname = "quadrature"\npost = "python3 benches/post_quadrature.py --from 30e-9"\n')
+    with pytest.raises(model.ModelError, match="--from and --to"):
+        model_terms.quadrature_window(tmp_path / "none.toml")

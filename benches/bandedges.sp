@@ -1,0 +1,43 @@
+gantank bandedges: code 7 at vtune 0.1 V, then code 0 stepped from vtune 0.1 to 1.1 V, as the tuning bench runs them
+.include ../netlist/gantank.spice
+.include fixture.spice
+.option method=trap reltol=1e-4 klu
+.param code=7
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vref vref 0 {vdd}
+xref irefm vref 0 bench_iref
+viref irefm iref 0
+
+* CONTROLS
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+vb2 b2src 0 {vdd*floor(code/4)}
+rb2 b2src band2 1k
+vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rb1 b1src band1 1k
+vb0 b0src 0 {vdd*(code-2*floor(code/2))}
+rb0 b0src band0 1k
+vtn tunesrc 0 pwl(0 0.1 25n 0.1 26n 1.1)
+rtn tunesrc vtune 1k
+
+xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
+xloadi outip outin 0 bench_load
+xloadq outqp outqn 0 bench_load
+
+* SEED
+.ic v(xdut.ip)={vdd-0.02} v(xdut.qp)={vdd-0.02}
+
+* The band edges only, each with the tuning bench's history up to its window, so code 7 stops
+* before vtune steps.
+.control
+save v(outip) v(outin)
+tran 10p 25n 0 10p
+write tuning_c7.raw v(outip) v(outin)
+alterparam code = 0
+reset
+tran 10p 40n 0 10p
+write tuning_c0.raw v(outip) v(outin)
+.endc
+.end
