@@ -69,16 +69,19 @@ CROSSINGS := $(foreach process,ss ff sf fs,$(foreach temp,cold hot,$(foreach sup
 	ff_cold_bcs ss_cold_1v32 $(foreach corner,$(REFERENCE_BOUNDS),$(corner)_40ua $(corner)_60ua)
 STARTUP_ROWS := --row startup_ns=startup_time --row q_lag_start_deg=startup_quadrature --row swing_mvpp=swing \
 	--row stress_v=device_voltage --row startup_c7.raw:freq_ghz=coverage_low --row startup_c0.raw:freq_ghz=coverage_high
+SETTLED := --settled end_rise_pct=2
 
 .PHONY: crossings bandstep pdpulse precharge coils tuninggain modelterms
 
 # A row missed is a result, so signoff's exit code is set aside and collect.py fails only on a run or figure that is missing.
-# CROSSINGS may be given on the command line to run a few of them.
+# CROSSINGS may be given on the command line to run a few of them. A case whose envelope still moves by
+# more than 2 % at the end of the run has no start-up time or swing, and is listed as unsettled.
 crossings: extract
 	mkdir -p $(OUTSIDE_LOG)
-	-$(call CPU_TIME,startup) signoff sim $(OUTSIDE) startup --corner $(subst $() ,$(comma),$(CROSSINGS)) --samples 0 -j $(OUTSIDE_JOBS) > $(OUTSIDE_LOG)/crossings.log 2>&1
-	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.startup/spec/startup $(CROSSINGS) --limits $(LIMITS) $(STARTUP_ROWS) \
-		--cases startup_c7.raw,startup_c0.raw --figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz --out $(OUTSIDE_LOG)/crossings.txt
+	-$(call CPU_TIME,startup_settled) signoff sim $(OUTSIDE) startup_settled --corner $(subst $() ,$(comma),$(CROSSINGS)) --samples 0 -j $(OUTSIDE_JOBS) \
+		> $(OUTSIDE_LOG)/crossings.log 2>&1
+	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.startup_settled/spec/startup_settled $(CROSSINGS) --limits $(LIMITS) $(STARTUP_ROWS) $(SETTLED) \
+		--cases startup_c7.raw,startup_c0.raw --figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz,end_rise_pct --out $(OUTSIDE_LOG)/crossings.txt
 
 bandstep: extract
 	mkdir -p $(OUTSIDE_LOG)
@@ -122,21 +125,21 @@ precharge:
 COILS := small large
 COIL_small := 3.84e-9,8
 COIL_large := 4.16e-9,16
-COIL_RUNS := large:startup:ff_cold_bcs,ss_cold_1v32 small:startup:ss_hot small:bandedges:ss_cold,ss_hot,ss_cold_1v32 \
+COIL_RUNS := large:startup_settled:ff_cold_bcs,ss_cold_1v32 small:startup_settled:ss_hot small:bandedges:ss_cold,ss_hot,ss_cold_1v32 \
 	large:bandedges:ff_cold,ff_hot,ff_cold_bcs
-COIL_CASES_startup := startup_c7.raw,startup_c0.raw
+COIL_CASES_startup_settled := startup_c7.raw,startup_c0.raw
 COIL_CASES_bandedges := tuning_c7.raw,tuning_c0.raw
 part = $(word $(1),$(subst :, ,$(2)))
 
 coils: extract
 	mkdir -p $(OUTSIDE_LOG)
 	$(foreach variant,$(COILS),$(PYTHON) benches/variant.py netlist build/coils/$(variant) --coil $(COIL_$(variant)) &&) true
-	-printf "%s %s %s\n" $(subst :, ,$(COIL_RUNS)) | $(call CPU_TIME,startup bandedges) xargs -n 3 -P $(OUTSIDE_JOBS) sh -c \
+	-printf "%s %s %s\n" $(subst :, ,$(COIL_RUNS)) | $(call CPU_TIME,startup_settled bandedges) xargs -n 3 -P $(OUTSIDE_JOBS) sh -c \
 		'signoff sim benches/coils.toml $$1 -D variant=$$0 --corner $$2 --samples 0 -j 1 > $(OUTSIDE_LOG)/coils_$$0_$$1.log 2>&1'
 	$(PYTHON) benches/collect.py $(foreach run,$(COIL_RUNS),--set $(call part,1,$(run)) \
 		build/signoff/coils-$(call part,1,$(run)).sim.$(call part,2,$(run))/spec/$(call part,2,$(run)) $(call part,3,$(run)) $(COIL_CASES_$(call part,2,$(run)))) \
-		--figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz --case tuning_c7.raw=freq_ghz --case tuning_c0.raw=freq_ghz \
-		--limits $(LIMITS) $(STARTUP_ROWS) --row tuning_c7.raw:freq_ghz=coverage_low --row tuning_c0.raw:freq_ghz=coverage_high \
+		--figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz,end_rise_pct --case tuning_c7.raw=freq_ghz --case tuning_c0.raw=freq_ghz \
+		--limits $(LIMITS) $(STARTUP_ROWS) $(SETTLED) --row tuning_c7.raw:freq_ghz=coverage_low --row tuning_c0.raw:freq_ghz=coverage_high \
 		--out $(OUTSIDE_LOG)/coils.txt
 
 # TUNING GAIN

@@ -81,6 +81,8 @@ def main():
     parser.add_argument("--log", default="post.log", help="the log in each corner's folder: post.log of a deck, command.log of a command")
     parser.add_argument("--limits", help="limits file that holds the rows")
     parser.add_argument("--row", action="append", default=[], metavar="[CASE:]FIGURE=ROW", help="judge a figure against a row")
+    parser.add_argument("--settled", action="append", default=[], metavar="[CASE:]FIGURE=LIMIT",
+                        help="list a case as unsettled where the size of the figure passes the limit")
     parser.add_argument("--out", type=Path, help="also write the table here")
     arguments = parser.parse_args()
 
@@ -100,6 +102,15 @@ def main():
         if not equals or key.rpartition(":")[2] not in columns:
             raise measure.MeasureError(f"--row {rule}: not [CASE:]FIGURE=ROW with a figure of --figures")
         rules[key] = (row, row_limits(arguments.limits, row))
+    for rule in arguments.settled:
+        key, equals, limit = rule.partition("=")
+        try:
+            size = float(limit)
+        except ValueError:
+            size = math.nan
+        if not equals or key.rpartition(":")[2] not in columns or not size > 0 or key in rules:
+            raise measure.MeasureError(f"--settled {rule}: not [CASE:]FIGURE=LIMIT with a figure of --figures, a positive limit and no --row")
+        rules[key] = ("unsettled", (-size, size))
 
     if arguments.sets and (arguments.folder or arguments.corners or arguments.cases):
         raise measure.MeasureError("give either FOLDER with its corners and --cases, or --set")

@@ -6,7 +6,7 @@ import numpy as np
 import measure
 
 CODES = range(8)
-STEADY = 1e-6       # V, least change between samples of a source that is held
+STEADY = 1e-6       # V, most change between two samples of a held source
 MATCH = 1e-3        # V, between a level and the voltage sought
 
 

@@ -564,7 +564,7 @@ def outside_corners():
 
 
 def test_crossings_cover_the_set():
-    names = re.search(r"startup --corner (\S+)", make_dry("crossings"))[1].split(",")
+    names = re.search(r"startup_settled --corner (\S+)", make_dry("crossings"))[1].split(",")
     corners = outside_corners()
     assert len(names) == len(set(names)) == 56
     assert set(names) <= set(corners)
@@ -584,7 +584,7 @@ def test_crossings_cover_the_set():
                 {key: value for key, value in corners[base].items() if key != "name"}
 
     # A few crossings can be run on their own
-    assert re.search(r"startup --corner ss_hot_1v32_wcs,ff_cold_bcs_60ua ", make_dry("crossings", "CROSSINGS=ss_hot_1v32_wcs ff_cold_bcs_60ua"))
+    assert re.search(r"startup_settled --corner ss_hot_1v32_wcs,ff_cold_bcs_60ua ", make_dry("crossings", "CROSSINGS=ss_hot_1v32_wcs ff_cold_bcs_60ua"))
 
 
 def test_bench_reference_default():
@@ -599,7 +599,7 @@ def test_coil_runs_and_their_collection():
     runs = re.search(r'printf "%s %s %s\\n" (.*?) \|', dry)[1].split()
     runs = [tuple(runs[index:index + 3]) for index in range(0, len(runs), 3)]
     assert sorted(runs) == sorted([("small", "bandedges", "ss_cold,ss_hot,ss_cold_1v32"), ("large", "bandedges", "ff_cold,ff_hot,ff_cold_bcs"),
-                                   ("small", "startup", "ss_hot"), ("large", "startup", "ff_cold_bcs,ss_cold_1v32")])
+                                   ("small", "startup_settled", "ss_hot"), ("large", "startup_settled", "ff_cold_bcs,ss_cold_1v32")])
     for variant_name, bench, corners in runs:
         assert f"--set {variant_name} build/signoff/coils-{variant_name}.sim.{bench}/spec/{bench} {corners} " in dry
 
@@ -631,3 +631,83 @@ def test_model_terms_window(tmp_path):
     (tmp_path / "none.toml").write_text('[[bench]]\nname = "quadrature"\npost = "python3 benches/post_quadrature.py --from 30e-9"\n')
     with pytest.raises(model.ModelError, match="--from and --to"):
         model_terms.quadrature_window(tmp_path / "none.toml")
+
+
+def deck_circuit(name):
+    """The deck's element and dot lines outside .control, less its title and comments."""
+    text = re.sub(r"\n\+", " ", (ROOT / "benches" / name).read_text().split("\n", 1)[1])
+    text = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", text)
+    return [line for line in text.split("\n") if line.strip() and not line.startswith("*")]
+
+
+def test_short_decks_follow_the_tuning_bench():
+    # The band edge deck is the tuning bench's circuit, so its figures stand for the tuning bench's
+    tuning = deck_circuit("tuning.sp")
+    assert [line for line in deck_circuit("bandedges.sp") if not line.startswith(".param")] == \
+        [line for line in tuning if not line.startswith(".param")]
+
+    # The gain deck drives vtune, vdd and the band bits its own way and keeps the rest
+    kept = [line for line in tuning if re.match(r"(x|\.inc|\.option|\.ic|vref|viref|vpd|rpd)", line)]
+    assert kept == [line for line in deck_circuit("tuninggain.sp") if re.match(r"(x|\.inc|\.option|\.ic|vref|viref|vpd|rpd)", line)]
+
+
+def test_post_tuninggain_arguments(tmp_path):
+    tuninggain_case(tmp_path, falling_gain)
+    arguments = post_line("tuninggain")
+    tune = arguments.index("--push-tune") + 1
+    done = post("post_tuninggain.py", tmp_path, *arguments[:tune], "0.5", *arguments[tune + 1:])
+    assert done.returncode != 0 and "--push-tune" in done.stderr
+    points = arguments.index("--points") + 1
+    done = post("post_tuninggain.py", tmp_path, *arguments[:points], "0.1,0.3x", *arguments[points + 1:])
+    assert done.returncode != 0 and "numbers" in done.stderr
+
+
+# SETTLING AT THE END OF THE STARTUP BENCH
+
+def test_startup_settled_is_the_startup_bench():
+    signoff_benches = {entry["name"]: entry for entry in tomllib.loads((ROOT / "signoff" / "gantank.toml").read_text())["bench"]}
+    outside = {entry["name"]: entry for entry in tomllib.loads((ROOT / "benches" / "outside_ci.toml").read_text())["bench"]}
+    assert outside["startup_settled"]["deck"] == signoff_benches["startup"]["deck"]
+    first, second = outside["startup_settled"]["post"].split(" && ")
+    assert first == signoff_benches["startup"]["post"]
+    assert second.split()[2:] == first.split()[4:]
+
+
+def settled_case(folder, grow):
+    """A tank envelope that rises to 0.2 V, or still grows over the last 20 % of a 150 ns run."""
+    time = uneven_time(150e-9, 5e-12)
+    amplitude = 0.2 * (growing(time, 60e-9, 4e-9) if not grow else np.exp((time - 150e-9) / grow))
+    wave_i, wave_q = amplitude * sine(time, 2.5e9), amplitude * sine(time, 2.5e9, 90)
+    write_raw(folder / "startup_c7.raw", {"time": time, "v(xdut.ip)": 1.2 + wave_i / 2, "v(xdut.in)": 1.2 - wave_i / 2,
+                                          "v(xdut.qp)": 1.2 + wave_q / 2, "v(xdut.qn)": 1.2 - wave_q / 2})
+
+
+def test_post_settled(tmp_path):
+    settled_case(tmp_path, None)
+    assert figures(post("post_settled.py", tmp_path, "startup_c7.raw")) == [("end_rise_pct", pytest.approx(0, abs=0.05))]
+
+    # Growing by e every 30 ns, the last 15 ns average e**0.5 above the 15 ns before
+    settled_case(tmp_path, 30e-9)
+    done = post("post_settled.py", tmp_path, "startup_c7.raw")
+    assert figures(done) == [("end_rise_pct", pytest.approx((math.exp(0.5) - 1) * 100, rel=0.03))]
+    assert "startup_c7.raw: envelope rise" in done.stdout
+
+    # A decaying envelope reads negative
+    settled_case(tmp_path, -30e-9)
+    assert figures(post("post_settled.py", tmp_path, "startup_c7.raw")) == [("end_rise_pct", pytest.approx((math.exp(-0.5) - 1) * 100, rel=0.03))]
+    assert post("post_settled.py", tmp_path, "startup_c0.raw").returncode != 0
+    assert post("post_settled.py", tmp_path, "startup_c7.raw", "--tank-q", "v(xdut.qp),v(xdut.qm)").returncode != 0
+    assert post("post_settled.py", tmp_path, "startup_c7.raw", "--share", "0.0001").returncode != 0
+
+
+def test_collect_settled(tmp_path):
+    (tmp_path / "hot").mkdir()
+    (tmp_path / "hot" / "post.log").write_text("startup_ns = 127\nend_rise_pct = 389\nc7.raw: x\nstartup_ns = 108\nend_rise_pct = -0.5\nc0.raw: y\n"
+                                               "startup_ns = 90\nend_rise_pct = -3\nc1.raw: z\n")
+    rules = ["--limits", str(CASES / "collect.limits.toml"), "--row", "startup_ns=startup_time"]
+    done = run_collect(tmp_path, "hot", "--figures", "startup_ns,end_rise_pct", "--settled", "end_rise_pct=2", *rules)
+    assert done.returncode == 0, done.stderr
+    summary = done.stdout.split("rows missed:")[1]
+    assert "hot c7.raw: unsettled end_rise_pct 389" in summary and "hot c1.raw: unsettled end_rise_pct -3" in summary and "c0.raw" not in summary
+    for bad in ("end_rise_pct=0", "end_rise_pct=two", "power_mw=2", "startup_ns=2"):
+        assert run_collect(tmp_path, "hot", "--figures", "startup_ns,end_rise_pct", "--settled", bad, *rules).returncode != 0
