@@ -11,12 +11,12 @@ PRECHARGE_RESISTOR = dict(w=0.5, l=20)    # xrpi xrpq
 PRECHARGE_SWITCH = dict(w=1, l=0.13, ng=1)
 INVERTER_N = dict(w=1, l=0.13, ng=1)
 INVERTER_P = dict(w=2, l=0.13, ng=1)
-FIXED_CAP = dict(w=9.9, l=9.9)            # xfixip xfixin xfixqp xfixqn
-UNIT_CAP = dict(w=9.9, l=9.9)             # bank unit xcp xcn
+FIXED_CAP = dict(w=9.8, l=9.8)            # xfixip xfixin xfixqp xfixqn
+UNIT_CAP = dict(w=9.9, l=10.6)            # bank unit xcp xcn
 UNIT_MAIN = dict(w=40, l=0.13, ng=5)
 UNIT_SHUNT = dict(w=2, l=0.13, ng=1)
 UNIT_RESISTOR = dict(w=0.5, l=128)
-VARACTOR = dict(w=70, l=0.5, ng=28)
+VARACTOR = dict(w=81.2, l=0.5, ng=28)
 
 # ARRANGEMENT
 RESISTOR_LEGS = 5                         # series legs of one bank resistor
@@ -412,7 +412,7 @@ for j in range(len(VARACTOR_ORDER) + 1):
     via(tx + 0.5, VARACTOR_Y - 1.4, 'Metal1', 'Metal4')
     box('Metal4', tx + 0.29, VARACTOR_Y - 1.4, tx + 0.71, VTUNE_Y)
 var_x1 = var_x0 + len(VARACTOR_ORDER) * VARACTOR_PITCH - 2.1
-box('NWell', var_x0 - 2.0, VARACTOR_Y - 3.2, var_x1 + 2.8, VARACTOR_Y + 0.45)
+box('NWell', var_x0 - 2.0, VARACTOR_Y - varactor_side['w'] / varactor_side['ng'] - 0.7, var_x1 + 2.8, VARACTOR_Y + 0.45)
 line('Metal4', VTUNE_Y, 0, var_x1, 0.6)
 
 # TANK TRUNKS

@@ -1,8 +1,10 @@
 .subckt gantank_bank_unit p n b bn vss
 
-* 9.9 um plates give a 62 fF differential step once the off-state plate load is taken off
-xcp p bp cap_cmim w=9.9u l=9.9u
-xcn n bm cap_cmim w=9.9u l=9.9u
+* Plates of 9.9 by 10.6 um give a 66 fF differential step once the off-state plate load is
+* taken off. That is just under half the varactor swing, so adjacent bands still overlap by
+* 40 % at 1.08 V, where the varactor swing is least.
+xcp p bp cap_cmim w=9.9u l=10.6u
+xcn n bm cap_cmim w=9.9u l=10.6u
 
 * SWITCHES
 * The main switch carries the tank current and sets the on-state Q (about 55 at 2.5 GHz).

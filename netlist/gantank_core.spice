@@ -50,9 +50,10 @@ xvari ip in vtune gantank_varactor
 xvarq qp qn vtune gantank_varactor
 
 * The fixed capacitor sets the top of the range. It is split into anti-parallel halves so
-* that its bottom-plate parasitic loads both tank nodes equally.
-xfixip ip in cap_cmim w=9.9u l=9.9u
-xfixin in ip cap_cmim w=9.9u l=9.9u
-xfixqp qp qn cap_cmim w=9.9u l=9.9u
-xfixqn qn qp cap_cmim w=9.9u l=9.9u
+* that its bottom-plate parasitic loads both tank nodes equally. The 9.8 um halves take off
+* what the wider varactor adds at vtune 1.1 V.
+xfixip ip in cap_cmim w=9.8u l=9.8u
+xfixin in ip cap_cmim w=9.8u l=9.8u
+xfixqp qp qn cap_cmim w=9.8u l=9.8u
+xfixqn qn qp cap_cmim w=9.8u l=9.8u
 .ends gantank_core
