@@ -15,7 +15,7 @@ xshn bm b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * PLATE BIAS
 * Off plates are pulled to vdd by the inverted bit, so the switch junctions are reverse-biased
-* and add the least capacitance. About 66 kOhm with the plate load settles in 13 ns.
+* and add the least capacitance. About 66 kOhm with the plate load settles in about 13.5 ns.
 xrp bp bn vss rppd w=0.5u l=128u b=0
 xrn bm bn vss rppd w=0.5u l=128u b=0
 .ends gantank_bank_unit
