@@ -270,3 +270,95 @@ Runs outside CI
   product's 3 um pull-down holds pre, so nothing was changed, but the pre driver must stay strong.
 - The first band-step deck stepped the code at 100 ns, inside the start-up at ss_hot. The steps are now at
   150 and 300 ns.
+
+Coverage margin
+---------------
+
+The coil is the integrator's, and a coil 4 % under 4 nH lifts every band by about 2 %. Both band edges
+therefore keep 2 % beyond 2.40 and 2.80 GHz with the specification's coil (code 7 at vtune 0.1 V at most
+2.352 GHz, code 0 at vtune 1.1 V at least 2.856 GHz, overlap at least 40 %). The first drawn core had only
+0.8 % at the low edge (2.380 GHz at ss_cold). The runs below are `signoff sim` runs of the tuning bench of
+2026-12-24.
+
+- From the model bench's capacitances at tt, code 7 needed 2.4 % more capacitance at ss_cold, and code 0
+  could take at most 1.8 % more at ff_cold. A varactor of 75.6 um a side with bank plates of 9.9 x 10.6 um
+  read 2.3368 GHz at the low edge (ss_cold) and 2.8701 GHz at the high edge (ff_cold) drawn and extracted,
+  with every locked corner met.
+- The crossing ff_hot_1v08_wcs then had only 37.7 % of overlap. At 1.08 V the varactor gates sit 0.12 V
+  lower, so less of the steep part of its curve is used, and the bank step grew to 0.62 of the varactor's
+  swing. The varactor was widened to 81.2 um, which takes the step to 0.47 of the swing at tt and 0.54 at
+  ss_cold, and the fixed halves were cut from 9.9 to 9.8 um to hold code 0.
+- Drawn and extracted, the edges are 2.3310 GHz (ss_cold) and 2.8734 GHz (ff_cold), the least overlap is
+  47.9 % (ss_cold) at the corners and 42.2 % at ff_hot_1v08_wcs, and sf_cold_1v08_bcs reads 2.3232 GHz at
+  code 7. The plates grow only away from the switch row, so the core stays 320 x 113 um. The tank nets
+  carry 120.60 fF (ip), 119.67 fF (in), 120.57 fF (qp) and 119.67 fF (qn), within 0.03 fF between I and Q,
+  and each tail net 86.60 fF.
+- The larger plates add about 10 fF to each off plate, so the bank settles about 5 % slower by estimate.
+
+Varactor curve and supply pushing
+---------------------------------
+
+Within a band the frequency rises steeply from vtune 0.1 to 0.6 V and hardly moves above 0.85 V, and since
+the varactor gates sit at vdd a supply step acts as the same step of vtune reversed. We looked for a
+varactor whose largest local tuning gain over vtune 0.1 to 1.1 V is at most three times the least, with
+supply pushing at code 3, vtune 0.6 V at most a third of the tuning gain there, at tt, ss_cold and
+ff_cold. No attempt met both, and the product keeps the varactor of the coverage margin.
+
+A block run first read the differential capacitance of the product's varactor from small-signal AC at
+2.6 GHz with its gates and wells at fixed levels (gates 0.6 to 1.5 V, wells 0 to 1.3 V in 0.1 V steps, tt,
+ss_cold and ff_cold). The PMOS curve depends on the gate-to-well bias alone:
+
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+Gate minus well     0 V      0.2 V    0.4 V    0.6 V    0.8 V    1.0 V    1.1 V    1.3 V
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+tt (fF)             73.0     76.6     83.5     98.8     140.3    198.4    219.7    248.0
+ss_cold (fF)        70.9     73.8     79.4     90.7     123.1    187.6    212.7    243.6
+ff_cold (fF)        74.1     76.9     82.3     93.8     127.4    197.2    224.8    259.2
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+
+- The steep part lies at 0.7 to 1.1 V (31 to 35 fF per 0.1 V), and below 0.4 V the slope is only 1 to
+  4 fF per 0.1 V. Below -0.3 V the channel inverts and the capacitance rises again, which has the wrong
+  sign for tuning.
+- An NMOS inversion section (gate on the tank, source and drain on vtune) is steep about one threshold
+  below its gate, at vtune 0.7 to 0.9 V with its gate at vdd at tt and about 0.1 V lower at ss_cold.
+- With its gate held through a MIM at a fixed 0.8 or 1.0 V, the same section is steep at vtune 0.4 to 0.5 V
+  or 0.55 to 0.7 V.
+
+Three attempts were run on copies of the schematic (tuning-gain steps of 0.1 V every 8 ns at codes 0, 3
+and 7, pushing for 60 mV more supply, the tuning and noise decks for the other figures):
+
+=================================  =================  =================  =================  =================
+Figure                             Product            Attempt 1          Attempt 2          Attempt 3
+=================================  =================  =================  =================  =================
+gain ratio, codes 0, 3, 7, tt      10.9, 11.9, 12.0   5.57, 8.13, 7.34   17.9, 20.3, 19.6   20.4, 21.1, 21.6
+gain ratio, ss_cold                19.4, 21.4, 21.3   17.7, 20.4, 19.6   not run            31.3, 33.1, 33.6
+gain ratio, ff_cold                10.6, 11.7, 11.8   2.28, 2.32, 2.30   not run            18.8, 21.3, 20.7
+pushing over gain, tt              1.05               0.88               0.58               0.37
+pushing over gain, ss_cold         0.96               0.92               not run            0.24
+pushing over gain, ff_cold         1.08               1.01               not run            0.46
+least overlap, tt                  55.7 %             62.7 %             51.0 %             61.6 %
+noise estimate, tt (dBc/Hz)        -105.69            -105.87            -105.36            -105.05
+=================================  =================  =================  =================  =================
+
+- Attempt 1 puts an NMOS inversion section of 24 um / 0.5 um a side beside a PMOS section cut to 61.6 um,
+  both with their gates on the tank. The NMOS fills the middle and top of vtune, so the curve is flattest
+  (2.3 at ff_cold), but at ss_cold both sections are off at the top (24 MHz/V from 1.0 to 1.1 V at code 0
+  against 430 MHz/V at the steepest). Every section still follows vdd, so pushing stays near the gain.
+- Attempt 2 keeps a PMOS section of 39.9 um on the tank and couples an NMOS section of 33.6 um a side
+  through 23.7 um MIM capacitors, its gates held through 20 kOhm at 0.93 V (25 uA into 38 kOhm). The top
+  of vtune goes flat, and the level still rose 22 mV for 60 mV of supply because the mirrored current
+  follows vdd, so pushing stayed at 0.58 of the gain.
+- Attempt 3 splits the fixed-bias NMOS into 39.2 um at 0.90 V and 12.6 um at 0.70 V beside a PMOS section
+  of 40.6 um. The levels carry one NMOS Vgs and follow the reference only through their resistors, so they
+  rose by only 11.8 and 7.0 mV for 60 mV. Pushing fell to 0.37 of the gain at tt and 0.24 at ss_cold but
+  0.46 at ff_cold, and the ratio got worse. A `.noise` run read 85.6 nV/rtHz at 1 MHz on the bias level,
+  which by hand gives about -94 dBc/Hz of FM noise at 1 MHz, well above the tank's estimate. The noise bench
+  evaluates at the carrier and does not see that path, and filtering it would take about 1 MOhm and 10 pF.
+
+The 3 to 1 ratio is out of reach with sg13_lv MOS varactors whose gates sit at or below vdd. To be steep
+at vtune 1.0 to 1.1 V a section needs its gate at 1.4 to 2.2 V. At 1.08 V every section sits at -0.02 to
+0.08 V from gate to vtune at the top of the range, where the PMOS gives 1.2 fF per 0.1 V against 32 at its
+steepest and the NMOS is off. A bias that does not follow vdd must exist at 1.08 V, so it sits at 0.95 V or
+below, and its steep part then falls at vtune 0.7 V or lower, which flattens the top further. Both goals
+stay open in signoff/pending with these best figures (ratio 5.6 to 8.1 at tt in attempt 1, pushing 0.37
+of the gain at tt in attempt 3).

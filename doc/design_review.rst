@@ -160,3 +160,64 @@ that run belongs to a later step, the table says so.
      - The tanks are driven in quadrature with Q behind and then ahead of I, and each tank's coupling is taken
        by its size, so the model keeps the healthy quadrature lock whatever the wiring.
      - Fault coupling_polarity against row model_agreement, and the tank-figure tests in tests/test_model.py.
+
+Margin against the integrator's parts
+-------------------------------------
+
+The plan's step beyond the specification was read again against the present circuit and its figures, by
+reading and hand calculation, and then tried as an integrator would in runs of the extracted core. The
+cases M1 to M5 come from those runs, and B1, B2 and B4 from the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - Coil 4 % under 4 nH: code 7 at vtune 0.1 V read 2.380 GHz at ss_cold, 0.8 % inside 2.40 GHz, so a coil
+       a few percent small moves the low edge above the band.
+     - high
+     - Varactor 81.2 um a side, bank plates 9.9 x 10.6 um and fixed halves 9.8 um, so both edges keep 2 %
+       (2.3310 and 2.8734 GHz) with the specification's coil.
+     - Rows coverage_low_margin, coverage_high_margin and coverage_overlap_margin at every corner, tuning
+       bench; `make coils` for the coil's ends.
+   * - B2
+     - Code 0 at vtune 1.1 V with 4.16 nH at Q 16: the quadrature offset above resonance shrinks from 5.0 to
+       3.3 %, so the high edge falls by 3 to 4 %, and code 7 with 3.84 nH at Q 8 rises by as much.
+     - high
+     - The edges are judged with the coil's inductance and Q together (low edge at 3.84 nH and Q 8, high edge
+       at 4.16 nH and Q 16); the 2 % margin holds at the specification's coil only.
+     - `make coils`, band edges at ss_cold, ss_hot and ss_cold_1v32 (low) and ff_cold, ff_hot and ff_cold_bcs
+       (high), doc/runs_outside_ci.rst.
+   * - M3
+     - ff_hot, 1.08 V, wcs passives, a crossing: with the first margin sizes the bank step grew to 0.62 of
+       the varactor's swing and adjacent bands overlapped by 37.7 %.
+     - medium
+     - The varactor was widened further (step 0.54 of the swing at ss_cold), 42.2 % at the crossing.
+     - Row coverage_overlap_margin at the corners; the crossing in the design notes.
+   * - M4
+     - Within a band the tuning gain at tt falls from about 440 to 40 MHz/V over vtune 0.1 to 1.1 V (12 to 1,
+       20 to 1 at ss_cold), which moves a PLL's loop bandwidth by the same factor.
+     - medium
+     - None met. An NMOS inversion section beside the PMOS one reached 5.6 to 8.1 at tt and 2.3 at ff_cold,
+       but 17.7 to 20.4 at ss_cold. The ratio of 3 needs gates at 1.4 to 2.2 V, above the supply.
+     - `make tuninggain`; the three attempts in the design notes; open in signoff/pending.
+   * - M5
+     - The varactor gates sit at vdd, so supply pushing at code 3, vtune 0.6 V is 0.9 to 1.0 times the
+       tuning gain (-154 MHz/V at tt).
+     - medium
+     - None met. NMOS sections through MIM capacitors at levels that carry one Vgs brought pushing to 0.37 of
+       the gain at tt (0.46 at ff_cold), at a worse gain ratio and with bias-level noise of about -94 dBc/Hz.
+     - `make tuninggain`; the attempts in the design notes; open in signoff/pending.
+   * - B4
+     - A varactor bias that does not follow vdd must exist at 1.08 V, so it sits at 1.0 V or below, which
+       moves the window onto the flat side of the curve.
+     - medium
+     - The varactor's curve was measured at the reachable levels before any attempt (block run in the design
+       notes). The spread of the levels tried (0.81 to 1.00 V over the reference range) moves the band edges
+       by about 0.05 %.
+     - The varactor block run and the attempts, design notes.
