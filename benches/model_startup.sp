@@ -27,15 +27,22 @@ xli ip in vdd 0 gantank_inductor
 xlq qp qn vdd 0 gantank_inductor
 xcore ip in qp qn tail_i tail_q pre band2 band1 band0 vtune vdd 0 gantank_core
 xwires ip in qp qn tail_i tail_q 0 gantank_wires
-xbias iref pd band2 tail_i tail_q btail_i btail_q pre vdd 0 gantank_bias
+xbias iref pd band2 ip in qp qn tail_i tail_q btail_i btail_q pre vdd 0 gantank_bias
 xbufi ip in outip outin btail_i vdd 0 gantank_buffer
 xbufq qp qn outqp outqn btail_q vdd 0 gantank_buffer
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
 .control
-save v(ip) v(in) v(qp) v(qn) v(pd) v(pre)
+save v(ip) v(in) v(qp) v(qn) v(pd) v(pre) v(xbias.filter) v(xbias.control) v(xbias.peak)
 tran 10p 115n 0 10p
 write startup.raw
+
+* The driven tank runs start from this settled loop state, since from their own operating point the
+* loop would see no swing and run the tails at full boost.
+meas tran filter_end avg v(xbias.filter) from=105n to=115n
+meas tran control_end avg v(xbias.control) from=105n to=115n
+meas tran peak_end avg v(xbias.peak) from=105n to=115n
+echo ".ic v(xbias.filter)=$&filter_end v(xbias.control)=$&control_end v(xbias.peak)=$&peak_end" > loop_state.spice
 .endc
 .end

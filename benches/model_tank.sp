@@ -2,6 +2,7 @@ gantank model block run: both tanks driven in quadrature, inductors out
 .include $ROOT/netlist/gantank_wires.spice
 .include $ROOT/benches/fixture.spice
 .include drive.spice
+.include loop_state.spice
 .option method=trap reltol=1e-4 klu
 .param code=0 tune=0.6 supply_step=0 amplitude={drive_amplitude} q_phase=-90
 
@@ -26,7 +27,7 @@ rtn tunesrc vtune 1k
 * BLOCKS
 xcore ip in qp qn tail_i tail_q pre band2 band1 band0 vtune vdd 0 gantank_core
 xwires ip in qp qn tail_i tail_q 0 gantank_wires
-xbias iref pd band2 tail_i tail_q btail_i btail_q pre vdd 0 gantank_bias
+xbias iref pd band2 ip in qp qn tail_i tail_q btail_i btail_q pre vdd 0 gantank_bias
 xbufi ip in outip outin btail_i vdd 0 gantank_buffer
 xbufq qp qn outqp outqn btail_q vdd 0 gantank_buffer
 xloadi outip outin 0 bench_load

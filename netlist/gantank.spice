@@ -11,7 +11,7 @@ xlq qp qn vdd vss gantank_inductor
 
 xcore ip in qp qn tail_i tail_q pre band2 band1 band0 vtune vdd vss gantank_core
 xwires ip in qp qn tail_i tail_q vss gantank_wires
-xbias iref pd band2 tail_i tail_q btail_i btail_q pre vdd vss gantank_bias
+xbias iref pd band2 ip in qp qn tail_i tail_q btail_i btail_q pre vdd vss gantank_bias
 
 * outputs
 xbufi ip in outip outin btail_i vdd vss gantank_buffer

@@ -1,11 +1,11 @@
-.subckt gantank_bias iref pd band2 tail_i tail_q btail_i btail_q pre vdd vss
+.subckt gantank_bias iref pd band2 ip in qp qn tail_i tail_q btail_i btail_q pre vdd vss
 
 * POWER-DOWN INVERTERS
 xinv_pd1_n pd_bar pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xinv_pd1_p pd_bar pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_pd2_n pd_buf pd_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_pd2_p pd_buf pd_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* drives 245 um of footer gates
+* drives 134 um of footer gates
 xinv_run_n run pd_buf vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 xinv_run_p run pd_buf vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
 
@@ -37,39 +37,125 @@ xpulldown mirror hold vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=
 xdiode mirror mirror source_ref vss sg13_lv_nmos w=2.6u l=0.5u ng=2 as=0.78p ad=0.39p ps=6.4u pd=3.2u
 xfoot_ref source_ref run vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* Codes 0 to 3 sit highest, where the tank's parallel resistance is largest, so their tails
-* drop the band2 leg. That holds the swing within the 1.6 V device limit at 1.32 V with bcs
-* capacitors and still leaves codes 4 to 7 their full 1.5 mA for the slow corners.
-* 46 units, 1.15 mA
-xtail_i tail_i mirror source_tail_i vss sg13_lv_nmos w=59.8u l=0.5u ng=46 as=9.36p ad=8.97p ps=76.7u pd=73.6u
-xfoot_tail_i source_tail_i release vss vss sg13_lv_nmos w=46u l=0.13u ng=23 as=7.2p ad=6.6p ps=56.6u pd=52.9u
-* 14 units, 0.35 mA with band2
-xtail_band_i tail_i mirror source_band_i vss sg13_lv_nmos w=18.2u l=0.5u ng=14 as=3.12p ad=2.73p ps=24.2u pd=22.4u
-xfoot_band_i source_band_i boost vss vss sg13_lv_nmos w=14u l=0.13u ng=7 as=2.4p ad=1.8p ps=17.8u pd=16.1u
-xtail_q tail_q mirror source_tail_q vss sg13_lv_nmos w=59.8u l=0.5u ng=46 as=9.36p ad=8.97p ps=76.7u pd=73.6u
-xfoot_tail_q source_tail_q release vss vss sg13_lv_nmos w=46u l=0.13u ng=23 as=7.2p ad=6.6p ps=56.6u pd=52.9u
-xtail_band_q tail_q mirror source_band_q vss sg13_lv_nmos w=18.2u l=0.5u ng=14 as=3.12p ad=2.73p ps=24.2u pd=22.4u
-xfoot_band_q source_band_q boost vss vss sg13_lv_nmos w=14u l=0.13u ng=7 as=2.4p ad=1.8p ps=17.8u pd=16.1u
+* Each core tail is a fixed base from the mirror and a boost leg set by the amplitude loop.
+* The base and the held boost together (0.65 mA at codes 0 to 3, 0.9 mA at codes 4 to 7) are
+* what the tank grows on after the release. They keep the device voltage under the 1.6 V limit
+* at 1.32 V and -40 C with bcs capacitors, 60 uA and a coil of Q 16, where the envelope reaches
+* its final amplitude before the loop is let go. The band2 leg still lifts codes 4 to 7, whose
+* tank resistance is lowest.
+* 18 units, 0.45 mA
+xtail_i tail_i mirror source_tail_i vss sg13_lv_nmos w=23.4u l=0.5u ng=18 as=3.9p ad=3.51p ps=32u pd=28.8u
+xfoot_tail_i source_tail_i release vss vss sg13_lv_nmos w=18u l=0.13u ng=9 as=3p ad=3p ps=23u pd=23u
+* 10 units, 0.25 mA with band2
+xtail_band_i tail_i mirror source_band_i vss sg13_lv_nmos w=13u l=0.5u ng=10 as=2.34p ad=1.95p ps=19.2u pd=16u
+xfoot_band_i source_band_i band_enable vss vss sg13_lv_nmos w=10u l=0.13u ng=5 as=1.8p ad=1.8p ps=13.8u pd=13.8u
+* 64 units, 16 times the boost diode
+xtail_boost_i tail_i boost_gate source_boost_i vss sg13_lv_nmos w=83.2u l=0.5u ng=64 as=12.87p ad=12.48p ps=105.6u pd=102.4u
+xfoot_boost_i source_boost_i release vss vss sg13_lv_nmos w=64u l=0.13u ng=32 as=10.2p ad=9.6p ps=78.2u pd=73.6u
+xtail_q tail_q mirror source_tail_q vss sg13_lv_nmos w=23.4u l=0.5u ng=18 as=3.9p ad=3.51p ps=32u pd=28.8u
+xfoot_tail_q source_tail_q release vss vss sg13_lv_nmos w=18u l=0.13u ng=9 as=3p ad=3p ps=23u pd=23u
+xtail_band_q tail_q mirror source_band_q vss sg13_lv_nmos w=13u l=0.5u ng=10 as=2.34p ad=1.95p ps=19.2u pd=16u
+xfoot_band_q source_band_q band_enable vss vss sg13_lv_nmos w=10u l=0.13u ng=5 as=1.8p ad=1.8p ps=13.8u pd=13.8u
+xtail_boost_q tail_q boost_gate source_boost_q vss sg13_lv_nmos w=83.2u l=0.5u ng=64 as=12.87p ad=12.48p ps=105.6u pd=102.4u
+xfoot_boost_q source_boost_q release vss vss sg13_lv_nmos w=64u l=0.13u ng=32 as=10.2p ad=9.6p ps=78.2u pd=73.6u
 
 xbtail_i btail_i mirror source_btail_i vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u
 xfoot_btail_i source_btail_i run vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
 xbtail_q btail_q mirror source_btail_q vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u
 xfoot_btail_q source_btail_q run vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
 
-* RELEASE TIMER
-* The sense PMOS works against a mirrored sink instead of an NMOS, so it trips one PMOS Vgs below vdd.
-* That step grows at the ss corners, where the bcs MIM shrinks, and the release stays near 60 ns.
-* 25 uA
-xtimer_leg timer mirror source_timer vss sg13_lv_nmos w=1.3u l=0.5u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u
-xfoot_timer source_timer run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* about 1.6 pF
-xtimer_c vdd timer cap_cmim w=33u l=33u
-xtimer_reset timer run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* AMPLITUDE DETECTOR
+* Four followers share one source, so peak rides about one Vgs below the highest of the four
+* tank nodes, and I and Q see the same load. The replica sits at vdd, the tanks' common mode,
+* at a lower current density, and the loop settles where peak meets level. Setting the point by a
+* density ratio keeps it off iref and rppd, and its rise with temperature follows the buffers'
+* need for swing.
+xdetect_ip vdd ip peak vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xdetect_in vdd in peak vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xdetect_qp vdd qp peak vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xdetect_qn vdd qn peak vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* about 0.18 pF, and 12.5 uA lets peak follow a falling envelope at 70 mV/ns
+xpeak_c peak vss cap_cmim w=11u l=11u
+xpeak_sink peak mirror source_peak vss sg13_lv_nmos w=0.65u l=0.5u ng=1 as=0.2p ad=0.2p ps=2u pd=2u
+xfoot_peak source_peak run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlevel vdd vdd level vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xlevel_c level vss cap_cmim w=8u l=8u
+* about 5 uA
+xlevel_sink level mirror source_level vss sg13_lv_nmos w=1.3u l=2.5u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u
+xfoot_level source_level run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* In power-down both followers are parked at vdd. Left to leakage, their sources float, and at the
+* ss corners at -40 C the operating point did not converge.
+xpeak_park peak run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xlevel_park level run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-xsense_p expired timer vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* 1 unit, keeps 30 uA after the release
-xsense_n expired mirror vss vss sg13_lv_nmos w=1.3u l=0.5u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u
-xsense_reset expired pd_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* ERROR AMPLIFIER
+* peak and level sit only a Vgs below vdd, so the pair is NMOS. Both its drains end in PMOS diodes
+* and the output is built from mirrors of each side, because a pair drain at the output drops into
+* triode when the amplitude overshoots and holds the boost at full. The 2 kOhm source resistors hold
+* the gain within about 1.4 to 1 over temperature. The tail is off until regulate.
+* 2 units, 50 uA
+xamp_tail amp_source mirror source_amp vss sg13_lv_nmos w=2.6u l=0.5u ng=2 as=0.78p ad=0.39p ps=6.4u pd=3.2u
+xfoot_amp source_amp regulate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xdegen_peak degen_peak amp_source vss rppd w=1u l=8u b=0
+xdegen_level degen_level amp_source vss rppd w=1u l=8u b=0
+xpair_peak amp_peak peak degen_peak vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.6p ad=2.4p ps=25.8u pd=17.2u
+xpair_level amp_level level degen_level vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.6p ad=2.4p ps=25.8u pd=17.2u
+xload_peak amp_peak amp_peak vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
+xload_level amp_level amp_level vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
+xsource_out control amp_peak vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
+xturn_p amp_turn amp_level vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
+xturn_n amp_turn amp_turn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
+xsink_out control amp_turn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
+
+* LOOP FILTER
+* The series resistor puts a zero near 4.5 ns, so the loop answers the weak end's missing amplitude
+* at once and settles without ringing at the cold corners, where its gain is highest.
+* about 5.7 kOhm and 0.8 pF
+xfilter_r control filter vss rppd w=1u l=22u b=0
+xfilter_c filter vdd cap_cmim w=23u l=23u
+
+* HELD BOOST
+* Until regulate the control node is held at the gate of a replica of the converter that carries
+* half a unit, so the boost legs carry 0.2 mA. Holding it at vdd instead would leave a dead band of
+* one PMOS threshold for the loop to cross.
+xhold_sink hold_level mirror source_hold vss sg13_lv_nmos w=0.65u l=0.5u ng=1 as=0.2p ad=0.2p ps=2u pd=2u
+xfoot_hold source_hold run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhold_r vdd hold_degen vss rppd w=2u l=11u b=0
+xhold_diode hold_level hold_level hold_degen vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
+xhold_switch control regulate hold_level vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* BOOST CONVERTER
+* The 1.4 kOhm source resistor keeps the converter's gain within about 10 % from the held boost to
+* the 1.7 mA that the weak end needs, where a bare PMOS would vary about three times.
+xconvert_r vdd convert_degen vss rppd w=2u l=11u b=0
+xconvert boost_gate control convert_degen vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
+* 4 units
+xboost_diode boost_gate boost_gate source_boost vss sg13_lv_nmos w=5.2u l=0.5u ng=4 as=1.17p ad=0.78p ps=9.6u pd=6.4u
+xfoot_boost source_boost run vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+
+* REGULATION DELAY
+* The loop is let go about 24 ns after the release. At 1.32 V the envelope has grown to most of its
+* final amplitude by then, so the loop never sees it missing there and winds up no boost, while the
+* weak end, whose envelope never grows on the held current, loses only that time.
+* about 57 kOhm and 0.6 pF
+xregulate_r release regulate_delay vss rppd w=0.5u l=110u b=0
+xregulate_c regulate_delay vss cap_cmim w=20u l=20u
+xinv_regulate1_n regulate_bar regulate_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinv_regulate1_p regulate_bar regulate_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xinv_regulate2_n regulate regulate_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinv_regulate2_p regulate regulate_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* RELEASE TIMER
+* An RC sensed by an inverter at half the supply, so the delay follows neither iref nor vdd. A timer
+* on a mirrored current releases 20 % later at 40 uA, which the weak end cannot spare. The bcs
+* passives of the ss corners shorten it by about a fifth.
+* about 57 kOhm and 1.3 pF
+xtimer_c vdd timer cap_cmim w=29u l=29u
+xtimer_reset timer run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtimer_r timer timer_low vss rppd w=0.5u l=110u b=0
+xfoot_timer timer_low run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsense_n expired timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xsense_p expired timer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_expired1_n expired_bar expired vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xinv_expired1_p expired_bar expired vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_expired2_n expired_buf expired_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -81,18 +167,18 @@ xinv_expired2_p expired_buf expired_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 a
 * gate delays after it.
 xinv_release1_n release_bar expired_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_release1_p release_bar expired_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* drives 92 um of footer gates and the band2 gate
-xinv_release2_n release release_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
-xinv_release2_p release release_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
+* drives 164 um of footer gates, the band2 gate and the regulation delay
+xinv_release2_n release release_bar vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
+xinv_release2_p release release_bar vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.6p ad=2.4p ps=27.6u pd=18.4u
 
 * band2 leg enable, release and band2
-xnand_boost_n1 boost_bar release boost_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xnand_boost_n2 boost_mid band2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xnand_boost_p1 boost_bar release vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xnand_boost_p2 boost_bar band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* drives 28 um of footer gates
-xinv_boost_n boost boost_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xinv_boost_p boost boost_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.6p ps=6.9u pd=4.6u
+xnand_band_n1 band_enable_bar release band_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnand_band_n2 band_mid band2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnand_band_p1 band_enable_bar release vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnand_band_p2 band_enable_bar band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* drives 20 um of footer gates
+xinv_band_n band_enable band_enable_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xinv_band_p band_enable band_enable_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.6p ps=6.9u pd=4.6u
 
 * PRE-CHARGE COMMAND
 xpre_n1 pre_bar pd_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -1,10 +1,10 @@
 .subckt gantank_wires ip in qp qn tail_i tail_q vss
 * estimated routing outside the drawn core, whose own wiring comes with its extraction
-* tank nets: inductor leads and the buffer gates
-xc1 ip vss cparasitic c=10f
-xc2 in vss cparasitic c=10f
-xc3 qp vss cparasitic c=10f
-xc4 qn vss cparasitic c=10f
+* tank nets: inductor leads, the buffer gates and the detector taps
+xc1 ip vss cparasitic c=14f
+xc2 in vss cparasitic c=14f
+xc3 qp vss cparasitic c=14f
+xc4 qn vss cparasitic c=14f
 
 * tail nets from the bias block
 xc5 tail_i vss cparasitic c=10f
