@@ -83,16 +83,18 @@ xlevel_c level vss cap_cmim w=8u l=8u
 * about 5 uA
 xlevel_sink level mirror source_level vss sg13_lv_nmos w=1.3u l=2.5u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u
 xfoot_level source_level run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* In power-down both followers are parked at vdd. Left to leakage, their sources float, and at the
-* ss corners at -40 C the operating point did not converge.
+* In power-down both followers are parked at vdd, as are the error amplifier's nodes, the held level
+* and the boost gate below. Left to leakage, those nodes float, and at ss and -40 C the operating point
+* then needed more Newton iterations than ngspice allows by default, or converged only by device order.
 xpeak_park peak run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xlevel_park level run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * ERROR AMPLIFIER
 * peak and level sit only a Vgs below vdd, so the pair is NMOS. Both its drains end in PMOS diodes
 * and the output is built from mirrors of each side, because a pair drain at the output drops into
-* triode when the amplitude overshoots and holds the boost at full. The 2 kOhm source resistors hold
-* the gain within about 1.4 to 1 over temperature. The tail is off until regulate.
+* triode when the amplitude overshoots and then holds the boost at full. The 2 kOhm source resistors
+* keep the gain from rising at -40 C as a bare pair's does, since the loop's gain is highest there.
+* The tail is off until regulate.
 * 2 units, 50 uA
 xamp_tail amp_source mirror source_amp vss sg13_lv_nmos w=2.6u l=0.5u ng=2 as=0.78p ad=0.39p ps=6.4u pd=3.2u
 xfoot_amp source_amp regulate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
@@ -106,6 +108,11 @@ xsource_out control amp_peak vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6p ad=4.8p 
 xturn_p amp_turn amp_level vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
 xturn_n amp_turn amp_turn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
 xsink_out control amp_turn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
+* parked in power-down like the followers
+xamp_park amp_source run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpeak_load_park amp_peak run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xlevel_load_park amp_level run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xturn_park amp_turn pd_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * LOOP FILTER
 * The series resistor puts a zero near 4.5 ns, so the loop answers the weak end's missing amplitude
@@ -123,15 +130,17 @@ xfoot_hold source_hold run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3
 xhold_r vdd hold_degen vss rppd w=2u l=11u b=0
 xhold_diode hold_level hold_level hold_degen vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
 xhold_switch control regulate hold_level vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xhold_park hold_level run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * BOOST CONVERTER
-* The 1.4 kOhm source resistor keeps the converter's gain within about 10 % from the held boost to
-* the 1.7 mA that the weak end needs, where a bare PMOS would vary about three times.
+* The 1.4 kOhm source resistor flattens the converter's gain, which for a bare PMOS rises steeply with
+* the boost and again near its threshold at -40 C.
 xconvert_r vdd convert_degen vss rppd w=2u l=11u b=0
 xconvert boost_gate control convert_degen vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
 * 4 units
 xboost_diode boost_gate boost_gate source_boost vss sg13_lv_nmos w=5.2u l=0.5u ng=4 as=1.17p ad=0.78p ps=9.6u pd=6.4u
 xfoot_boost source_boost run vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xboost_park boost_gate pd_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * REGULATION DELAY
 * The loop is let go about 24 ns after the release. At 1.32 V the envelope has grown to most of its
