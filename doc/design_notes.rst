@@ -362,3 +362,57 @@ steepest and the NMOS is off. A bias that does not follow vdd must exist at 1.08
 below, and its steep part then falls at vtune 0.7 V or lower, which flattens the top further. Both goals
 stay open in signoff/pending with these best figures (ratio 5.6 to 8.1 at tt in attempt 1, pushing 0.37
 of the gain at tt in attempt 3).
+
+Amplitude loop
+--------------
+
+The core tails were mirrored from iref, so the tank amplitude followed the reference current and the coil's
+Q. With 45 uA the swing at ss_hot fell to 288 mVpp, at ss with wcs passives, 1.08 V and 95 C the tanks had
+not started 130 ns after pd fell at 40 uA, and 1.32 V at -40 C with bcs capacitors took the device voltage
+towards 1.6 V. A tail sweep with ideal bench tails showed the window. At the weak end (ss, 1.08 V, 95 C,
+res bcs with cap wcs, 40 uA, 3.84 nH at Q 8, code 7) 1.2 mA did not oscillate and 2.0 mA gave 288 mV of
+differential peak amplitude and 314 mVpp at the buffers. At ff_cold_bcs with 60 uA and Q 16 (code 0) 0.9 mA
+already gave 498 mV, and about 520 mV is the most that the device limit allows. No fixed tail serves both.
+
+Each core tail is now a fixed base from the mirror and a boost leg set by one loop for both cores. Four
+followers on ip, in, qp and qn share one source (peak), a replica follower at vdd gives level, an error
+amplifier integrates the difference on the loop filter, and a PMOS converter feeds the boost mirror.
+
+- The base and a held boost (0.65 mA at codes 0 to 3 and 0.9 mA at codes 4 to 7 at 50 uA) are what the
+  tanks grow on after the release. They are safe at the strong end, so there the loop only takes the
+  held boost away, and no detector glitch can take the tail below the base.
+- The loop is let go 21 to 32 ns after the release (an RC from release). At 1.32 V the envelope has then
+  grown to most of its final amplitude, while at the weak end it has not grown at all, so the loop sees no
+  swing there and raises the boost at once.
+- The set point is a density ratio between the followers (four 1 um / 0.5 um on 12.5 uA) and the replica
+  (4 um / 0.5 um on 5 uA). It moved by 3 to 4 % for 20 % of iref in driven runs, where a set point from iref
+  through an rppd would move by 20 %. It rises with temperature, where the buffers need more swing, so the
+  strong end was also run at 95 C.
+- The release timer is now an RC sensed by an inverter at half the supply. A timer on a mirrored current
+  released 20 % later at 40 uA, which the weak end could not spare. The release falls 40.4 to 58.8 ns after
+  pd over the corners, below the plan's 50 to 70 ns at the ss corners, where the bcs passives shorten the RC.
+
+Attempts, in `signoff sim` runs of the extracted core of 2026-12-24:
+
+- A kick pair with a width offset that pulls the boost up while the detector reads low started the weak end
+  in 111.5 ns with 354 mVpp, but it never turned off fully and left 35 mV of offset at the strong end. Not
+  kept.
+- A larger proportional term with a one-unit error amplifier started the weak end in 116 to 132 ns and
+  settled below its set point (198 to 330 mVpp). Not kept.
+- A five-transistor error amplifier with a bare PMOS converter, regulated 10 ns after the release, started
+  the weak end in 93.0 ns. At 50 uA and the specification's coil its output device went into triode when the
+  amplitude overshot at ff_hot and held the boost at full (1.692 V), the loop rang without end at
+  ff_cold_bcs, and ff_cold read 1.608 V. The amplifier now takes its output from mirrors of both sides.
+- Mirrors of 8 um / 2 um cut the offset, but their PMOS diodes took 0.7 V and put the pair into triode, so the
+  loop barely moved. Mirrors of 32 um / 1 um with 2 kOhm source resistors are kept (1 mV of offset at the weak
+  end).
+- With every device in place the operating point did not converge at ss_cold and ss_cold_1v32. The loop's
+  nodes floated on leakage in power-down, and parking only the followers fixed one corner of the two. Every
+  floating node of the loop is now parked in power-down.
+
+The quadrature, tuning and noise decks take their operating point with pd low, where the loop sees no swing
+and holds the boost at full, so each run starts from the full boost and the loop pulls it back within about
+25 ns. The quadrature and tuning windows lie after 17 and 30 ns. The noise deck runs `.noise` at an operating
+point taken after its reset, with the loop in that state, so its estimate belongs to a state that the running
+oscillator does not reach. This stays open in signoff/pending. The model bench's driven runs start from the loop
+state that its start-up block run settles to.
