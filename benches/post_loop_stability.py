@@ -37,7 +37,7 @@ def main():
                   f"loop_overshoot_pct = {overshoot:.6g}",
                   f"envelope_deviation_pct = {deviation:.6g}",
                   f"final_envelope_mv = {final * 1e3:.6g}",
-                  f"step{number}: tank loss step at {start * 1e9:g} ns, control {initial_control:.4f} V to {final_control:.4f} V"]
+                  f"step{number}: tank loss step at {start * 1e9:g} ns, boost gate {initial_control:.4f} V to {final_control:.4f} V"]
     print("\n".join(lines))
 
 

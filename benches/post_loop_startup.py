@@ -43,7 +43,7 @@ def main():
                   f"stress_v = {stress:.6g}",
                   f"release_ns = {(released - start) * 1e9:.6g}",
                   f"regulate_ns = {(regulated - start) * 1e9:.6g}",
-                  f"{name}: control {np.interp(regulated, time, control):.4f} V at regulate, {control[tail].mean():.4f} V settled, "
+                  f"{name}: boost gate {np.interp(regulated, time, control):.4f} V at regulate, {control[tail].mean():.4f} V settled, "
                   f"worst device {device}, terminals {terminals}"]
     print("\n".join(lines))
 

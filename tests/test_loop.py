@@ -80,7 +80,7 @@ def test_post_loop_stability(tmp_path):
         ("loop_overshoot_pct", pytest.approx(0, abs=0.1)),
         ("envelope_deviation_pct", pytest.approx(10, abs=0.5)),
         ("final_envelope_mv", pytest.approx(400, rel=1e-3))]
-    assert "step1: tank loss step at 50 ns, control 0.5000 V to 0.6000 V" in done.stdout
+    assert "step1: tank loss step at 50 ns, boost gate 0.5000 V to 0.6000 V" in done.stdout
     assert "step2: tank loss step at 90 ns" in done.stdout
 
 
