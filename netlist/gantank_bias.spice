@@ -143,9 +143,9 @@ xfoot_boost source_boost run vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0
 xboost_park boost_gate pd_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * REGULATION DELAY
-* The loop is let go about 24 ns after the release. At 1.32 V the envelope has grown to most of its
-* final amplitude by then, so the loop never sees it missing there and winds up no boost, while the
-* weak end, whose envelope never grows on the held current, loses only that time.
+* The loop is let go 21 to 32 ns after the release. At the strong end the envelope has reached its
+* final amplitude by then, so the loop never sees it missing and winds up no boost. The weak end,
+* whose envelope never grows on the held current, loses only that time.
 * about 57 kOhm and 0.6 pF
 xregulate_r release regulate_delay vss rppd w=0.5u l=110u b=0
 xregulate_c regulate_delay vss cap_cmim w=20u l=20u
