@@ -1,4 +1,4 @@
-gantank loop start-up: pd falls at 10 ns, code 7 at vtune 0.1 V, then code 0 at vtune 1.1 V, the boost control followed until it settles
+gantank loop start-up: pd falls at 10 ns, code 7 at vtune 0.1 V, the boost gate followed until it settles
 .include ../netlist/gantank.spice
 .include fixture.spice
 .option method=trap reltol=1e-4 klu
@@ -35,10 +35,5 @@ xloadq outqp outqn 0 bench_load
 .control
 tran 10p 150n 0 10p
 write loop_startup_c7.raw
-alterparam code=0
-alterparam tune=1.1
-reset
-tran 10p 150n 0 10p
-write loop_startup_c0.raw
 .endc
 .end

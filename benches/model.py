@@ -29,7 +29,8 @@ AMPLITUDE_STEP = 1.25
 SUPPLY_STEP = 0.06
 TEMPERATURE_STEP = 20.0
 BIAS_SAMPLES = (145e-9, 195e-9)               # band2 low, then high
-STARTUP_WINDOW = (95e-9, 115e-9)             # steady, for the reference frequency
+STARTUP_WINDOW = (155e-9, 175e-9)            # steady, for the reference frequency
+GROWTH_CEILING = 0.5                         # share of the final amplitude where the growth fit ends
 TUNE_STEPS = 20                               # model points 0.05 V apart
 
 NGSPICE_FAILURES = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|doAnalyses", re.IGNORECASE | re.MULTILINE)
@@ -153,7 +154,10 @@ def startup(folder, header, netlist):
     release = measure.falling_edge(time, measure.vector(waves, "v(pre)"), pd_fall)
     times, peaks = measure.envelope(time, signal)
     final = measure.final_amplitude(times, peaks, time)
-    rate, seed = measure.growth(times, peaks, release, final)
+    # At the strong corners the tanks grow on the held boost to a plateau below the final amplitude, and
+    # the loop lifts them from there. The fit ends at half the final amplitude, below any plateau, so it
+    # takes the first growth alone.
+    rate, seed = measure.growth(times, peaks, release, final, high=GROWTH_CEILING)
     return {"FINAL_AMPLITUDE": final, "REFERENCE_FREQUENCY": measure.frequency(time, signal, *STARTUP_WINDOW),
             "SEED_AMPLITUDE": seed, "GROWTH_RATE": rate}
 

@@ -35,14 +35,14 @@ xloadq outqp outqn 0 bench_load
 
 .control
 save v(ip) v(in) v(qp) v(qn) v(pd) v(pre) v(xbias.filter) v(xbias.control) v(xbias.peak)
-tran 10p 115n 0 10p
+tran 10p 175n 0 10p
 write startup.raw
 
 * The driven tank runs start from this settled loop state, since from their own operating point the
 * loop would see no swing and run the tails at full boost.
-meas tran filter_end avg v(xbias.filter) from=105n to=115n
-meas tran control_end avg v(xbias.control) from=105n to=115n
-meas tran peak_end avg v(xbias.peak) from=105n to=115n
+meas tran filter_end avg v(xbias.filter) from=165n to=175n
+meas tran control_end avg v(xbias.control) from=165n to=175n
+meas tran peak_end avg v(xbias.peak) from=165n to=175n
 echo ".ic v(xbias.filter)=$&filter_end v(xbias.control)=$&control_end v(xbias.peak)=$&peak_end" > loop_state.spice
 .endc
 .end

@@ -11,7 +11,7 @@ PRECHARGE_RESISTOR = dict(w=0.5, l=20)    # xrpi xrpq
 PRECHARGE_SWITCH = dict(w=1, l=0.13, ng=1)
 INVERTER_N = dict(w=1, l=0.13, ng=1)
 INVERTER_P = dict(w=2, l=0.13, ng=1)
-FIXED_CAP = dict(w=9.8, l=9.8)            # xfixip xfixin xfixqp xfixqn
+FIXED_CAP = dict(w=9.4, l=9.8)            # xfixip xfixin xfixqp xfixqn
 UNIT_CAP = dict(w=9.9, l=10.6)            # bank unit xcp xcn
 UNIT_MAIN = dict(w=40, l=0.13, ng=5)
 UNIT_SHUNT = dict(w=2, l=0.13, ng=1)

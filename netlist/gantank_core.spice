@@ -50,10 +50,11 @@ xvari ip in vtune gantank_varactor
 xvarq qp qn vtune gantank_varactor
 
 * The fixed capacitor sets the top of the range. It is split into anti-parallel halves so
-* that its bottom-plate parasitic loads both tank nodes equally. The 9.8 um halves take off
-* what the wider varactor adds at vtune 1.1 V.
-xfixip ip in cap_cmim w=9.8u l=9.8u
-xfixin in ip cap_cmim w=9.8u l=9.8u
-xfixqp qp qn cap_cmim w=9.8u l=9.8u
-xfixqn qn qp cap_cmim w=9.8u l=9.8u
+* that its bottom-plate parasitic loads both tank nodes equally. Halves of 9.4 by 9.8 um take off
+* what the wider varactor and the detector taps add at vtune 1.1 V, where the regulated swing is
+* largest at ff_hot. The narrow side keeps the TopMetal1 bridges clear of the plates.
+xfixip ip in cap_cmim w=9.4u l=9.8u
+xfixin in ip cap_cmim w=9.4u l=9.8u
+xfixqp qp qn cap_cmim w=9.4u l=9.8u
+xfixqn qn qp cap_cmim w=9.4u l=9.8u
 .ends gantank_core
