@@ -248,6 +248,28 @@ def growth(times, peaks, release, final, low=0.05, high=0.8):
     return -slope / 2, final / math.sqrt(math.exp(intercept) + 1)
 
 
+def fastest_growth(times, peaks, release, final, cycles=6, low=0.05, high=0.8):
+    """Growth rate and seed, as growth gives them, from the steepest run of consecutive cycles.
+
+    An envelope that grows in stages (a plateau on one current, then growth on a larger one) gives a
+    rate from one straight fit that is none of its stages. Each run of cycles between low and high shares
+    of the final amplitude is fitted, and the steepest one is taken, with its line carried back to the
+    release for the seed.
+    """
+    if final <= 0:
+        raise MeasureError("final amplitude is not positive")
+    chosen = np.flatnonzero((times > release) & (peaks > low * final) & (peaks < high * final))
+    if len(chosen) < cycles:
+        raise MeasureError(f"{len(chosen)} cycles between {low:.0%} and {high:.0%} of the final amplitude, {cycles} needed")
+    line = np.log((final / peaks[chosen]) ** 2 - 1)
+    fits = [np.polyfit(times[chosen[start:start + cycles]] - release, line[start:start + cycles], 1)
+            for start in range(len(chosen) - cycles + 1)]
+    slope, intercept = min(fits, key=lambda fit: fit[0])
+    if slope >= 0:
+        raise MeasureError("the envelope does not grow")
+    return -slope / 2, final / math.sqrt(math.exp(intercept) + 1)
+
+
 def least_overlap_pct(bands):
     """Least overlap of the ranges of adjacent codes, as a share of the smaller range. Negative for a gap."""
     for index, (low, high) in enumerate(bands):

@@ -30,7 +30,6 @@ SUPPLY_STEP = 0.06
 TEMPERATURE_STEP = 20.0
 BIAS_SAMPLES = (145e-9, 195e-9)               # band2 low, then high
 STARTUP_WINDOW = (155e-9, 175e-9)            # steady, for the reference frequency
-GROWTH_CEILING = 0.5                         # share of the final amplitude where the growth fit ends
 TUNE_STEPS = 20                               # model points 0.05 V apart
 
 NGSPICE_FAILURES = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|doAnalyses", re.IGNORECASE | re.MULTILINE)
@@ -154,10 +153,9 @@ def startup(folder, header, netlist):
     release = measure.falling_edge(time, measure.vector(waves, "v(pre)"), pd_fall)
     times, peaks = measure.envelope(time, signal)
     final = measure.final_amplitude(times, peaks, time)
-    # At the strong corners the tanks grow on the held boost to a plateau below the final amplitude, and
-    # the loop lifts them from there. The fit ends at half the final amplitude, below any plateau, so it
-    # takes the first growth alone.
-    rate, seed = measure.growth(times, peaks, release, final, high=GROWTH_CEILING)
+    # The tanks grow on the held boost, at some corners to a plateau below the final amplitude, and the
+    # loop lifts them from there. The steepest stage is the one that the model's single growth keeps.
+    rate, seed = measure.fastest_growth(times, peaks, release, final)
     return {"FINAL_AMPLITUDE": final, "REFERENCE_FREQUENCY": measure.frequency(time, signal, *STARTUP_WINDOW),
             "SEED_AMPLITUDE": seed, "GROWTH_RATE": rate}
 

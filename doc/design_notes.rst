@@ -294,6 +294,12 @@ therefore keep 2 % beyond 2.40 and 2.80 GHz with the specification's coil (code 
   carry 120.60 fF (ip), 119.67 fF (in), 120.57 fF (qp) and 119.67 fF (qn), within 0.03 fF between I and Q,
   and each tail net 86.60 fF.
 - The larger plates add about 10 fF to each off plate, so the bank settles about 5 % slower by estimate.
+- With the amplitude loop, code 0 at vtune 1.1 V read 2.8522 GHz at ff_hot in the sign-off run of commit
+  340062d, under 2.856 GHz. The detector taps add about 4 fF to each tank net, and the loop's set point rises
+  with temperature, so the larger swing at ff_hot draws more of the varactor's steep part. Fixed halves of
+  9.6 x 9.6 um read 2.8746 GHz there and 2.3368 GHz at code 7, ss_cold (bandedges runs), but a TopMetal1
+  bridge then came within 1.64 um of a plate (TM1.b). Halves of 9.4 x 9.8 um keep the plates' height and
+  the same area, and are DRC clean.
 
 Varactor curve and supply pushing
 ---------------------------------
@@ -416,3 +422,11 @@ and holds the boost at full, so each run starts from the full boost and the loop
 point taken after its reset, with the loop in that state, so its estimate belongs to a state that the running
 oscillator does not reach. This stays open in signoff/pending. The model bench's driven runs start from the loop
 state that its start-up block run settles to.
+
+The model bench failed at ff_hot and ff_cold_bcs in the same run, because the model never reached its
+amplitude and its Icarus run timed out. Its start-up block run ended at 113 ns after pd, before the loop had
+lifted the tanks at ff_hot (25 mV of final amplitude), and at ff_cold_bcs the tanks grow on the held boost to
+a plateau of about 190 mV before the loop lifts them to 327 mV, so the growth fit over 5 to 80 % of the final
+amplitude read 0.07 per ns and left some codes with no net growth. The block run now lasts 175 ns, and the fit
+ends at half the final amplitude, below the plateau. ff_hot, ff_cold_bcs and ss_hot then read 0.62 to 0.75 %.
+The model's start-up is still one growth from a seed, so it does not follow the plateau (README.md, Model).

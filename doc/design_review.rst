@@ -177,6 +177,28 @@ cases M1 to M5 come from those runs, and B1, B2 and B4 from the reading.
      - Severity
      - Fix
      - Covered by
+   * - M1
+     - Reference current 10 % low (45 uA): the swing at ss_hot fell to 288 mVpp. At ss with wcs passives,
+       1.08 V and 95 C the start took 124 ns at 45 uA, and at 40 uA the tanks had not started 130 ns after pd
+       fell.
+     - high
+     - The core tails follow the tank amplitude through a peak-detector loop that sets a boost leg above a
+       fixed base. The release timer is an RC, so it no longer follows the reference.
+     - Rows swing_reference and startup_time_reference (40 uA at ss_hot) and device_voltage_reference
+       (60 uA at ff_hot), startup bench; `make crossings` at 40, 50 and 60 uA.
+   * - B1
+     - Cold, 1.32 V, bcs capacitors, 60 uA and a coil of Q 16 against ss, 95 C, 1.08 V, res bcs with cap wcs,
+       40 uA and Q 8: a current-limited amplitude moves about 2.8 to 1, and a loop that sees no amplitude
+       before the release would drive the tails to full current while the envelope reaches 90 % in 16 to
+       24 ns.
+     - high
+     - The tanks grow on a base and a held boost that are safe at the strong end, and the loop is let go 21 to
+       32 ns after the release. Its set point is a density ratio between detector and replica followers, so
+       it moves 3 to 4 % over the reference range. It rises with temperature, so the strong end is judged at
+       95 C too.
+     - Rows loop_overshoot and loop_settling (loop stability bench, a step of the coil's loss at ss_hot and
+       ff_cold), loop_startup_settling and loop_startup_overshoot (loop start-up bench at ss_hot and ff_hot);
+       `make coils` and `make crossings` at the ends.
    * - M2
      - Coil 4 % under 4 nH: code 7 at vtune 0.1 V read 2.380 GHz at ss_cold, 0.8 % inside 2.40 GHz, so a coil
        a few percent small moves the low edge above the band.
@@ -199,6 +221,13 @@ cases M1 to M5 come from those runs, and B1, B2 and B4 from the reading.
      - medium
      - The varactor was widened further (step 0.54 of the swing at ss_cold), 42.2 % at the crossing.
      - Row coverage_overlap_margin at the corners; the crossing in the design notes.
+   * - M6
+     - ss, 95 C, 1.08 V with res bcs and cap wcs together, a crossing that no corner combined: the swing was
+       285.8 mVpp at code 7 before the amplitude loop, and the start at 40 uA did not finish within the run.
+     - high
+     - The amplitude loop (M1). The crossing set now takes every process with bcs, wcs and res bcs with cap
+       wcs, at both temperatures and supplies, and the reference at 40, 50 and 60 uA where it bounds a row.
+     - `make crossings`, doc/runs_outside_ci.rst.
    * - M4
      - Within a band the tuning gain at tt falls from about 440 to 40 MHz/V over vtune 0.1 to 1.1 V (12 to 1,
        20 to 1 at ss_cold), which moves a PLL's loop bandwidth by the same factor.

@@ -90,6 +90,37 @@ def test_growth_refuses_a_falling_envelope():
         measure.growth(times, peaks, 0.0, 0.26)
 
 
+def test_fastest_growth_matches_growth_on_one_stage():
+    times = np.arange(0, 40e-9, 0.38e-9) + 5e-9
+    peaks = van_der_pol(times - 5e-9, 0.26, 4e-3, 0.4e9)
+    rate, seed = measure.fastest_growth(times, peaks, 5e-9, 0.26)
+    assert rate == pytest.approx(0.4e9, rel=2e-2)
+    assert seed == pytest.approx(4e-3, rel=1e-1)
+
+
+def test_fastest_growth_takes_the_fast_stage_after_a_plateau():
+    times = np.arange(0, 120e-9, 0.38e-9)
+    slow = van_der_pol(times, 0.1, 4e-3, 0.15e9)
+    fast = van_der_pol(times - 60e-9, 0.26, 0.05, 0.6e9)
+    peaks = np.where(times < 60e-9, np.minimum(slow, 0.05), fast)
+    rate = measure.fastest_growth(times, peaks, 0.0, 0.26)[0]
+    assert rate == pytest.approx(0.6e9, rel=5e-2)
+    assert measure.growth(times, peaks, 0.0, 0.26)[0] < 0.5 * rate
+
+
+def test_fastest_growth_needs_enough_cycles():
+    times = np.arange(0, 2e-9, 0.38e-9)
+    with pytest.raises(MeasureError):
+        measure.fastest_growth(times, van_der_pol(times, 0.26, 0.05, 0.6e9), 0.0, 0.26)
+
+
+def test_fastest_growth_refuses_a_falling_envelope():
+    times = np.arange(0, 40e-9, 0.38e-9)
+    peaks = van_der_pol(times, 0.26, 4e-3, 0.4e9)[::-1].copy()
+    with pytest.raises(MeasureError):
+        measure.fastest_growth(times, peaks, 0.0, 0.26)
+
+
 # INDUCTOR
 
 def test_inductor_parameters_from_admittances():
