@@ -430,3 +430,11 @@ a plateau of about 190 mV before the loop lifts them to 327 mV, so the growth fi
 amplitude read 0.07 per ns and left some codes with no net growth. The block run now lasts 175 ns, and the fit
 ends at half the final amplitude, below the plateau. ff_hot, ff_cold_bcs and ss_hot then read 0.62 to 0.75 %.
 The model's start-up is still one growth from a seed, so it does not follow the plateau (README.md, Model).
+
+At 95 C and 1.08 V with wcs resistors the loop makes the start slower than the first cut's. In `make
+crossings` runs of commit 6b825ec the tanks at ss_hot_1v08_wcs, fs_hot_1v08_wcs and ff_hot_1v08_wcs were
+still growing when the 150 ns run ended, where the first cut started there within 101 ns. The held boost does
+not start the tanks at 1.08 V and 95 C, so they wait for the loop, and the RC that lets the loop go grows with
+the wcs resistors. The fix is not made yet. A shorter regulation delay at low supply or a larger held boost
+there would shorten it, but both must be weighed against the strong end, where the loop must not see a tank
+that has not yet grown. This stays open in signoff/pending.

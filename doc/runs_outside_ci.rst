@@ -2,87 +2,211 @@ Runs outside CI
 ===============
 
 The locked corners pair ss with bcs passives and ff with wcs passives, so that they bound the tank
-frequency. These runs cover what that pairing leaves out, and what a CI run has no time for. Each is a
-make target, and each target can be run again as the circuit changes. The figures here are from ngspice 45
-with the kit's models through `signoff sim`, seed 1, on 2026-12-23, for the design with pairs of
-120 um / 0.2 um. The crossings, band step and pd pulses simulate the drawn core's merged extraction with the
-bias block and buffers from their netlists, as the sign-off configuration does. The pre-charge sweep changes
-devices of the core, so it runs on the schematic with estimated wire loads (gantank_wires). Those estimates
-now cover only the nets outside the drawn core, so the sweep carries no wiring inside the core. The same runs of
-the first circuit (pairs of 160 um and 80 um, schematic only) also met every row, with the exception of the
-slowest pre edge below.
+frequency. These runs cover what that pairing leaves out, what the integrator's parts vary (the reference
+current and the coil), and what a CI run has no time for. Each is a make target, and each can be run again as
+the circuit changes. A row missed is printed in the target's table in build/outside_ci/ and the target still
+succeeds, while a run or figure that is missing makes it fail. CPU figures are user plus system time from
+build/outside_ci/cpu.txt.
+
+The crossings, coil ends, tuning gain and model terms below are `signoff sim` runs of 2026-12-24 with
+ngspice 45 and the kit's models, seed 1, on commit 6b825ec: the drawn core's merged extraction (varactor
+81.2 um, bank plates 9.9 x 10.6 um, fixed halves 9.4 x 9.8 um) with the bias block, its amplitude loop and the
+buffers from their netlists. They ran beside the clean-clone CI run of the same commit on the shared 8-core
+machine, so their CPU times carry about 20 % of load.
 
 Crossings
 ---------
 
-We ran the startup bench once at each crossing that the corners leave out: sf and fs at both
-temperature ends and both supply ends, each with every passive (res, cap, hbt) at bcs and at wcs, ff at
-1.08 V and 95 C with wcs passives, and ss at 1.08 V and -40 C with wcs passives. The bench runs code 7 at
-vtune 0.1 V and code 0 at vtune 1.1 V, the two band edges, and its post script prints the steady
-frequency of each run (freq_ghz, on the I output over the last 20 % of the run). The crossings are
-corners of benches/outside_ci.toml, which includes the sign-off configuration.
+`make crossings` runs the startup bench as startup_settled at the crossings of benches/outside_ci.toml:
+every process (ss, ff, sf and fs) with three passive sets (res, cap and hbt all bcs, all wcs, and res bcs
+with cap wcs, which gives the weakest swing), at both temperature ends and both supply ends, and the
+reference current at 40 and 60 uA (the corner parameter reference_current, 50 uA by default in
+benches/fixture.spice) where it bounds a row. The corners are named PROCESS_TEMP_SUPPLY_PASSIVES, so 56 in
+all. startup_settled adds end_rise_pct, the mean tank envelope over the last 10 % of the run over that of the
+10 % before, less 1. A case beyond 2 % is listed as unsettled, and its start-up time and swing are not
+figures. The figures are judged against startup_time, startup_quadrature, swing and device_voltage, and the
+steady frequency (freq_ghz, on the I output over the last 20 % of the run) against coverage_low at code 7,
+vtune 0.1 V and coverage_high at code 0, vtune 1.1 V. The swing row names only the ss corners, but we judge
+it everywhere.
 
-    make crossings
+The whole set takes about 150 CPU-seconds a corner, or about 140 CPU-minutes. On this design we ran the
+eleven corners that bound a row (`make crossings CROSSINGS="..."` with the names in the table), and the other
+45 were not run on it. A run of the whole set on the previous commit (fixed halves of 9.8 um) was stopped
+after 33 corners when the fixed halves changed, and its figures were not kept. The eleven took 2619
+CPU-seconds in 26 minutes, three at a time.
 
-The 18 corners ran two at a time and took 2529 CPU-seconds (42 CPU-minutes) in 23 minutes. The figures
-are judged against the rows startup_time, startup_quadrature, swing and device_voltage, and the two
-frequencies against coverage_low (code 7 at vtune 0.1 V at most 2.40 GHz) and coverage_high (code 0 at
-vtune 1.1 V at least 2.80 GHz). The swing row names only the ss corners, but we judged it everywhere.
+==============================  ====  ==========  ===============  ==========  ========  ========  ============
+corner                          code  startup_ns  q_lag_start_deg  swing_mvpp  stress_v  freq_ghz  end_rise_pct
+==============================  ====  ==========  ===============  ==========  ========  ========  ============
+ss_hot_1v08_resbcs_capwcs       7     112.11      90.057           431.78      1.2672    2.2002    0.5437
+ss_hot_1v08_resbcs_capwcs       0     100.58      90.1             423.06      1.2856    2.9184    -0.8138
+ss_hot_1v08_resbcs_capwcs_40ua  7     117.13      90.068           357.62      1.2517    2.2053    51.56
+ss_hot_1v08_resbcs_capwcs_40ua  0     104.69      89.935           361.8       1.264     2.9209    -2.098
+ss_hot_1v08_resbcs_capwcs_60ua  7     105.86      89.963           474.18      1.266     2.1982    -0.7107
+ss_hot_1v08_resbcs_capwcs_60ua  0     97.971      89.851           467.28      1.2711    2.9165    1.504
+ff_cold_bcs_60ua                7     86.958      89.973           706.22      1.4932    2.2678    0.3223
+ff_cold_bcs_60ua                0     85.362      90.098           696.1       1.4984    3.0054    0.1244
+ss_cold_1v32_60ua               7     77.891      89.903           538.33      1.4713    2.2937    0.02857
+ss_cold_1v32_60ua               0     76.366      90.001           533.59      1.476     3.0282    0.2042
+ff_hot_1v32_bcs                 7     78.887      90.014           520.5       1.559     2.2837    -0.06487
+ff_hot_1v32_bcs                 0     74.137      90.072           518.46      1.5472    3.0059    0.07329
+ss_hot_1v32_bcs                 7     83.293      89.975           483.52      1.5427    2.3062    -0.08994
+ss_hot_1v32_bcs                 0     77.417      89.876           482.92      1.5331    3.033     0.1376
+sf_cold_1v08_bcs                7     79.66       89.975           410.94      1.2065    2.3311    0.03231
+sf_cold_1v08_bcs                0     78.088      89.964           409.46      1.2101    3.0245    0.17
+ff_hot_1v08_wcs                 7     117.19      89.864           526.24      1.2716    2.1824    59.78
+ff_hot_1v08_wcs                 0     107.31      89.75            517.62      1.2775    2.8896    4.935
+fs_hot_1v08_wcs                 7     123.86      89.986           514.91      1.2665    2.1946    693.9
+fs_hot_1v08_wcs                 0     112.81      89.925           498.36      1.2691    2.9052    9.317
+ss_hot_1v08_wcs                 7     126.46      90.062           477.94      1.2527    2.2024    2187
+ss_hot_1v08_wcs                 0     114.46      89.947           467.47      1.2587    2.9202    20.34
+==============================  ====  ==========  ===============  ==========  ========  ========  ============
 
-================  ===========  ==========  ===============  ==========  ========  ========
-Corner            Code, vtune  startup_ns  q_lag_start_deg  swing_mvpp  stress_v  freq_ghz
-================  ===========  ==========  ===============  ==========  ========  ========
-sf_cold_1v08_bcs  7, 0.1 V     67.8        89.96            476         1.243     2.374
-sf_cold_1v08_bcs  0, 1.1 V     64.7        89.95            491         1.262     3.024
-sf_cold_1v08_wcs  7, 0.1 V     81.1        89.86            512         1.222     2.226
-sf_cold_1v08_wcs  0, 1.1 V     76.0        89.85            546         1.251     2.899
-sf_cold_1v32_bcs  7, 0.1 V     62.2        90.12            522         1.493     2.331
-sf_cold_1v32_bcs  0, 1.1 V     59.4        90.04            538         1.517     3.024
-sf_cold_1v32_wcs  7, 0.1 V     73.9        89.96            567         1.472     2.190
-sf_cold_1v32_wcs  0, 1.1 V     70.0        89.97            602         1.506     2.899
-sf_hot_1v08_bcs   7, 0.1 V     78.7        90.08            358         1.219     2.372
-sf_hot_1v08_bcs   0, 1.1 V     71.1        90.02            395         1.243     3.027
-sf_hot_1v08_wcs   7, 0.1 V     100.0       89.98            348         1.192     2.225
-sf_hot_1v08_wcs   0, 1.1 V     83.4        89.98            424         1.231     2.902
-sf_hot_1v32_bcs   7, 0.1 V     72.8        89.90            400         1.470     2.342
-sf_hot_1v32_bcs   0, 1.1 V     65.7        90.10            440         1.497     3.026
-sf_hot_1v32_wcs   7, 0.1 V     88.8        89.96            401         1.446     2.200
-sf_hot_1v32_wcs   0, 1.1 V     76.8        90.01            474         1.486     2.901
-fs_cold_1v08_bcs  7, 0.1 V     69.8        89.96            492         1.246     2.372
-fs_cold_1v08_bcs  0, 1.1 V     66.5        89.85            504         1.262     3.017
-fs_cold_1v08_wcs  7, 0.1 V     83.3        89.91            531         1.224     2.224
-fs_cold_1v08_wcs  0, 1.1 V     78.0        89.90            560         1.252     2.893
-fs_cold_1v32_bcs  7, 0.1 V     64.1        89.90            537         1.496     2.331
-fs_cold_1v32_bcs  0, 1.1 V     61.0        90.08            550         1.517     3.017
-fs_cold_1v32_wcs  7, 0.1 V     76.3        89.95            584         1.474     2.190
-fs_cold_1v32_wcs  0, 1.1 V     71.9        89.90            615         1.506     2.893
-fs_hot_1v08_bcs   7, 0.1 V     81.3        89.90            367         1.220     2.371
-fs_hot_1v08_bcs   0, 1.1 V     72.4        89.90            400         1.242     3.022
-fs_hot_1v08_wcs   7, 0.1 V     100.8       89.95            358         1.194     2.224
-fs_hot_1v08_wcs   0, 1.1 V     85.9        90.15            427         1.230     2.897
-fs_hot_1v32_bcs   7, 0.1 V     74.0        89.96            408         1.471     2.343
-fs_hot_1v32_bcs   0, 1.1 V     67.5        89.96            442         1.495     3.019
-fs_hot_1v32_wcs   7, 0.1 V     93.7        89.98            407         1.446     2.200
-fs_hot_1v32_wcs   0, 1.1 V     79.0        89.95            475         1.484     2.895
-ff_hot_1v08_wcs   7, 0.1 V     94.8        89.88            367         1.197     2.216
-ff_hot_1v08_wcs   0, 1.1 V     78.7        89.94            432         1.231     2.887
-ss_cold_wcs       7, 0.1 V     88.3        89.99            497         1.219     2.232
-ss_cold_wcs       0, 1.1 V     83.8        90.15            533         1.249     2.905
-================  ===========  ==========  ===============  ==========  ========  ========
+- At 95 C and 1.08 V with wcs resistors (ss_hot_1v08_wcs, fs_hot_1v08_wcs and ff_hot_1v08_wcs) and at
+  ss_hot_1v08_resbcs_capwcs with 40 uA, the tanks were still growing when the run ended (end_rise_pct 2 to
+  2187 %), so these cases are unsettled. Their start takes more than about 140 ns, and startup_time is
+  unproven there. The held boost does not start the tanks at 1.08 V and 95 C, so they wait for the loop,
+  and the RC that lets it go is longest with wcs resistors. The first cut, without the loop, started at
+  the same wcs crossings within 101 ns (runs of 2026-12-23). This stays open in signoff/pending.
+- Every settled case meets its rows. The least swing is 357.6 mVpp (ss_hot_1v08_resbcs_capwcs at 40 uA,
+  code 7, unsettled) and 423.1 mVpp among the settled ones, against 285.8 mVpp at the same crossing before the
+  loop. The largest device voltage is 1.559 V at ff_hot_1v32_bcs, code 7, where the loop's set point is
+  highest.
+- At the crossing with the highest code-7 frequency (sf_cold_1v08_bcs) code 7 at vtune 0.1 V reads 2.331 GHz,
+  and at ff_hot_1v08_wcs code 0 at vtune 1.1 V reads 2.890 GHz, both steady frequencies over the end of the run.
 
-Every crossing meets every row. The worst figures are:
+Coil ends
+---------
 
-- startup_time: 100.8 ns at fs_hot_1v08_wcs, code 7, against 150 ns.
-- startup_quadrature: 89.85 deg at sf_cold_1v08_wcs and fs_cold_1v08_bcs, code 0. Every lag is within
-  0.15 deg of 90.
-- swing: 348 mVpp at sf_hot_1v08_wcs, code 7, against 300 mVpp.
-- device_voltage: 1.517 V at sf_cold_1v32_bcs and fs_cold_1v32_bcs, code 0, against 1.6 V. The
-  ss_cold_1v32 and ff_cold_bcs corners of the sign-off configuration stay the ones that bound it.
-- coverage: code 7 at vtune 0.1 V reaches at most 2.374 GHz (sf_cold_1v08_bcs), and code 0 at vtune
-  1.1 V at least 2.887 GHz (ff_hot_1v08_wcs).
+The coil is the integrator's, 4 nH +- 4 % with a Q of 8 to 16 at 2.6 GHz. `make coils` writes two copies of
+the inductor model with benches/variant.py (`--coil INDUCTANCE,Q`): both halves scale with the inductance, the
+series resistance follows from Q at 2.6 GHz, and the winding capacitance stays. benches/coils.toml gives the
+copy to signoff as the cell gantank_inductor, so it replaces the product model that the top level includes;
+netlist/gantank_inductor.spice stays the specification's model. The small coil is 3.84 nH at Q 8 (halves of
+1.2 nH, 3.921 ohm), the large one 4.16 nH at Q 16 (1.3 nH, 2.124 ohm).
+
+The band edges run on benches/bandedges.sp, the tuning bench cut to its two band edges with the same seed and
+windows (about 21 CPU-seconds a corner against about 150), and a test holds its circuit to the tuning bench's.
+The low edge is judged with the small coil at the corners where code 7 runs highest (ss_cold, ss_hot,
+ss_cold_1v32), the high edge with the large coil where code 0 runs lowest (ff_cold, ff_hot, ff_cold_bcs),
+swing and start-up with the small coil at ss_hot, and the device voltage with the large coil at ff_cold_bcs
+and ss_cold_1v32.
+
+=====  ============  ===========  ==========  ===============  ==========  ========  ========  ============
+set    corner        case         startup_ns  q_lag_start_deg  swing_mvpp  stress_v  freq_ghz  end_rise_pct
+=====  ============  ===========  ==========  ===============  ==========  ========  ========  ============
+large  ff_cold_bcs   startup 7    89.921      89.989           628.29      1.4918    2.2154    0.1036
+large  ff_cold_bcs   startup 0    89.008      89.961           615.57      1.4989    2.9419    -0.3058
+large  ss_cold_1v32  startup 7    82.429      89.852           472         1.4697    2.2376    0.1134
+large  ss_cold_1v32  startup 0    81.675      90.019           464.65      1.4774    2.9606    -0.2635
+small  ss_hot        startup 7    99.189      89.953           429.18      1.2792    2.3914    -2.883
+small  ss_hot        startup 0    86.922      90.018           415.18      1.2763    3.1055    -0.06913
+small  ss_cold       edges 7    -           -                -           -         2.39      -
+small  ss_cold       edges 0    -           -                -           -         3.0945    -
+small  ss_hot        edges 7    -           -                -           -         2.3888    -
+small  ss_hot        edges 0    -           -                -           -         3.1011    -
+small  ss_cold_1v32  edges 7    -           -                -           -         2.3452    -
+small  ss_cold_1v32  edges 0    -           -                -           -         3.0936    -
+large  ff_cold       edges 7    -           -                -           -         2.0859    -
+large  ff_cold       edges 0    -           -                -           -         2.8242    -
+large  ff_hot        edges 7    -           -                -           -         2.0928    -
+large  ff_hot        edges 0    -           -                -           -         2.8074    -
+large  ff_cold_bcs   edges 7    -           -                -           -         2.2133    -
+large  ff_cold_bcs   edges 0    -           -                -           -         2.9384    -
+=====  ============  ===========  ==========  ===============  ==========  ========  ========  ============
+
+- Coverage holds over the coil range: code 7 at vtune 0.1 V reads at most 2.3900 GHz (small coil, ss_cold)
+  against 2.40 GHz, and code 0 at vtune 1.1 V at least 2.8074 GHz (large coil, ff_hot) against 2.80 GHz.
+  Both margins are under 0.4 %, so the coil range is about the most that this tank covers.
+- Swing is at least 415 mVpp with the small coil and the device voltage at most 1.499 V with the large
+  coil. A run of the margin sizes before the loop (commit 834898c) read 225 mVpp and 1.594 V.
+- The small coil at ss_hot, code 7, ends 2.9 % below the mean of the 10 % before (end_rise_pct -2.9): the
+  loop's start-up overshoot is still decaying at 150 ns, so its start-up time (99.2 ns) and swing (429 mVpp)
+  count as unsettled, although both are far from their limits.
+- The nine runs took 1078 CPU-seconds in 15 minutes, two at a time.
+
+Tuning gain and supply pushing
+------------------------------
+
+`make tuninggain` runs benches/tuninggain.sp, the tuning bench's circuit with every band code in one
+transient each (trapezoidal, fixed 10 ps). vtune holds 0.05 V for 22 ns while the cores grow, then steps
+through 0.15, 0.3, 0.4, 0.55, 0.65, 0.8, 0.9, 1.05 and 1.15 V, each level 9 ns with a 0.2 ns ramp, without the
+tuning bench's 1 kOhm so that each level settles. Codes 0, 3 and 7 then hold vtune at 0.6 V and step vdd 30 mV
+below and above the corner's value. benches/post_tuninggain.py gives the gain in MHz/V at 0.1, 0.35, 0.6, 0.85
+and 1.1 V as the central difference over 50 mV either side (the end points use levels 50 mV outside the vtune
+range), their largest over least (ratio), and the pushing in MHz/V over 30 mV either side of vdd with its share
+of the gain at 0.6 V. The corners are tt and the supply ends, ss_cold and ff_cold, since the varactor gates sit
+at vdd and the supply moves their bias window by 0.24 V. The hot corners were not run.
+
+=======  ====  =====  ======  =====  ======  =====  =====  =======  =====
+corner   code  0.1 V  0.35 V  0.6 V  0.85 V  1.1 V  ratio  pushing  share
+=======  ====  =====  ======  =====  ======  =====  =====  =======  =====
+tt       0     271    440     245    82.8    37.6   11.7   -228     0.93
+tt       1     244    393     217    73.0    33.1   11.9
+tt       2     222    354     193    65.2    29.6   12.0
+tt       3     203    322     174    58.8    26.5   12.1   -171     0.98
+tt       4     187    292     159    53.3    24.1   12.1
+tt       5     173    269     145    48.6    22.0   12.2
+tt       6     160    248     133    44.6    20.1   12.3
+tt       7     149    230     122    41.0    18.7   12.3   -127     1.04
+ss_cold  0     457    360     106    47.9    23.8   19.2   -83      0.78
+ss_cold  1     414    322     95     42.6    21.4   19.3
+ss_cold  2     377    291     85     38.3    19.1   19.7
+ss_cold  3     346    265     77     34.5    17.2   20.1   -72      0.93
+ss_cold  4     320    243     71     31.5    15.8   20.2
+ss_cold  5     296    223     65     28.9    14.5   20.4
+ss_cold  6     275    206     60     26.7    13.3   20.6
+ss_cold  7     257    191     55     24.6    12.4   20.8   -62      1.12
+ff_cold  0     203    449     327    95.2    41.0   10.9   -309     0.94
+ff_cold  1     182    399     287    83.6    35.8   11.2
+ff_cold  2     165    358     255    74.1    31.7   11.3
+ff_cold  3     151    323     229    66.0    28.4   11.4   -223     0.97
+ff_cold  4     140    293     208    59.8    25.7   11.4
+ff_cold  5     128    268     189    54.1    23.1   11.6
+ff_cold  6     119    246     173    49.5    21.2   11.6
+ff_cold  7     110    228     159    45.4    19.4   11.8   -161     1.01
+=======  ====  =====  ======  =====  ======  =====  =====  =======  =====
+
+- The ratio is 11.7 to 12.3 at tt, 19.2 to 20.8 at ss_cold and 10.9 to 11.8 at ff_cold, against the goal of 3.
+  At ss_cold the gain is largest at 0.1 V, since the lower supply moves the varactors' steep part down in vtune.
+- The pushing is 0.78 to 1.12 of the tuning gain at 0.6 V, against the goal of a third.
+- The largest drift within a window was 0.08 MHz, so the least gain is good to about 7 %.
+- The three corners took 1753 CPU-seconds in 16 minutes, three at a time, under 10 CPU-minutes a run.
+
+Supply and temperature terms of the model
+-----------------------------------------
+
+`make modelterms` runs benches/model_terms.py at tt. It makes the model bench's block runs at tt, then at each
+condition runs the model in Icarus with that supply and temperature as its inputs (its parameters stay those of
+tt, 1.2 V, 27 C) at code 3, vtune 0.6 V, and the quadrature deck with the corner's header moved to that supply
+and temperature. error_pct is the model less the transistors over the transistors, and shift_error_pct the
+model's move from the nominal condition less the transistors'.
+
+=========  =========  ==============  =========  ===============
+case       model_ghz  transistor_ghz  error_pct  shift_error_pct
+=========  =========  ==============  =========  ===============
+nominal    2.6205     2.6124          0.3096     0
+vdd_1v08   2.6551     2.6271          1.067      0.7597
+vdd_1v32   2.5678     2.5863          -0.7157    -1.012
+temp_cold  2.6315     2.6162          0.5832     0.2731
+temp_hot   2.6094     2.6003          0.3508     0.04087
+=========  =========  ==============  =========  ===============
+
+- The temperature terms hold within 0.6 %, but the supply term misses by +1.07 % at 1.08 V and -0.72 % at
+  1.32 V. The driven block runs that set it hold the loop in one state, while the running loop moves the
+  amplitude, and with it the varactors' large-signal capacitance, with the supply. model_agreement compares
+  the model only at each corner's own supply, and the supply term stays open in signoff/pending.
+- The run took 422 CPU-seconds.
+
+Runs of the first cut
+---------------------
+
+The band step, power-down pulses and pre-charge sweep below were run on 2026-12-23 on the first drawn core
+(varactor 70 um, bank plates 9.9 um, fixed halves 9.9 um) with the bias block before the amplitude loop. They
+have not been run again on this design, and their figures stand for that circuit only.
 
 Band step
----------
+~~~~~~~~~
 
 `make bandstep` runs benches/bandstep.sp at ss_hot and ff_hot: code 3 at vtune 0.6 V, pd falling at
 10 ns, the band code stepped to 4 at 150 ns and back to 3 at 300 ns through 1 kOhm with 100 ps edges.
@@ -108,7 +232,7 @@ ff_hot  4 to 3       2.4495           2.5270          20.0       249.8          
   still settling at 150 ns there.
 
 Power-down pulses
------------------
+~~~~~~~~~~~~~~~~~
 
 `make pdpulse` runs benches/pdpulse.sp at tt and ss_cold, at code 7 and vtune 0.1 V with the startup
 bench's tank noise: pd low for 30 ns and for 50 ns, both shorter than the release delay, then low for
@@ -136,7 +260,7 @@ ss_cold  30 ns pd pulse while running     62.3        73.4        89.93         
 - No state sticks: every restart reaches the same swing and a lag within 0.25 degree of 90.
 
 Pre-charge sweep
-----------------
+~~~~~~~~~~~~~~~~
 
 `make precharge` copies the netlists into build/precharge/VARIANT/ and runs the startup bench at tt and
 ff_cold on each copy: the rppd of each pre-charge switch (xrpi, xrpq) at double length (half the steer),

@@ -11,6 +11,11 @@ and that junction capacitance eats tuning range. Here every off bottom plate is 
 resistor returned to the inverted band bit, so the junction is reverse-biased, and an on switch draws no current
 because its resistors then see 0 V.
 
+The core tails follow the tank amplitude. Each tail is a fixed base from the reference mirror and a boost leg,
+and a peak detector on all four tank nodes sets the boost through an error amplifier, so the swing holds over
+the reference current, the coil and the corners that the integrator controls only loosely. Until the loop is
+let go after the release, the tanks grow on a held current that is safe at the strong end.
+
 ```
              vdd                 vdd
               |                   |
@@ -28,70 +33,110 @@ because its resistors then see 0 V.
         +--+------------+-----------+-----+            | gantank_buffer Q  |--> outqp outqn
         |  gantank_bias                   |-- btail -->+-------------------+
         |  iref switch, mirror, tails,    |<---- iref, pd
-        |  pd logic, release timer        |
+        |  amplitude loop, pd logic,      |<---- ip in qp qn (detector)
+        |  release timer                  |
         +---------------------------------+
 ```
 
 ## Results
 
 Every row is judged with the drawn core's extraction in the `signoff run signoff/gantank.toml` that `.ci/run`
-made on 2026-12-23 in a clean clone of commit a790d20, at the five locked corners and at two crossings kept as
+made on 2026-12-24 in a clean clone of commit ad069cc, at the five locked corners and at two crossings kept as
 corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs capacitors). The bias block and the buffers are not
 drawn, so they are simulated from their netlists with estimated wire loads on the nets between blocks
-(inductor leads, buffer inputs, tail lines), and signoff labels these rows "schematic". Each run's cells.spice
-names gantank_core "extracted by the project". The schematic column comes from `signoff sim
-signoff/gantank.toml BENCH --schematic` runs of every bench at every corner on 2026-12-23, with the netlists of
-commit 5e4f0f2, which this design still uses, and that commit's tuning deck of 55 ns a code. Its wire estimates
-cover only the nets outside the drawn core, so it carries no wiring inside the core and reads about 1 % higher in
-frequency than the extracted column. The model is held to the extracted core only, so the model row has no
-schematic figure. Both configurations ended in SIGNOFF PASS in that run: signoff/gantank.toml with every row
-met, the phase-noise stretch row missed and printed, and both planted faults caught, and signoff/gantank_core.toml
-with DRC, LVS, pex, core_function and its fault. doc/datasheet.rst gives the macro's figures with their curves.
-signoff/pending holds one item, the second-harmonic tap at the cores' common-mode node, which the specification
-names as later work. The tail nodes stay ports of the core for it.
+(inductor leads, buffer inputs, detector taps, tail lines), and signoff labels these rows "schematic". Each
+run's cells.spice names gantank_core "extracted by the project". Both configurations ended in SIGNOFF PASS: signoff/gantank.toml with spec 24 of 24 (the phase-noise stretch row missed and printed) and both planted faults caught, and signoff/gantank_core.toml with DRC, LVS, pex, core_function and its fault.
+signoff/pending lists what stays open, with its reason.
 
-| Row | Limit | Extracted core, worst | Where | Schematic, worst | Where | Bench |
-|---|---|---|---|---|---|---|
-| coverage_low | at most 2.40 GHz | 2.380 GHz | ss_cold | 2.383 GHz | ss_hot | tuning |
-| coverage_high | at least 2.80 GHz | 2.882 GHz | ff_cold | 2.928 GHz | ff_cold | tuning |
-| coverage_overlap | at least 25 % | 44.0 % | ss_cold | 44.2 % | ss_cold | tuning |
-| startup_time | at most 150 ns | 87.2 ns | ss_hot | 87.8 ns | ss_hot | startup |
-| startup_quadrature | 85 to 95 deg | 89.83 to 90.09 deg | every corner | 89.81 to 90.14 deg | every corner | startup |
-| quadrature_typical | 88 to 92 deg | 89.98 deg | tt | 90.00 deg | tt | quadrature |
-| quadrature_mismatch | mean +- 3 sigma in 85 to 95 deg | 87.48 to 92.66 deg | tt, 30 samples | 87.59 to 92.37 deg | tt, 30 samples | quadrature |
-| swing | at least 300 mVpp | 347 mVpp | ss_hot | 345 mVpp | ss_hot | startup |
-| power | at most 20 mW | 6.54 mW | tt | 6.54 mW | tt | quadrature |
-| powerdown_current | at most 5 uA | 0.77 uA | ff_hot | 0.78 uA | ff_hot | powerdown |
-| device_voltage | at most 1.6 V | 1.520 V | ff_cold_bcs | 1.523 V | ss_cold_1v32 | startup |
-| function_typical | 2.40 to 2.80 GHz | 2.635 GHz | tt | 2.660 GHz | tt | quadrature |
-| function | 2.40 to 2.80 GHz | 2.527 to 2.730 GHz | every corner | 2.544 to 2.763 GHz | every corner | quadrature |
-| phase_noise (stretch, estimate) | at most -112 dBc/Hz | -105.5 dBc/Hz | tt | -105.7 dBc/Hz | tt | noise |
-| model_agreement | at most 1 % | 0.63 % | ff_cold_bcs (0.41 to 0.63 over the corners) | not run | | model |
-| core_function | 2.40 to 2.80 GHz | 2.536 to 2.735 GHz | every corner | | | core |
+| Row | Limit | Extracted core, worst | Where | Bench |
+|---|---|---|---|---|
+| coverage_low | at most 2.4 GHz | 2.3369 GHz | ss_cold | tuning |
+| coverage_high | at least 2.8 GHz | 2.8748 GHz | ff_hot | tuning |
+| coverage_overlap | at least 25 % | 48.1 % | ss_cold | tuning |
+| startup_time | at most 150 ns | 112.8 ns | ff_hot | startup |
+| startup_quadrature | 85 to 95 deg | 89.82 to 90.15 deg | every corner | startup |
+| quadrature_typical | 88 to 92 deg | 89.98 deg | tt | quadrature |
+| quadrature_mismatch | 85 to 95 deg | 87.87 to 92.24 deg | tt, 3sigma of 30 samples | quadrature |
+| swing | at least 300 mVpp | 381.3 mVpp | ss_cold | startup |
+| power | at most 20 mW | 7.269 mW | tt | quadrature |
+| powerdown_current | at most 5 uA | 1.072 uA | ff_hot | powerdown |
+| device_voltage | at most 1.6 V | 1.545 V | ff_hot | startup |
+| model_agreement | at most 1 % | 0.7504 % | ff_hot | model |
+| function_typical | 2.4 to 2.8 GHz | 2.6124 GHz | tt | quadrature |
+| function | 2.4 to 2.8 GHz | 2.4918 to 2.7091 GHz | every corner | quadrature |
+| phase_noise (stretch, estimate) | at most -112 dBc/Hz | -101.9 dBc/Hz | tt | noise |
+| coverage_low_margin | at most 2.352 GHz | 2.3369 GHz | ss_cold | tuning |
+| coverage_high_margin | at least 2.856 GHz | 2.8748 GHz | ff_hot | tuning |
+| coverage_overlap_margin | at least 40 % | 48.1 % | ss_cold | tuning |
+| swing_reference | at least 300 mVpp | 353.7 mVpp | ss_hot 40 uA | startup |
+| startup_time_reference | at most 150 ns | 98.83 ns | ss_hot 40 uA | startup |
+| device_voltage_reference | at most 1.6 V | 1.557 V | ff_hot 60 uA | startup |
+| loop_overshoot | at most 20 % | 2.364 % | ff_cold | loop_stability |
+| loop_settling | at most 30 ns | 23.32 ns | ss_hot | loop_stability |
+| loop_startup_settling | at most 130 ns | 111.2 ns | ff_hot | loop_startup |
+| loop_startup_overshoot | at most 25 % | 16.54 % | ss_hot | loop_startup |
+| core_function | 2.40 to 2.80 GHz | 2.5185 to 2.7201 GHz | every corner | core |
 
-The quadrature spread over the 30 fixed-seed mismatch samples at tt has a sigma of 0.86 degrees with the
-extracted core (0.80 on the schematic). Its tank-node part is 0.51 degrees and the buffers' part
-0.61 degrees. The drawn core alone (`signoff run signoff/gantank_core.toml`, same CI run, SIGNOFF PASS), between
-its inductor models with bench tails and the buffers as its load, reads 2.642 GHz at tt, 2.735 at ss_cold,
-2.735 at ss_hot, 2.548 at ff_cold and 2.536 at ff_hot, with a lag of 89.85 to 89.98 degrees at the tank
-nodes, at code 3, vtune 0.6 V.
-Its extracted tank nets carry 117.41 fF (ip), 117.66 fF (in), 117.38 fF (qp) and 117.66 fF (qn), so the I and
-Q tanks differ by 0.03 fF or less.
+The rows below the locked ones are the project's own. The margin rows keep both band edges 2 % beyond the
+specification's with the specification's coil, so that a coil 4 % off its value still covers the band. The
+reference rows run the startup bench once more with 40 uA (ss_hot) and 60 uA (ff_hot) into iref. The loop rows
+come from two benches of their own at the corners that bound them, each named with its reason in
+signoff/gantank.toml.
 
-The phase-noise figure is a Leeson estimate from `.noise` at the running operating point and counts one tank
-only. ngspice has no periodic noise analysis, so it is no phase-noise simulation. The startup bench adds a seeded
-random current across each tank, sized from the noise bench, in place of the device noise that transient runs
-leave out.
+The quadrature spread over the 30 fixed-seed mismatch samples at tt has a sigma of 0.73 degrees. The drawn core
+alone (`signoff run signoff/gantank_core.toml`, same CI run) reads 2.6258 GHz at tt, 2.7201 at ss_cold, 2.7187 at ss_hot, 2.5319 at ff_cold and 2.5185 at ff_hot at code 3, vtune 0.6 V, with a lag of
+89.83 to 89.98 degrees at the tank nodes. Its extracted tank nets carry 120.58 fF (ip), 119.65 fF (in), 120.55 fF (qp)
+and 119.65 fF (qn), so the I and Q tanks differ by 0.03 fF or less.
+
+The phase-noise figure is a Leeson estimate from `.noise` at the operating point of the noise deck, and counts
+one tank only. ngspice has no periodic noise analysis, so it is no phase-noise simulation. That operating point
+is taken with pd low, where the amplitude loop sees no swing and holds the boost at full, so the estimate
+(-101.9 dBc/Hz, against -105.5 before the loop) belongs to a state that the running oscillator does not reach;
+this stays open in signoff/pending. The startup bench adds a seeded random current across each tank, sized from
+the noise bench, in place of the device noise that transient runs leave out.
 
 The powerdown current is the sum of the magnitudes of the currents into vdd, iref, pd, band2..band0 and vtune,
 with the bench reference supply 0.24 V below and 0.12 V above vdd.
 
-The quadrature, tuning and noise benches take their operating point with pd low, the running state after the release,
-with the positive tank nets held 20 mV low as the pre-charge holds them, and let the cores grow from there. The
-startup bench covers the start from pd falling. The transient benches integrate with the trapezoidal rule at a
-fixed 10 ps step and solve with KLU, except the noise bench, since ngspice refuses .noise with KLU. At tt, code 3, vtune 0.6 V the quadrature bench read 2.61959 GHz on the
-first circuit's schematic, 0.17 % below a run with half the step (2.62407 GHz), and within 0.01 % of the gear
-method at 5 ps that the benches used before. The design notes give each bench change with its figures.
+The quadrature, tuning and noise benches take their operating point with pd low, with the positive tank nets
+held 20 mV low as the pre-charge holds them, and let the cores grow from there. The loop then starts from full
+boost and pulls back within about 25 ns. In a 100 ns run of the quadrature deck at tt the frequency over the
+tuning bench's first window (17 to 25 ns) read 0.13 % below that of 80 to 100 ns, its second window (32 to 40 ns)
+0.03 % below, and the quadrature window (30 to 50 ns) 0.02 % below, with 1.5 % more power. The startup bench
+covers the start from pd falling. The transient benches integrate with the trapezoidal rule at a fixed 10 ps step
+and solve with KLU, except the noise bench, since ngspice refuses .noise with KLU.
+
+### Margin against the integrator's parts
+
+The integrator controls the reference current, the coil and the supply only loosely. The runs outside CI below
+are make targets, with their tables in doc/runs_outside_ci.rst (`signoff sim` runs of commit 6b825ec on
+2026-12-24, whose circuit is that of ad069cc).
+
+| Condition | Range | Held | Shown by |
+|---|---|---|---|
+| reference current | 40 to 60 uA | swing 353.7 mVpp and start 98.8 ns at ss_hot with 40 uA, device voltage 1.557 V at ff_hot with 60 uA; at the weakest crossing with 40 uA the start had not settled at the end of the run | rows *_reference; `make crossings` |
+| coil | 4 nH +- 4 %, Q 8 to 16 at 2.6 GHz | code 7 at vtune 0.1 V at most 2.3900 GHz with 3.84 nH at Q 8, code 0 at vtune 1.1 V at least 2.8074 GHz with 4.16 nH at Q 16, swing at least 415 mVpp at Q 8, device voltage at most 1.499 V at Q 16 | `make coils` |
+| crossings | ss, ff, sf, fs with bcs, wcs and res bcs with cap wcs, 1.08 and 1.32 V, -40 and 95 C | every row at the eleven crossings that bound one, except start-up at 95 C and 1.08 V with wcs resistors | `make crossings` (11 of 56 run) |
+| tuning gain | goal: largest over least at most 3 | 11.7 to 12.3 at tt, 19.2 to 20.8 at ss_cold, 10.9 to 11.8 at ff_cold | `make tuninggain` |
+| supply pushing at code 3, vtune 0.6 V | goal: at most a third of the tuning gain | 0.98 of the gain at tt (-171 MHz/V), 0.93 at ss_cold, 0.97 at ff_cold | `make tuninggain` |
+
+- At 95 C and 1.08 V with wcs resistors (ss_hot_1v08_wcs, fs_hot_1v08_wcs, ff_hot_1v08_wcs) the held boost
+  does not start the tanks, and the RC that lets the loop go is longest with wcs resistors, so the tanks were
+  still growing when the 150 ns run ended. The start there takes more than about 140 ns against 150 ns, so
+  startup_time is unproven at those crossings. Before the loop the same crossings started within 101 ns.
+- The tuning-gain and pushing goals were missed after three recorded attempts, and a ratio of 3 is out of reach
+  with sg13_lv MOS varactors whose gates sit at or below vdd (design notes, Varactor curve and supply pushing).
+
+### Amplitude loop
+
+Each core tail is a base of 18 units (0.45 mA at 50 uA) and 10 more with band2, and a boost leg of 64 units on a
+gate set by the loop. Four followers on the tank nodes share one source and are compared with a replica
+follower at vdd at a lower current density, so the set point follows neither iref nor the rppd corner. An error
+amplifier with mirrors of both sides integrates the difference on 5.7 kOhm and 0.8 pF, and a degenerated PMOS
+converter drives the boost mirror. Until the loop is let go, 21 to 32 ns after the release, the control is held
+at a replica level that passes a boost of 0.2 mA, so the tanks grow on 0.65 mA (codes 0 to 3) or 0.9 mA
+(codes 4 to 7), which is safe at the strong end. The release timer is an RC sensed at half the supply, so the
+release (40.4 to 58.8 ns after pd over the corners) does not follow iref. The design notes give the attempts.
 
 ### Model
 
@@ -108,12 +153,13 @@ block runs at its corner and then compares. At each corner it runs:
 
 - the inductor model (AC), for its inductance, series resistance and winding capacitance;
 - the bias block from pd falling, for the release delay and the tail-current ratio of band2;
-- the extracted core with the bias block from pd falling at code 3, vtune 0.6 V, for the final amplitude, the
-  seed, the growth rate and the reference frequency;
-- the extracted core with the bias block and buffers, both tanks driven by sines at that amplitude and 2.6 GHz,
-  with Q behind and then ahead of I, at 11 settings (code 0 at five vtune points, codes 1, 2 and 4, a 25 %
-  larger amplitude, vdd 60 mV higher and 20 C warmer), for the tank capacitances and the coupling pairs'
-  transconductance, delay and amplitude exponent;
+- the extracted core with the bias block from pd falling at code 3, vtune 0.6 V, for 175 ns, for the final
+  amplitude, the reference frequency, the loop's settled state, and the seed and growth rate of the steepest
+  stage of the envelope;
+- the extracted core with the bias block and buffers, started from that loop state, both tanks driven by sines
+  at that amplitude and 2.6 GHz, with Q behind and then ahead of I, at 11 settings (code 0 at five vtune points,
+  codes 1, 2 and 4, a 25 % larger amplitude, vdd 60 mV higher and 20 C warmer), for the tank capacitances and
+  the coupling pairs' transconductance, delay and amplitude exponent;
 - the model in Icarus at every band code over vtune, and its start-up at the two band edges;
 - the tuning deck, which is the whole circuit with the extracted core at every band code and both vtune ends.
 
@@ -127,35 +173,43 @@ and coupling offsets (the model's frequency above its tank's own resonance):
 
 | Corner | Largest error | At | Errors | Coupling offset |
 |---|---|---|---|---|
-| tt | 0.51 % | code 7, vtune 0.1 V | -0.15 to +0.51 % | 4.97 to 5.78 % |
-| ss_cold | 0.52 % | code 7, vtune 0.1 V | -0.27 to +0.52 % | 4.90 to 5.76 % |
-| ss_hot | 0.41 % | code 6, vtune 0.1 V | 0.00 to +0.41 % | 5.01 to 5.68 % |
-| ff_cold | 0.61 % | code 7, vtune 0.1 V | -0.27 to +0.61 % | 4.90 to 5.81 % |
-| ff_hot | 0.48 % | code 4, vtune 0.1 V | +0.05 to +0.48 % | 5.02 to 5.64 % |
-| ff_cold_bcs | 0.63 % | code 7, vtune 0.1 V | -0.41 to +0.63 % | 4.81 to 5.72 % |
-| ss_cold_1v32 | 0.55 % | code 7, vtune 0.1 V | -0.36 to +0.55 % | 4.90 to 5.81 % |
+| tt | 0.50 % | code 3, vtune 0.1 V | -0.19 to +0.50 % | 5.04 to 5.68 % |
+| ss_cold | 0.40 % | code 3, vtune 0.1 V | -0.14 to +0.40 % | 4.79 to 5.42 % |
+| ss_hot | 0.71 % | code 7, vtune 0.1 V | -0.10 to +0.71 % | 5.14 to 5.98 % |
+| ff_cold | 0.54 % | code 3, vtune 0.1 V | -0.38 to +0.54 % | 4.77 to 5.36 % |
+| ff_hot | 0.75 % | code 0, vtune 0.1 V | +0.11 to +0.75 % | 5.54 to 5.70 % |
+| ff_cold_bcs | 0.62 % | code 7, vtune 0.1 V | -0.37 to +0.62 % | 4.78 to 5.57 % |
+| ss_cold_1v32 | 0.67 % | code 7, vtune 0.1 V | -0.25 to +0.67 % | 4.83 to 5.80 % |
 
-doc/datasheet.rst gives every point.
+The loop holds the transistors' amplitude near its set point, while the model's amplitude still follows the
+tail current, and the transistors grow on the held boost to a plateau at some corners before the loop lifts
+them. The model's start-up therefore misses the startup bench's by up to about 25 ns (tt, code 7: 101 against
+93.2 ns; ss_hot, code 7: 115.3 against 92.4 ns), which no row judges and signoff/pending lists. Compared once at
+tt, code 3, vtune 0.6 V with the supply and the temperature at their ends (`make modelterms`, commit 6b825ec),
+the model reads +1.07 % at 1.08 V, -0.72 % at 1.32 V, +0.58 % at -40 C and +0.35 % at 95 C against +0.31 % at
+1.2 V and 27 C. Its supply term is a first-order coefficient from driven runs, which miss the loop's own move
+with the supply, so the model is held to 1 % only at each corner's own supply, as model_agreement asks, and
+signoff/pending lists the supply term.
 
 The planted fault coupling_polarity reverses the cross of the Q core's coupling pair in the schematic and the
 layout alike. The cores then lock 180 degrees apart at the tank's own resonance, and the model, which keeps the
-quadrature lock, misses by 5.61 to 7.35 % (7.35 % at ff_hot) in the faults check of the same CI run, past the 1 % limit at
-every corner.
+quadrature lock, misses by 5.68 to 9.82 % (9.82 % at ff_hot) in the faults check of the same CI run, past the 1 % limit at every
+corner.
 
 ### Cost
 
-The clean-clone `.ci/run` of commit a790d20 on 2026-12-23 took 6164 s user and 97 s system time (104.4
-CPU-minutes) and 18.6 minutes on the otherwise idle 8-core machine, against the budget of 150 CPU-minutes. Each
-simulation is one single-threaded ngspice process, and the model bench runs its simulations one after another, so
-a run's CPU time is at most its wall time, which the run folders give. The longest runs were the model bench
-(235 to 248 s at each corner, and 220 to 227 s at each corner of the fault coupling_polarity), the startup bench
-(144 to 156 s) and the noise bench (165 s), with the runs sharing the cores, so no run came near 10 CPU-minutes.
-The model bench alone is about 4 CPU-minutes a corner, 14 runs with its fault. The tuning deck was cut from 55 to
-40 ns a code for it (design notes, Bench cost). The drawn core's own configuration took 18 s for its five core
-benches.
+The clean-clone `.ci/run` of commit ad069cc on 2026-12-24 took 11223 s user and 134 s system time (189.3
+CPU-minutes) and 33.8 minutes on the 8-core machine. That is over the budget of 150 CPU-minutes, and this stays
+open in signoff/pending. The run before this step (commit a790d20) took 104.4 CPU-minutes. The amplitude loop
+adds devices to every whole-circuit run, the model bench's start-up block run is longer so that the loop
+settles at every corner, and the new rows add three startup runs (the reference rows), two loop stability runs
+and two loop start-up runs. The model bench and its reruns for the fault coupling_polarity (14 runs) carry the
+largest share. Each simulation is one single-threaded ngspice process, and the model bench runs its
+simulations one after another, so a run's CPU time is at most its wall time, and no run came near 10
+CPU-minutes. On a 2-core machine the same run would take about 95 minutes, within CI's 120.
 
-Runs outside CI (crossings, band step, pd pulses, pre-charge sweep) are make targets. Their results are in
-doc/runs_outside_ci.rst.
+Runs outside CI are make targets (`make crossings`, `coils`, `tuninggain`, `modelterms`, `bandstep`, `pdpulse`,
+`precharge`), and their results are in doc/runs_outside_ci.rst.
 
 ## Commands
 
