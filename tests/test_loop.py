@@ -1,44 +1,12 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from test_measure import figures, post, uneven_time, write_raw
 
 
 # HELPERS
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    table = np.column_stack([np.asarray(vectors[name], dtype=float) for name in names])
-    head = ["Title: test vectors", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-            f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
-    head += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
-
-
-def uneven_time(stop, step, seed=1):
-    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(stop / step * 1.1))
-    time = np.concatenate([[0], np.cumsum(steps)])
-    return time[time <= stop]
-
-
-def post(script, folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, f"benches/{script}", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    pairs = [line.split(" = ") for line in done.stdout.splitlines() if " = " in line]
-    return [(name, float(value)) for name, value in pairs]
-
 
 def tank(time, amplitude, frequency=2.5e9):
     wave = amplitude / 2 * np.sin(2 * np.pi * frequency * time)
