@@ -231,21 +231,31 @@ def phasor(time, signal, frequency, start, stop):
     return 2 * np.trapezoid(values, grid) / (stop - start)
 
 
+def growth_line(times, peaks, release, final, low, high, least):
+    """Times since the release and log((final / peak)**2 - 1) of the cycles between low and high shares of final."""
+    if final <= 0:
+        raise MeasureError("final amplitude is not positive")
+    chosen = np.flatnonzero((times > release) & (peaks > low * final) & (peaks < high * final))
+    if len(chosen) < least:
+        raise MeasureError(f"{len(chosen)} cycles between {low:.0%} and {high:.0%} of the final amplitude, {least} needed")
+    return times[chosen] - release, np.log((final / peaks[chosen]) ** 2 - 1)
+
+
+def rate_and_seed(slope, intercept, final):
+    """Growth rate and seed at the release from a straight fit of growth_line."""
+    if slope >= 0:
+        raise MeasureError("the envelope does not grow")
+    return -slope / 2, final / math.sqrt(math.exp(intercept) + 1)
+
+
 def growth(times, peaks, release, final, low=0.05, high=0.8):
     """Growth rate and seed of an envelope that follows final / sqrt(1 + (final**2 / seed**2 - 1) exp(-2 rate t)).
 
     That form makes log((final / peak)**2 - 1) a straight line in the time t since the release, so the fit
     takes the cycles between low and high shares of the final amplitude.
     """
-    if final <= 0:
-        raise MeasureError("final amplitude is not positive")
-    chosen = (times > release) & (peaks > low * final) & (peaks < high * final)
-    if chosen.sum() < 4:
-        raise MeasureError(f"{chosen.sum()} cycles between {low:.0%} and {high:.0%} of the final amplitude, 4 needed")
-    slope, intercept = np.polyfit(times[chosen] - release, np.log((final / peaks[chosen]) ** 2 - 1), 1)
-    if slope >= 0:
-        raise MeasureError("the envelope does not grow")
-    return -slope / 2, final / math.sqrt(math.exp(intercept) + 1)
+    since, line = growth_line(times, peaks, release, final, low, high, 4)
+    return rate_and_seed(*np.polyfit(since, line, 1), final)
 
 
 def fastest_growth(times, peaks, release, final, cycles=6, low=0.05, high=0.8):
@@ -256,18 +266,10 @@ def fastest_growth(times, peaks, release, final, cycles=6, low=0.05, high=0.8):
     of the final amplitude is fitted, and the steepest one is taken, with its line carried back to the
     release for the seed.
     """
-    if final <= 0:
-        raise MeasureError("final amplitude is not positive")
-    chosen = np.flatnonzero((times > release) & (peaks > low * final) & (peaks < high * final))
-    if len(chosen) < cycles:
-        raise MeasureError(f"{len(chosen)} cycles between {low:.0%} and {high:.0%} of the final amplitude, {cycles} needed")
-    line = np.log((final / peaks[chosen]) ** 2 - 1)
-    fits = [np.polyfit(times[chosen[start:start + cycles]] - release, line[start:start + cycles], 1)
-            for start in range(len(chosen) - cycles + 1)]
-    slope, intercept = min(fits, key=lambda fit: fit[0])
-    if slope >= 0:
-        raise MeasureError("the envelope does not grow")
-    return -slope / 2, final / math.sqrt(math.exp(intercept) + 1)
+    since, line = growth_line(times, peaks, release, final, low, high, cycles)
+    fits = [np.polyfit(since[start:start + cycles], line[start:start + cycles], 1)
+            for start in range(len(since) - cycles + 1)]
+    return rate_and_seed(*min(fits, key=lambda fit: fit[0]), final)
 
 
 def least_overlap_pct(bands):
