@@ -64,14 +64,14 @@ OUTSIDE_JOBS ?= 3
 LIMITS := signoff/gantank.limits.toml
 CPU_TIME = /usr/bin/time -a -o $(OUTSIDE_LOG)/cpu.txt -f "$@ $(1): user %U s, system %S s, elapsed %e s"
 comma := ,
-REFERENCE_BOUNDS := ss_hot_1v08_resbcs_capwcs ff_cold_bcs ss_cold_1v32
+REFERENCE_BOUNDS := ss_hot_1v08_resbcs_capwcs ss_hot_1v08_wcs ff_cold_bcs ss_cold_1v32 ff_hot_1v32_bcs
 CROSSINGS := $(foreach process,ss ff sf fs,$(foreach temp,cold hot,$(foreach supply,1v08 1v32,$(foreach passives,bcs wcs resbcs_capwcs,$(process)_$(temp)_$(supply)_$(passives))))) \
 	ff_cold_bcs ss_cold_1v32 $(foreach corner,$(REFERENCE_BOUNDS),$(corner)_40ua $(corner)_60ua)
 STARTUP_ROWS := --row startup_ns=startup_time --row q_lag_start_deg=startup_quadrature --row swing_mvpp=swing \
 	--row stress_v=device_voltage --row startup_c7.raw:freq_ghz=coverage_low --row startup_c0.raw:freq_ghz=coverage_high
 SETTLED := --settled end_rise_pct=2
 
-.PHONY: crossings bandstep pdpulse precharge coils tuninggain modelterms
+.PHONY: crossings bandstep pdpulse precharge coils tuninggain modelterms irefcap
 
 # A row missed is a result, so signoff's exit code is set aside and collect.py fails only on a run or figure that is missing.
 # CROSSINGS may be given on the command line to run a few of them. A case whose envelope still moves by
@@ -82,6 +82,19 @@ crossings: extract
 		> $(OUTSIDE_LOG)/crossings.log 2>&1
 	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.startup_settled/spec/startup_settled $(CROSSINGS) --limits $(LIMITS) $(STARTUP_ROWS) $(SETTLED) \
 		--cases startup_c7.raw,startup_c0.raw --figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz,end_rise_pct --out $(OUTSIDE_LOG)/crossings.txt
+
+# IREF PIN CAPACITANCE
+# The startup bench with 2 and 5 pF on the iref pin (the corner parameter iref_capacitance, none by default
+# in benches/fixture.spice). tail_settle_ns shows the mirror's overshoot at the release. It runs in the same
+# folder as crossings, which signoff empties first, so run one after the other has been collected.
+IREFCAP := $(foreach corner,ff_hot ff_cold_bcs ss_hot_1v08_wcs,$(corner)_2pf $(corner)_5pf)
+
+irefcap: extract
+	mkdir -p $(OUTSIDE_LOG)
+	-$(call CPU_TIME,startup_settled) signoff sim $(OUTSIDE) startup_settled --corner $(subst $() ,$(comma),$(IREFCAP)) --samples 0 -j $(OUTSIDE_JOBS) \
+		> $(OUTSIDE_LOG)/irefcap.log 2>&1
+	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.startup_settled/spec/startup_settled $(IREFCAP) --limits $(LIMITS) $(STARTUP_ROWS) $(SETTLED) \
+		--cases startup_c7.raw,startup_c0.raw --figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz,tail_settle_ns,end_rise_pct --out $(OUTSIDE_LOG)/irefcap.txt
 
 bandstep: extract
 	mkdir -p $(OUTSIDE_LOG)
@@ -121,12 +134,14 @@ precharge:
 # COIL ENDS
 # Copies of the inductor model in build/coils/, one for each end of the coil range. The low band edge
 # is judged with the smallest and lossiest coil at the corners where code 7 runs highest, and the high
-# edge with the largest and best coil where code 0 runs lowest. Each run is VARIANT:BENCH:CORNERS.
+# edge with the largest and best coil where code 0 runs lowest. The device voltage is judged with the best
+# coil and 60 uA at the crossings that bound it, cold and hot, and the start-up and the swing with the
+# lossiest coil and 40 uA at the crossings that bound them. Each run is VARIANT:BENCH:CORNERS.
 COILS := small large
 COIL_small := 3.84e-9,8
 COIL_large := 4.16e-9,16
-COIL_RUNS := large:startup_settled:ff_cold_bcs,ss_cold_1v32 small:startup_settled:ss_hot small:bandedges:ss_cold,ss_hot,ss_cold_1v32 \
-	large:bandedges:ff_cold,ff_hot,ff_cold_bcs
+COIL_RUNS := large:startup_settled:ff_cold_bcs_60ua,ff_hot_1v32_bcs_60ua small:startup_settled:ss_hot_1v08_wcs_40ua,ss_hot_1v08_resbcs_capwcs_40ua \
+	small:bandedges:ss_cold,ss_hot,ss_cold_1v32 large:bandedges:ff_cold,ff_hot,ff_cold_bcs
 COIL_CASES_startup_settled := startup_c7.raw,startup_c0.raw
 COIL_CASES_bandedges := tuning_c7.raw,tuning_c0.raw
 part = $(word $(1),$(subst :, ,$(2)))

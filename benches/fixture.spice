@@ -1,9 +1,10 @@
 * BENCH PARTS
 * not part of the macro
 
-* A corner may set reference_current. signoff writes a corner's .param after a deck's body, and the last
-* one counts. The model bench's own decks take the header first, so this default wins there.
-.param reference_current=50u
+* A corner may set reference_current and iref_capacitance. signoff writes a corner's .param after a
+* deck's body, and the last one counts. The model bench's own decks take the header first, so these
+* defaults win there.
+.param reference_current=50u iref_capacitance=0
 
 .subckt bench_iref out vref vss
 * compliance-limited PMOS mirror on its own supply; the ideal reference sits
@@ -11,6 +12,8 @@
 iset ref vss {reference_current}
 xm1 ref ref vref vref sg13_lv_pmos w=8u l=1u ng=4 as=2.4p ad=2.4p ps=12.8u pd=12.8u
 xm2 out ref vref vref sg13_lv_pmos w=8u l=1u ng=4 as=2.4p ad=2.4p ps=12.8u pd=12.8u
+* the integrator's wiring on the iref pin, none unless a corner sets it (make irefcap)
+cpin out vss {iref_capacitance}
 .ends bench_iref
 
 .subckt bench_load p n vss

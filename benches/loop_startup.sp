@@ -3,7 +3,7 @@ gantank loop start-up: pd falls at 10 ns, code 7 at vtune 0.1 V, the boost gate 
 .include fixture.spice
 .option method=trap reltol=1e-4 klu
 .param code=7 tune=0.1
-.param tank_noise=23.7p noise_hold=40p
+.param tank_noise=23.7p noise_hold=80p
 
 * SUPPLIES
 vvdd vdd 0 {vdd}

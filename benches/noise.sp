@@ -34,6 +34,13 @@ xloadq outqp outqn 0 bench_load
 * test current across the I tank, zero in transient and at DC
 iinj xdut.in xdut.ip dc 0 ac 1
 
+* HELD LOOP
+* The operating point of .noise has no swing, so the amplitude loop would sit at full boost there. For
+* the noise run the loop's control node is held at its running value through 1 Ohm; in the transient
+* the 1 TOhm leaves it free.
+vhold held 0 dc 0
+rhold xdut.xbias.control held 1e12
+
 * lone rppd, to confirm the kit's resistors are noisy, and the run temperature for 4kTR
 btemp tempnode 0 v=temper
 xrn rnoise 0 0 rppd w=1u l=20u
@@ -41,7 +48,7 @@ itest 0 rnoise dc 0 ac 1
 
 .control
 * steady amplitude and frequency of the I tank
-save v(xdut.ip) v(xdut.in) v(tempnode)
+save v(xdut.ip) v(xdut.in) v(tempnode) v(xdut.xbias.control)
 tran 10p 50n 0 10p
 let kelvin = v(tempnode)[0] + 273.15
 set kelvin_value = "$&kelvin"
@@ -53,9 +60,14 @@ let amplitude = (vtop - vbottom)/2
 let f0 = 40/period40
 set amplitude_value = "$&amplitude"
 set f0_value = "$&f0"
+meas tran control_end avg v(xdut.xbias.control) from=30n to=50n
+set control_value = "$&control_end"
+echo "loop_control_v = $&control_end"
 
-* noise current across the I tank at the running operating point
+* noise current across the I tank, with the tails at their running currents
 reset
+alter vhold dc = $control_value
+alter rhold = 1
 noise v(xdut.ip, xdut.in) iinj lin 1 $f0_value $f0_value
 set inoise_value = "$&inoise_spectrum"
 

@@ -2,7 +2,7 @@ gantank pdpulse: pd pulled back high before the release twice, then pd pulses of
 .include ../netlist/gantank.spice
 .include fixture.spice
 .option method=trap reltol=1e-4 klu
-.param tank_noise=23.7p noise_hold=40p
+.param tank_noise=23.7p noise_hold=80p
 
 * SUPPLIES
 vvdd vdd 0 {vdd}

@@ -3,7 +3,7 @@ gantank startup: pd falls at 10 ns, code 7 at vtune 0.1 V, then code 0 at vtune 
 .include fixture.spice
 .option method=trap reltol=1e-4 klu
 .param code=7 tune=0.1
-.param tank_noise=23.7p noise_hold=40p
+.param tank_noise=23.7p noise_hold=80p
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -28,19 +28,24 @@ xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
 * TANK NOISE
 * Transient runs leave device noise out, so a seeded random current across each tank stands in
 * for it, at the density that the noise bench finds across a tank at tt. Each value is held for
-* 40 ps, which still covers 2.8 GHz. A 10 ps hold cut every time step and took 2.5 times as long.
+* 80 ps, whose hold spectrum is 0.7 dB down at 2.8 GHz. A 40 ps hold gave the same figures at tt
+* to five digits and took 19 % more CPU time; a 10 ps hold cut every time step and took 2.5 times
+* as long as 40 ps.
 inoisei xdut.in xdut.ip dc 0 trrandom(2 {noise_hold} 0 {tank_noise/sqrt(2*noise_hold)} 0)
 inoiseq xdut.qn xdut.qp dc 0 trrandom(2 {noise_hold} 0 {tank_noise/sqrt(2*noise_hold)} 0)
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
+* The run is 200 ns, so that the slowest start seen, 127 ns after pd falls at ss, 1.08 V, 95 C with
+* wcs passives and 40 uA (make crossings), ends before the last 20 % of the run, which the post
+* takes as the final amplitude.
 .control
-tran 10p 150n 0 10p
+tran 10p 200n 0 10p
 write startup_c7.raw
 alterparam code=0
 alterparam tune=1.1
 reset
-tran 10p 150n 0 10p
+tran 10p 200n 0 10p
 write startup_c0.raw
 .endc
 .end

@@ -151,6 +151,14 @@ measurements, again in plain ngspice and `signoff sim` runs of 2026-12-23, found
   amplitude, and `signoff sim signoff/gantank.toml noise` took 169 CPU-seconds.
 - The powerdown deck solves with KLU. At ff_hot it read the same 0.77291 uA in 29 CPU-seconds, where the
   CI run of commit 82b0775 took 199 s.
+- The margin step took the clean-clone `.ci/run` of commit ad069cc to 189.3 CPU-minutes against 150. The model
+  bench runs its simulations one after another, and the fault coupling_polarity reran it at all seven corners
+  side by side for 765 s of wall time, so about 90 CPU-minutes of the total. The fault is now judged by the
+  project's row model_agreement_typical, the same figure and limit as model_agreement at tt alone (the fault
+  read 6.13 % there in that run, and 5.68 to 9.82 % over the seven corners).
+- The startup decks now hold their tank noise for 80 ps. Three startup runs at tt (`signoff sim` of
+  2026-12-24, 150 ns each) took 442 CPU-seconds against 527 with the 40 ps hold, and every figure was the same
+  to five digits. The startup deck then grew from 150 to 200 ns for the slowest crossing (Amplitude loop).
 
 Model
 -----
@@ -385,11 +393,11 @@ followers on ip, in, qp and qn share one source (peak), a replica follower at vd
 amplifier integrates the difference on the loop filter, and a PMOS converter feeds the boost mirror.
 
 - The base and a held boost (0.65 mA at codes 0 to 3 and 0.9 mA at codes 4 to 7 at 50 uA) are what the
-  tanks grow on after the release. They are safe at the strong end, so there the loop only takes the
-  held boost away, and no detector glitch can take the tail below the base.
-- The loop is let go 21 to 32 ns after the release (an RC from release). At 1.32 V the envelope has then
-  grown to most of its final amplitude, while at the weak end it has not grown at all, so the loop sees no
-  swing there and raises the boost at once.
+  tanks grow on after the release. They are safe at the strong end, where the tanks reach a plateau on
+  them and the loop lifts them from there, and no detector glitch can take the tail below the base.
+- The loop is let go REGULATE_AFTER ns after the release (an RC from release; 21 to 32 ns before the change
+  at the end of this section). At -40 C the envelope has then reached its plateau on the held boost, while
+  at 95 C it has not grown at all, so the loop sees no swing there and raises the boost at once.
 - The set point is a density ratio between the followers (four 1 um / 0.5 um on 12.5 uA) and the replica
   (4 um / 0.5 um on 5 uA). It moved by 3 to 4 % for 20 % of iref in driven runs, where a set point from iref
   through an rppd would move by 20 %. It rises with temperature, where the buffers need more swing, so the
@@ -419,9 +427,15 @@ Attempts, in `signoff sim` runs of the extracted core of 2026-12-24:
 The quadrature, tuning and noise decks take their operating point with pd low, where the loop sees no swing
 and holds the boost at full, so each run starts from the full boost and the loop pulls it back within about
 25 ns. The quadrature and tuning windows lie after 17 and 30 ns. The noise deck runs `.noise` at an operating
-point taken after its reset, with the loop in that state, so its estimate belongs to a state that the running
-oscillator does not reach. This stays open in signoff/pending. The model bench's driven runs start from the loop
-state that its start-up block run settles to.
+point taken after its reset, with the loop in that state, so its estimate belonged to a state that the running
+oscillator does not reach (-101.9 dBc/Hz at tt in the CI run of ad069cc). The noise deck now reads the loop's
+control node over its transient window and holds it there through 1 Ohm for the `.noise` run, so the tails
+carry their running currents: -106.06 dBc/Hz at tt, with the control at 0.648 V (`signoff sim` of 2026-12-24).
+The quadrature and tuning decks still start from the full boost. A plain ngspice run of the tuning deck of that
+CI run at tt, started from the loop state that the model bench found there, read code 7 and code 0 at vtune
+0.1 V 0.045 and 0.021 % above the tuning bench and at 1.1 V 0.018 and 0.008 % above. This stays open in
+signoff/pending. The model bench's driven runs start from the loop state that its start-up block run settles
+to.
 
 The model bench failed at ff_hot and ff_cold_bcs in the same run, because the model never reached its
 amplitude and its Icarus run timed out. Its start-up block run ended at 113 ns after pd, before the loop had
@@ -431,10 +445,31 @@ amplitude read 0.07 per ns and left some codes with no net growth. The block run
 ends at half the final amplitude, below the plateau. ff_hot, ff_cold_bcs and ss_hot then read 0.62 to 0.75 %.
 The model's start-up is still one growth from a seed, so it does not follow the plateau (README.md, Model).
 
-At 95 C and 1.08 V with wcs resistors the loop makes the start slower than the first cut's. In `make
-crossings` runs of commit 6b825ec the tanks at ss_hot_1v08_wcs, fs_hot_1v08_wcs and ff_hot_1v08_wcs were
-still growing when the 150 ns run ended, where the first cut started there within 101 ns. The held boost does
-not start the tanks at 1.08 V and 95 C, so they wait for the loop, and the RC that lets the loop go grows with
-the wcs resistors. The fix is not made yet. A shorter regulation delay at low supply or a larger held boost
-there would shorten it, but both must be weighed against the strong end, where the loop must not see a tank
-that has not yet grown. This stays open in signoff/pending.
+At 95 C the start was slow. In `make crossings` runs of commit 6b825ec the tanks at ss_hot_1v08_wcs,
+fs_hot_1v08_wcs and ff_hot_1v08_wcs were still growing when the 150 ns run ended, where the first cut had
+started there within 101 ns. Cause: at 95 C the held boost does not start the tanks at either supply (at
+ff_hot the envelope stayed under 5 mV from the release at 58 ns after pd to the regulation at 91 ns), so every
+hot start waits out the whole regulation delay, which the wcs resistors lengthen, and the 150 ns run was too
+short to show the start. At -40 C the held boost grows the tanks to a plateau below their final amplitude
+(205 against 326 mV of differential peak at ff_cold_bcs), which they reach about 15 ns after the release.
+Three regulation delays, in `signoff sim` runs of 2026-12-24 of startup_settled run for 200 ns at crossings of
+benches/outside_ci.toml, and with `make coils`' coil of 4.16 nH at Q 16 (the other figures of the delay of
+21 to 32 ns are from the 150 ns runs of commit 6b825ec):
+
+==============================================  ===============  ==============  ==============
+Regulation delay (rppd length of its RC)        21 to 32 ns      about 14 to 20  about 6 to 9
+                                                (110 um)         (70 um, kept)   (35 um)
+==============================================  ===============  ==============  ==============
+start-up, ss_hot_1v08_wcs, 50 uA                129.9 ns         118.3 ns        111.2 ns
+start-up, ss_hot_1v08_wcs, 40 uA                138.6 ns         126.9 ns        117.8 ns
+device voltage, ff_hot_1v32_bcs, 50 uA          1.559 V          not run         1.570 V
+device voltage, ff_hot_1v32_bcs, 60 uA          not run          1.563 V         1.575 V
+device voltage, same, Q 16, 50 uA               1.553 V          1.558 V         1.582 V
+device voltage, same, Q 16, 60 uA               1.566 V          1.566 V         not run
+==============================================  ===============  ==============  ==============
+
+The shortest delay lets the loop go while the seed is still large, so the envelope overshoots its set point
+and the device voltage rises by up to 28 mV. The middle one takes 12 ns off the slowest start for at most
+5 mV, and is kept. The startup bench now runs for 200 ns, so that the slowest start ends before the last 20 %
+of the run, which its post takes as the final amplitude. A 40 ps hold of its tank noise gave the same
+start-up figures at tt to five digits as an 80 ps hold and took 19 % more CPU time, so the hold is now 80 ps.

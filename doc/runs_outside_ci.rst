@@ -88,42 +88,46 @@ netlist/gantank_inductor.spice stays the specification's model. The small coil i
 The band edges run on benches/bandedges.sp, the tuning bench cut to its two band edges with the same seed and
 windows (about 21 CPU-seconds a corner against about 150), and a test holds its circuit to the tuning bench's.
 The low edge is judged with the small coil at the corners where code 7 runs highest (ss_cold, ss_hot,
-ss_cold_1v32), the high edge with the large coil where code 0 runs lowest (ff_cold, ff_hot, ff_cold_bcs),
-swing and start-up with the small coil at ss_hot, and the device voltage with the large coil at ff_cold_bcs
-and ss_cold_1v32.
+ss_cold_1v32), the high edge with the large coil where code 0 runs lowest (ff_cold, ff_hot, ff_cold_bcs).
+The device voltage is judged with the large coil and 60 uA at the crossings that bound it, cold (ff_cold_bcs)
+and hot (ff_hot_1v32_bcs, where the loop's set point is highest), and the start-up and the swing with the
+small coil and 40 uA at the crossings that bound them (ss_hot_1v08_wcs and ss_hot_1v08_resbcs_capwcs). These
+runs are of commit COMMIT (the regulation delay of about REGULATE_AFTER ns, the startup deck of 200 ns with an
+80 ps noise hold), `signoff sim` of 2026-12-24, two at a time beside the crossing runs.
 
-=====  ============  ===========  ==========  ===============  ==========  ========  ========  ============
-set    corner        case         startup_ns  q_lag_start_deg  swing_mvpp  stress_v  freq_ghz  end_rise_pct
-=====  ============  ===========  ==========  ===============  ==========  ========  ========  ============
-large  ff_cold_bcs   startup 7    89.921      89.989           628.29      1.4918    2.2154    0.1036
-large  ff_cold_bcs   startup 0    89.008      89.961           615.57      1.4989    2.9419    -0.3058
-large  ss_cold_1v32  startup 7    82.429      89.852           472         1.4697    2.2376    0.1134
-large  ss_cold_1v32  startup 0    81.675      90.019           464.65      1.4774    2.9606    -0.2635
-small  ss_hot        startup 7    99.189      89.953           429.18      1.2792    2.3914    -2.883
-small  ss_hot        startup 0    86.922      90.018           415.18      1.2763    3.1055    -0.06913
-small  ss_cold       edges 7    -           -                -           -         2.39      -
-small  ss_cold       edges 0    -           -                -           -         3.0945    -
-small  ss_hot        edges 7    -           -                -           -         2.3888    -
-small  ss_hot        edges 0    -           -                -           -         3.1011    -
-small  ss_cold_1v32  edges 7    -           -                -           -         2.3452    -
-small  ss_cold_1v32  edges 0    -           -                -           -         3.0936    -
-large  ff_cold       edges 7    -           -                -           -         2.0859    -
-large  ff_cold       edges 0    -           -                -           -         2.8242    -
-large  ff_hot        edges 7    -           -                -           -         2.0928    -
-large  ff_hot        edges 0    -           -                -           -         2.8074    -
-large  ff_cold_bcs   edges 7    -           -                -           -         2.2133    -
-large  ff_cold_bcs   edges 0    -           -                -           -         2.9384    -
-=====  ============  ===========  ==========  ===============  ==========  ========  ========  ============
+=====  ==============================  =========  ==========  ===============  ==========  ========  ========  ============
+set    corner                          case       startup_ns  q_lag_start_deg  swing_mvpp  stress_v  freq_ghz  end_rise_pct
+=====  ==============================  =========  ==========  ===============  ==========  ========  ========  ============
+large  ff_cold_bcs_60ua                startup 7  80.653      90.158           723.67      1.5218    2.2134    0.05289
+large  ff_cold_bcs_60ua                startup 0  80.191      89.695           707.75      1.5308    2.9368    -0.02416
+large  ff_hot_1v32_bcs_60ua            startup 7  65.814      89.975           603.76      1.5621    2.2234    0.03047
+large  ff_hot_1v32_bcs_60ua            startup 0  66.552      89.862           597.71      1.5665    2.9294    0.02992
+small  ss_hot_1v08_wcs_40ua            startup 7  136.28      89.929           382.31      1.2293    2.244     0.773
+small  ss_hot_1v08_wcs_40ua            startup 0  116.13      89.907           390.92      1.2453    2.9825    0.3646
+small  ss_hot_1v08_resbcs_capwcs_40ua  startup 7  119.37      90.02            334.97      1.2446    2.2504    -0.4151
+small  ss_hot_1v08_resbcs_capwcs_40ua  startup 0  100.64      89.981           340.33      1.2523    2.9848    -0.06072
+small  ss_cold                         edges 7    -           -                -           -         2.39      -
+small  ss_cold                         edges 0    -           -                -           -         3.0945    -
+small  ss_hot                          edges 7    -           -                -           -         2.3888    -
+small  ss_hot                          edges 0    -           -                -           -         3.1011    -
+small  ss_cold_1v32                    edges 7    -           -                -           -         2.3452    -
+small  ss_cold_1v32                    edges 0    -           -                -           -         3.0936    -
+large  ff_cold                         edges 7    -           -                -           -         2.0859    -
+large  ff_cold                         edges 0    -           -                -           -         2.8242    -
+large  ff_hot                          edges 7    -           -                -           -         2.0928    -
+large  ff_hot                          edges 0    -           -                -           -         2.8074    -
+large  ff_cold_bcs                     edges 7    -           -                -           -         2.2133    -
+large  ff_cold_bcs                     edges 0    -           -                -           -         2.9384    -
+=====  ==============================  =========  ==========  ===============  ==========  ========  ========  ============
 
 - Coverage holds over the coil range: code 7 at vtune 0.1 V reads at most 2.3900 GHz (small coil, ss_cold)
   against 2.40 GHz, and code 0 at vtune 1.1 V at least 2.8074 GHz (large coil, ff_hot) against 2.80 GHz.
-  Both margins are under 0.4 %, so the coil range is about the most that this tank covers.
-- Swing is at least 415 mVpp with the small coil and the device voltage at most 1.499 V with the large
-  coil. A run of the margin sizes before the loop (commit 834898c) read 225 mVpp and 1.594 V.
-- The small coil at ss_hot, code 7, ends 2.9 % below the mean of the 10 % before (end_rise_pct -2.9): the
-  loop's start-up overshoot is still decaying at 150 ns, so its start-up time (99.2 ns) and swing (429 mVpp)
-  count as unsettled, although both are far from their limits.
-- The nine runs took 1078 CPU-seconds in 15 minutes, two at a time.
+  Both margins are under 0.4 %, so the coil range is about the most that this tank covers. The band edges
+  come from steady runs that the regulation delay does not touch, and equal those of commit 6b825ec.
+- With the small coil and 40 uA the swing is at least 335.0 mVpp (ss_hot_1v08_resbcs_capwcs, code 7) and the
+  start takes at most 136.3 ns (ss_hot_1v08_wcs, code 7) against 150 ns. With the large coil and 60 uA the
+  device voltage is at most 1.567 V (ff_hot_1v32_bcs, code 0). Every case settled (end_rise_pct under 1 %).
+- The ten runs took 1056 CPU-seconds in 9.9 minutes, two at a time.
 
 Tuning gain and supply pushing
 ------------------------------

@@ -143,11 +143,14 @@ xfoot_boost source_boost run vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0
 xboost_park boost_gate pd_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * REGULATION DELAY
-* The loop is let go 21 to 32 ns after the release. At the strong end the envelope has reached its
-* final amplitude by then, so the loop never sees it missing and winds up no boost. The weak end,
-* whose envelope never grows on the held current, loses only that time.
-* about 57 kOhm and 0.6 pF
-xregulate_r release regulate_delay vss rppd w=0.5u l=110u b=0
+* The loop is let go about 14 to 20 ns after the release. At -40 C the envelope has reached its plateau
+* on the held boost by then (15 ns after the release at ff_cold_bcs), and the loop lifts it from there
+* instead of pushing the boost up while the tanks are still growing. At 95 C the held boost does not
+* start the tanks, and they wait for this delay: 21 to 32 ns (l = 110 um) gave 139 ns of start-up at ss,
+* 1.08 V, 95 C, wcs, 40 uA, and this one 127 ns. Letting go 6 to 9 ns after the release (l = 35 um) gave
+* 118 ns, but 1.582 V instead of 1.558 V across the devices at ff, 1.32 V, 95 C, bcs with a coil of Q 16.
+* about 36 kOhm and 0.6 pF
+xregulate_r release regulate_delay vss rppd w=0.5u l=70u b=0
 xregulate_c regulate_delay vss cap_cmim w=20u l=20u
 xinv_regulate1_n regulate_bar regulate_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xinv_regulate1_p regulate_bar regulate_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u

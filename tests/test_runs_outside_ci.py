@@ -566,7 +566,7 @@ def outside_corners():
 def test_crossings_cover_the_set():
     names = re.search(r"startup_settled --corner (\S+)", make_dry("crossings"))[1].split(",")
     corners = outside_corners()
-    assert len(names) == len(set(names)) == 56
+    assert len(names) == len(set(names)) == 60
     assert set(names) <= set(corners)
     for process in ("ss", "ff", "sf", "fs"):
         for temp, celsius in (("cold", -40), ("hot", 95)):
@@ -575,7 +575,7 @@ def test_crossings_cover_the_set():
                     corner = corners[f"{process}_{temp}_{supply}_{passives}"]
                     assert (corner["process"], corner["temp"], corner["vdd"], corner["res"], corner["cap"]) == (process, celsius, volts, res, cap)
                     assert "params" not in corner
-    for base in ("ss_hot_1v08_resbcs_capwcs", "ff_cold_bcs", "ss_cold_1v32"):
+    for base in ("ss_hot_1v08_resbcs_capwcs", "ss_hot_1v08_wcs", "ff_cold_bcs", "ss_cold_1v32", "ff_hot_1v32_bcs"):
         assert base in names
         for current in (40, 60):
             corner = corners[f"{base}_{current}ua"]
@@ -589,8 +589,22 @@ def test_crossings_cover_the_set():
 
 def test_bench_reference_default():
     fixture = (ROOT / "benches" / "fixture.spice").read_text()
-    assert re.findall(r"(?m)^\.param reference_current=(\S+)$", fixture) == ["50u"]
+    assert re.findall(r"(?m)^\.param reference_current=(\S+) iref_capacitance=(\S+)$", fixture) == [("50u", "0")]
     assert re.search(r"(?m)^iset ref vss \{reference_current\}$", fixture)
+    assert re.search(r"(?m)^cpin out vss \{iref_capacitance\}$", fixture)
+
+
+def test_irefcap_corners():
+    names = re.search(r"startup_settled --corner (\S+)", make_dry("irefcap"))[1].split(",")
+    corners = outside_corners()
+    assert len(names) == len(set(names)) == 6
+    for base in ("ff_hot", "ff_cold_bcs", "ss_hot_1v08_wcs"):
+        for picofarads in (2, 5):
+            corner = corners[f"{base}_{picofarads}pf"]
+            assert corner["name"] in names
+            assert corner["params"] == {"iref_capacitance": pytest.approx(picofarads * 1e-12)}
+            assert {key: value for key, value in corner.items() if key not in ("name", "params")} == \
+                {key: value for key, value in corners[base].items() if key != "name"}
 
 
 def test_coil_runs_and_their_collection():
@@ -599,7 +613,8 @@ def test_coil_runs_and_their_collection():
     runs = re.search(r'printf "%s %s %s\\n" (.*?) \|', dry)[1].split()
     runs = [tuple(runs[index:index + 3]) for index in range(0, len(runs), 3)]
     assert sorted(runs) == sorted([("small", "bandedges", "ss_cold,ss_hot,ss_cold_1v32"), ("large", "bandedges", "ff_cold,ff_hot,ff_cold_bcs"),
-                                   ("small", "startup_settled", "ss_hot"), ("large", "startup_settled", "ff_cold_bcs,ss_cold_1v32")])
+                                   ("small", "startup_settled", "ss_hot_1v08_wcs_40ua,ss_hot_1v08_resbcs_capwcs_40ua"),
+                                   ("large", "startup_settled", "ff_cold_bcs_60ua,ff_hot_1v32_bcs_60ua")])
     for variant_name, bench, corners in runs:
         assert f"--set {variant_name} build/signoff/coils-{variant_name}.sim.{bench}/spec/{bench} {corners} " in dry
 

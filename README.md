@@ -109,23 +109,25 @@ and solve with KLU, except the noise bench, since ngspice refuses .noise with KL
 ### Margin against the integrator's parts
 
 The integrator controls the reference current, the coil and the supply only loosely. The runs outside CI below
-are make targets, with their tables in doc/runs_outside_ci.rst (`signoff sim` runs of commit 6b825ec on
-2026-12-24, whose circuit is that of ad069cc).
+are make targets, with their tables in doc/runs_outside_ci.rst (`signoff sim` runs of 2026-12-24 of the
+circuit of commit COMMIT).
 
 | Condition | Range | Held | Shown by |
 |---|---|---|---|
-| reference current | 40 to 60 uA | swing 353.7 mVpp and start 98.8 ns at ss_hot with 40 uA, device voltage 1.557 V at ff_hot with 60 uA; at the weakest crossing with 40 uA the start had not settled at the end of the run | rows *_reference; `make crossings` |
-| coil | 4 nH +- 4 %, Q 8 to 16 at 2.6 GHz | code 7 at vtune 0.1 V at most 2.3900 GHz with 3.84 nH at Q 8, code 0 at vtune 1.1 V at least 2.8074 GHz with 4.16 nH at Q 16, swing at least 415 mVpp at Q 8, device voltage at most 1.499 V at Q 16 | `make coils` |
-| crossings | ss, ff, sf, fs with bcs, wcs and res bcs with cap wcs, 1.08 and 1.32 V, -40 and 95 C | every row at the eleven crossings that bound one, except start-up at 95 C and 1.08 V with wcs resistors | `make crossings` (11 of 56 run) |
+| reference current | 40 to 60 uA | every row at the crossings that bound one with 40 and 60 uA: start at most XSTART40 ns and swing at least XSWING40 mVpp with 40 uA, device voltage at most XSTRESS60 V with 60 uA | rows *_reference; `make crossings` |
+| coil | 4 nH +- 4 %, Q 8 to 16 at 2.6 GHz | code 7 at vtune 0.1 V at most 2.3900 GHz with 3.84 nH at Q 8, code 0 at vtune 1.1 V at least 2.8074 GHz with 4.16 nH at Q 16; with 40 uA and Q 8 swing at least 335.0 mVpp and start at most 136.3 ns, with 60 uA and Q 16 device voltage at most 1.567 V | `make coils` |
+| crossings | ss, ff, sf, fs with bcs, wcs and res bcs with cap wcs, 1.08 and 1.32 V, -40 and 95 C | every row at all 60 crossings and reference ends | `make crossings` |
+| iref pin capacitance | 2 and 5 pF | IREFCAP_SUMMARY | `make irefcap` |
 | tuning gain | goal: largest over least at most 3 | 11.7 to 12.3 at tt, 19.2 to 20.8 at ss_cold, 10.9 to 11.8 at ff_cold | `make tuninggain` |
 | supply pushing at code 3, vtune 0.6 V | goal: at most a third of the tuning gain | 0.98 of the gain at tt (-171 MHz/V), 0.93 at ss_cold, 0.97 at ff_cold | `make tuninggain` |
 
-- At 95 C and 1.08 V with wcs resistors (ss_hot_1v08_wcs, fs_hot_1v08_wcs, ff_hot_1v08_wcs) the held boost
-  does not start the tanks, and the RC that lets the loop go is longest with wcs resistors, so the tanks were
-  still growing when the 150 ns run ended. The start there takes more than about 140 ns against 150 ns, so
-  startup_time is unproven at those crossings. Before the loop the same crossings started within 101 ns.
+- At 95 C the held boost does not start the tanks, so every hot start waits for the amplitude loop to be let
+  go. The regulation delay is about REGULATE_AFTER ns after the release, and the slowest start, at ss with wcs
+  passives, 1.08 V and 95 C, takes XSTART40 ns with 40 uA and 136.3 ns with 40 uA and the coil of Q 8, against
+  150 ns.
 - The tuning-gain and pushing goals were missed after three recorded attempts, and a ratio of 3 is out of reach
   with sg13_lv MOS varactors whose gates sit at or below vdd (design notes, Varactor curve and supply pushing).
+  Their figures are of commit 6b825ec, whose steady circuit is this one's.
 
 ### Amplitude loop
 
@@ -133,7 +135,7 @@ Each core tail is a base of 18 units (0.45 mA at 50 uA) and 10 more with band2, 
 gate set by the loop. Four followers on the tank nodes share one source and are compared with a replica
 follower at vdd at a lower current density, so the set point follows neither iref nor the rppd corner. An error
 amplifier with mirrors of both sides integrates the difference on 5.7 kOhm and 0.8 pF, and a degenerated PMOS
-converter drives the boost mirror. Until the loop is let go, 21 to 32 ns after the release, the control is held
+converter drives the boost mirror. Until the loop is let go, about REGULATE_AFTER ns after the release, the control is held
 at a replica level that passes a boost of 0.2 mA, so the tanks grow on 0.65 mA (codes 0 to 3) or 0.9 mA
 (codes 4 to 7), which is safe at the strong end. The release timer is an RC sensed at half the supply, so the
 release (40.4 to 58.8 ns after pd over the corners) does not follow iref. The design notes give the attempts.
