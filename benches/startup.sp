@@ -36,7 +36,7 @@ inoiseq xdut.qn xdut.qp dc 0 trrandom(2 {noise_hold} 0 {tank_noise/sqrt(2*noise_
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
-* The run is 200 ns, so that the slowest start seen, 127 ns after pd falls at ss, 1.08 V, 95 C with
+* The run is 200 ns, so that the slowest start seen, 126 ns after pd falls at ss, 1.08 V, 95 C with
 * wcs passives and 40 uA (make crossings), ends before the last 20 % of the run, which the post
 * takes as the final amplitude.
 .control

@@ -43,7 +43,7 @@ process                      tt, ss and ff sg13_lv devices; bcs and wcs passives
 vtune                        0.1 to 1.1 V
 load                         100 fF per output side (bcs), 111 fF typical
 reference current            40 to 60 uA into iref (50 uA nominal)
-iref pin capacitance         at most 2 pF (first bias block, not measured again)
+iref pin capacitance         at most 5 pF (`make irefcap`, extracted)
 coil, each tank              4 nH +- 4 %, Q 8 to 16 at 2.6 GHz, centre tap to vdd
 ===========================  ========================================================
 
@@ -51,39 +51,40 @@ Results
 -------
 
 The figures come from the sign-off run `signoff run signoff/gantank.toml` that `.ci/run` made on 2026-12-24
-in a clean clone of commit ad069cc, at the five locked corners and the two crossings kept as corners
+in a clean clone of commit f8eb476, at the five locked corners and the two crossings kept as corners
 (ff_cold_bcs and ss_cold_1v32, 1.32 V and -40 C with bcs capacitors), with 50 uA into iref and the
 specification's coil (4 nH, Q 10) unless a row says otherwise. The worst figure over those corners is given,
 and the corner where it falls.
 
-===============================  ===================  ====================  ========================  ==============
+Row                              Limit                Figure                Where                     Bench
 Row                              Limit                Figure                Where                     Bench
 ===============================  ===================  ====================  ========================  ==============
 coverage_low                     at most 2.4 GHz      2.3369 GHz            ss_cold                   tuning
 coverage_high                    at least 2.8 GHz     2.8748 GHz            ff_hot                    tuning
 coverage_overlap                 at least 25 %        48.1 %                ss_cold                   tuning
-startup_time                     at most 150 ns       112.8 ns              ff_hot                    startup
-startup_quadrature               85 to 95 deg         89.82 to 90.15 deg    every corner              startup
+startup_time                     at most 150 ns       103.5 ns              ff_hot                    startup
+startup_quadrature               85 to 95 deg         89.86 to 90.21 deg    every corner              startup
 quadrature_typical               88 to 92 deg         89.98 deg             tt                        quadrature
 quadrature_mismatch              85 to 95 deg         87.87 to 92.24 deg    tt, 3sigma of 30 samples  quadrature
-swing                            at least 300 mVpp    381.3 mVpp            ss_cold                   startup
+swing                            at least 300 mVpp    381.7 mVpp            ss_cold                   startup
 power                            at most 20 mW        7.269 mW              tt                        quadrature
 powerdown_current                at most 5 uA         1.072 uA              ff_hot                    powerdown
-device_voltage                   at most 1.6 V        1.545 V               ff_hot                    startup
-model_agreement                  at most 1 %          0.7504 %              ff_hot                    model
+device_voltage                   at most 1.6 V        1.548 V               ff_hot                    startup
+model_agreement                  at most 1 %          0.8016 %              ff_cold_bcs               model
 function_typical                 2.4 to 2.8 GHz       2.6124 GHz            tt                        quadrature
 function                         2.4 to 2.8 GHz       2.4918 to 2.7091 GHz  every corner              quadrature
-phase_noise (stretch, estimate)  at most -112 dBc/Hz  -101.9 dBc/Hz         tt                        noise
+phase_noise (stretch, estimate)  at most -112 dBc/Hz  -106.1 dBc/Hz         tt                        noise
+model_agreement_typical          at most 1 %          0.6804 %              tt                        model
 coverage_low_margin              at most 2.352 GHz    2.3369 GHz            ss_cold                   tuning
 coverage_high_margin             at least 2.856 GHz   2.8748 GHz            ff_hot                    tuning
 coverage_overlap_margin          at least 40 %        48.1 %                ss_cold                   tuning
-swing_reference                  at least 300 mVpp    353.7 mVpp            ss_hot 40 uA              startup
-startup_time_reference           at most 150 ns       98.83 ns              ss_hot 40 uA              startup
-device_voltage_reference         at most 1.6 V        1.557 V               ff_hot 60 uA              startup
+swing_reference                  at least 300 mVpp    350.1 mVpp            ss_hot 40 uA              startup
+startup_time_reference           at most 150 ns       91.02 ns              ss_hot 40 uA              startup
+device_voltage_reference         at most 1.6 V        1.560 V               ff_hot 60 uA              startup
 loop_overshoot                   at most 20 %         2.364 %               ff_cold                   loop_stability
 loop_settling                    at most 30 ns        23.32 ns              ss_hot                    loop_stability
-loop_startup_settling            at most 130 ns       111.2 ns              ff_hot                    loop_startup
-loop_startup_overshoot           at most 25 %         16.54 %               ss_hot                    loop_startup
+loop_startup_settling            at most 130 ns       107.7 ns              ff_hot                    loop_startup
+loop_startup_overshoot           at most 25 %         13.93 %               ss_hot                    loop_startup
 ===============================  ===================  ====================  ========================  ==============
 
 Every figure in the table is extracted: the drawn core's extraction with the bias block and buffers from their
@@ -91,38 +92,48 @@ netlists, which signoff labels "schematic" because those two blocks are not draw
 model with those runs, and phase_noise is an estimate.
 The locked row core_function, the drawn core alone between its inductor models at code 3, vtune 0.6 V
 (`signoff run signoff/gantank_core.toml`, same CI run), reads 2.5185 to 2.7201 GHz over the corners against 2.40 to
-2.80 GHz. The rows from coverage_low_margin down are the project's own.
+2.80 GHz. The rows from model_agreement_typical down are the project's own.
 
 The phase-noise figure is a Leeson estimate from `.noise` of the tank and the active devices, for one tank.
-ngspice has no periodic noise analysis, so it is not a phase-noise simulation. Its operating point is taken with
-pd low, where the amplitude loop holds full boost, so it is not the running oscillator's, and it misses the
-stretch goal.
+ngspice has no periodic noise analysis, so it is not a phase-noise simulation. The amplitude loop's control node is
+held at its running value for the `.noise` run, so the tails carry their running currents. It misses the stretch
+goal by 5.9 dB.
 
 Integrator's range
 ------------------
 
-The reference current, the coil and the crossings of process, passives, supply and temperature that the corners
-leave out were run as make targets outside CI (doc/runs_outside_ci.rst, `signoff sim` runs of commit 6b825ec,
-whose circuit is that of ad069cc).
+The reference current, the coil, the iref pin's load and the crossings of process, passives, supply and
+temperature that the corners leave out were run as make targets outside CI (doc/runs_outside_ci.rst,
+`signoff sim` runs of 2026-12-24 of the circuit of commit f8eb476).
 
 =====================  ===========================  ====================================================  =========
 Condition              Range                        Figures                                                Source
 =====================  ===========================  ====================================================  =========
-reference current      40 to 60 uA                  swing 353.7 mVpp and start 98.8 ns at ss_hot with   extracted
-                                                    40 uA; device voltage 1.557 V at ff_hot with 60 uA
+reference current      40 to 60 uA                  at the crossings that bound a row: start at most       extracted
+                                                    126.3 ns and swing at least 342.0 mVpp with 40 uA,
+                                                    device voltage at most 1.571 V (40 uA) and 1.560 V
+                                                    (60 uA), both at ff, 95 C, 1.32 V, bcs
 coil                   4 nH +- 4 %, Q 8 to 16       code 7 at vtune 0.1 V at most 2.3900 GHz (3.84 nH,     extracted
                                                     Q 8, ss_cold), code 0 at vtune 1.1 V at least 2.8074
-                                                    GHz (4.16 nH, Q 16, ff_hot), swing at least 415 mVpp
-                                                    (Q 8, ss_hot), device voltage at most 1.499 V (Q 16)
-crossings              ss, ff, sf, fs; bcs, wcs,    every row at the eleven crossings that bound one,       extracted
-                       res bcs with cap wcs;        except start-up at 95 C and 1.08 V with wcs resistors
-                       1.08 and 1.32 V; -40, 95 C   (unsettled at 150 ns); least settled swing 423 mVpp,
-                                                    largest device voltage 1.559 V (ff, 95 C, 1.32 V, bcs)
+                                                    GHz (4.16 nH, Q 16, ff_hot); with 40 uA and Q 8
+                                                    swing at least 335.0 mVpp and start at most 136.3
+                                                    ns; with 60 uA and Q 16 device voltage at most
+                                                    1.567 V
+crossings              ss, ff, sf, fs; bcs, wcs,    every row at all 60 crossings and reference ends;      extracted
+                       res bcs with cap wcs;        slowest start 126.3 ns, least swing 342.0 mVpp,
+                       1.08 and 1.32 V; -40, 95 C   largest device voltage 1.573 V (ff, 95 C, 1.32 V,
+                                                    bcs), code 7 at most 2.3380 GHz, code 0 at least
+                                                    2.8863 GHz
+iref pin capacitance   2 and 5 pF                   every row at ff_hot, ff_cold_bcs and ss, 95 C,         extracted
+                                                    1.08 V, wcs; the mirror settles 40.6 to 52.0 ns
+                                                    after pd with 5 pF, before the release
 =====================  ===========================  ====================================================  =========
 
-At 95 C and 1.08 V with wcs resistors the tanks had not finished growing 140 ns after pd fell, so the start-up
-limit of 150 ns is not shown there. The coil range is covered with under 0.4 % to spare at each band edge, so
-a coil outside 4 nH +- 4 % or with a Q outside 8 to 16 can leave a gap at the band edges.
+At 95 C the held boost does not start the tanks, so every hot start waits for the amplitude loop to be let
+go, and the slowest start is at ss, 1.08 V, 95 C with wcs passives: 118.1 ns at 50 uA, 126.3 ns at 40 uA and
+136.3 ns at 40 uA with a coil of Q 8, against 150 ns. The coil range is covered with under 0.4 % to spare at
+each band edge, so a coil outside 4 nH +- 4 % or with a Q outside 8 to 16 can leave a gap at the band edges.
+More than 5 pF on the iref pin was not run; the mirror would then still be settling at the release.
 
 Tuning
 ------
@@ -172,18 +183,19 @@ picture shows the startup bench at tt, code 7, vtune 0.1 V (extracted core, with
 stands in for device noise), and the time at which the model reaches 90 % of its amplitude at the same point
 (dashed).
 
-After the release the tanks grow on the base tail and a held boost that are safe at the strong end, and 21 to
-32 ns later the amplitude loop is let go and sets the boost. From pd falling, 90 % of the final amplitude is
-reached within 112.8 ns at every corner (ff_hot, code 7, extracted), against 150 ns, with Q lagging I by 89.82 to 90.15
-degrees at that point. The release follows pd by 40.4 to 58.8 ns over the corners (model bench, bias block from
-its netlist), and the loop's control settles within 111.2 ns of pd falling (loop start-up bench). After a
+After the release the tanks grow on the base tail and a held boost that are safe at the strong end, and 14 to
+20 ns later (ss_hot and ff_hot, loop start-up bench) the amplitude loop is let go and sets the boost. At 95 C the
+held boost does not start the tanks, so there they wait for the loop. From pd falling, 90 % of the final
+amplitude is reached within 103.5 ns at every corner (ff_hot, code 7, extracted), against 150 ns, with Q lagging I
+by 89.86 to 90.21 degrees at that point. The release follows pd by 40.4 to 58.8 ns over the corners (model bench,
+bias block from its netlist), and the loop's control settles within 107.7 ns of pd falling (loop start-up bench). After a
 step of the coil's loss from Q 10 to Q 8 and back the envelope settles to 2 % within 23.3 ns with 2.4 %
 overshoot of the boost gate (loop stability bench at ss_hot and ff_cold).
 
-The model reaches 90 % at 101 ns at tt, code 7, vtune 0.1 V, where the startup bench reads 93.2 ns, and at
-115.3 ns at ss_hot, where it reads 92.4 ns. Its envelope is one growth from a seed, taken from the steepest
+The model reaches 90 % at 97.3 ns at tt, code 7, vtune 0.1 V, where the startup bench reads 85.4 ns, and at
+106.0 ns at ss_hot, where it reads 84.6 ns. Its envelope is one growth from a seed, taken from the steepest
 stage of the transistors' start at code 3, so it does not follow the plateau that the held boost gives at some
-corners, and its start-up is good to about 25 ns only.
+corners, and its start-up is good to about 21 ns only (ff_cold, code 0: 70.1 against 90.9 ns).
 
 Outputs
 -------
@@ -191,7 +203,7 @@ Outputs
 .. image:: outputs.png
 
 In steady state at tt, code 3, vtune 0.6 V, Q lags I by 89.98 degrees (quadrature bench, extracted core). Each
-output swings at least 381.3 mVpp differential into 100 fF per side (ss_cold, code 0, startup bench), and 504 to
+output swings at least 381.7 mVpp differential into 100 fF per side (ss_cold, startup bench), and 504 to
 508 mVpp at tt at the band edges. Over 30 fixed-seed mismatch samples at tt the lag has a sigma of 0.73
 degrees, so the mean plus and minus three sigma spans 87.87 to 92.24 degrees, with no trim.
 
@@ -217,13 +229,13 @@ whole circuit at every band code at vtune 0.1 and 1.1 V (model bench of the CI r
 ============  ===============  =====================  ======================
 Corner        Largest error    At                     Coupling offset
 ============  ===============  =====================  ======================
-tt            0.50 %           code 3, vtune 0.1 V    5.04 to 5.68 %
-ss_cold       0.40 %           code 3, vtune 0.1 V    4.79 to 5.42 %
-ss_hot        0.71 %           code 7, vtune 0.1 V    5.14 to 5.98 %
-ff_cold       0.54 %           code 3, vtune 0.1 V    4.77 to 5.36 %
-ff_hot        0.75 %           code 0, vtune 0.1 V    5.54 to 5.70 %
-ff_cold_bcs   0.62 %           code 7, vtune 0.1 V    4.78 to 5.57 %
-ss_cold_1v32  0.67 %           code 7, vtune 0.1 V    4.83 to 5.80 %
+tt            0.68 %           code 7, vtune 0.1 V    5.04 to 5.90 %
+ss_cold       0.48 %           code 7, vtune 0.1 V    4.79 to 5.56 %
+ss_hot        0.74 %           code 7, vtune 0.1 V    5.14 to 6.01 %
+ff_cold       0.54 %           code 3, vtune 0.1 V    4.93 to 5.38 %
+ff_hot        0.75 %           code 0, vtune 0.1 V    5.67 to 5.84 %
+ff_cold_bcs   0.80 %           code 7, vtune 0.1 V    4.78 to 5.76 %
+ss_cold_1v32  0.79 %           code 7, vtune 0.1 V    4.83 to 5.92 %
 ============  ===============  =====================  ======================
 
 The coupling offset is the model's frequency above its tank's own resonance. Every point, as the model's
@@ -233,21 +245,21 @@ error in percent of the transistor frequency:
 Code  vtune  tt            ss_cold       ss_hot        ff_cold       ff_hot        ff_cold_bcs   ss_cold_1v32
 ====  =====  ============  ============  ============  ============  ============  ============  ============
 0     0.1    +0.25         +0.18         +0.31         +0.19         +0.75         +0.20         +0.19
-0     1.1    -0.19         -0.14         -0.10         -0.28         +0.37         -0.37         -0.25
-1     0.1    +0.35         +0.27         +0.38         +0.34         +0.73         +0.33         +0.30
+0     1.1    -0.19         -0.14         -0.10         -0.28         +0.38         -0.37         -0.25
+1     0.1    +0.35         +0.27         +0.38         +0.33         +0.73         +0.33         +0.30
 1     1.1    -0.01         +0.00         +0.03         -0.05         +0.46         -0.15         -0.07
-2     0.1    +0.43         +0.34         +0.43         +0.45         +0.69         +0.44         +0.38
-2     1.1    +0.13         +0.12         +0.14         +0.14         +0.50         +0.03         +0.08
-3     0.1    +0.50         +0.40         +0.47         +0.54         +0.65         +0.53         +0.45
+2     0.1    +0.43         +0.34         +0.43         +0.45         +0.70         +0.44         +0.38
+2     1.1    +0.13         +0.12         +0.14         +0.14         +0.51         +0.03         +0.08
+3     0.1    +0.49         +0.40         +0.47         +0.54         +0.66         +0.53         +0.45
 3     1.1    +0.25         +0.22         +0.22         +0.29         +0.53         +0.19         +0.20
-4     0.1    +0.39         +0.25         +0.67         -0.16         +0.28         +0.44         +0.53
-4     1.1    +0.15         +0.05         +0.43         -0.38         +0.22         +0.09         +0.26
-5     0.1    +0.43         +0.29         +0.69         -0.10         +0.22         +0.51         +0.58
-5     1.1    +0.23         +0.12         +0.49         -0.29         +0.20         +0.21         +0.36
-6     0.1    +0.45         +0.32         +0.71         -0.06         +0.17         +0.57         +0.63
-6     1.1    +0.29         +0.18         +0.53         -0.21         +0.18         +0.31         +0.43
-7     0.1    +0.48         +0.35         +0.71         -0.03         +0.11         +0.62         +0.67
-7     1.1    +0.33         +0.23         +0.56         -0.15         +0.15         +0.39         +0.50
+4     0.1    +0.59         +0.37         +0.70         +0.13         +0.55         +0.61         +0.64
+4     1.1    +0.35         +0.18         +0.46         -0.10         +0.49         +0.26         +0.37
+5     0.1    +0.63         +0.42         +0.72         +0.19         +0.50         +0.69         +0.70
+5     1.1    +0.43         +0.25         +0.51         -0.00         +0.48         +0.38         +0.47
+6     0.1    +0.66         +0.45         +0.73         +0.24         +0.45         +0.75         +0.75
+6     1.1    +0.49         +0.31         +0.55         +0.08         +0.46         +0.49         +0.55
+7     0.1    +0.68         +0.48         +0.74         +0.27         +0.39         +0.80         +0.79
+7     1.1    +0.53         +0.36         +0.58         +0.14         +0.43         +0.57         +0.62
 ====  =====  ============  ============  ============  ============  ============  ============  ============
 
 At tt the block runs give these parameters (model_parameters.csv in the model bench's run folder):
@@ -261,14 +273,15 @@ bank bits 0, 1 and 2, on less off                 64.5, 129.1, 263.4   tanks dri
                                                   fF
 varactor at vtune 0.1 V, above its value at 1.1   135.4 fF             tanks driven in quadrature
 coupling transconductance and delay               1.81 mS, 30.1 ps     tanks with Q behind and then ahead of I
-final amplitude and growth rate at code 3         338 mV, 0.56 per ns  core and bias block from pd falling
+final amplitude and growth rate at code 3         338 mV, 0.70 per ns  core and bias block from pd falling
 release delay                                     49.2 ns              bias block from pd falling
 ================================================  ===================  ==========================================
 
 The transistor frequencies carry the step error of their 10 ps step, which at tt reads 0.13 to 0.22 % below a
-5 ps step, so part of the model's lead is the transistor side's. The model misses by 5.68 to 9.82 % when one
-coupling pair's cross is reversed (the planted fault coupling_polarity), since the cores then lock 180 degrees
-apart at the tank's own resonance. The model's own testbench is model/gantank_tb.sv.
+5 ps step, so part of the model's lead is the transistor side's. The model misses by 6.28 % at tt when one
+coupling pair's cross is reversed (the planted fault coupling_polarity, judged at tt by model_agreement_typical;
+5.68 to 9.82 % over the seven corners in the CI run of ad069cc), since the cores then lock 180 degrees apart at
+the tank's own resonance. The model's own testbench is model/gantank_tb.sv.
 
 The model's supply and temperature terms were compared once with the transistors at tt, code 3, vtune 0.6 V
 (`make modelterms`, commit 6b825ec). Against +0.31 % at 1.2 V and 27 C, the model reads +1.07 % at 1.08 V,
@@ -290,7 +303,7 @@ Layout
 
 The drawn core is 320 um by 113 um, with DRC clean and LVS matched in `signoff run signoff/gantank_core.toml`
 of the same CI run. The kit's antenna deck (run_drc.py with --antenna_only, run by hand on 2026-12-24 on the GDS
-of commit ad069cc) found no violation. The inductors are lumped models and are not drawn. The bias block and the buffers are not
+of commit ad069cc, whose core is this one's) found no violation. The inductors are lumped models and are not drawn. The bias block and the buffers are not
 drawn yet.
 
 The plots are made by doc/plots.py from the run folders of the sign-off run named above

@@ -46,7 +46,9 @@ Bias block
   gate stays under 0.15 V.
 - The iref switch at 6 um / 0.3 um overshot by 15 % at ff_hot with 2 pF on the pin, and at 24 um / 0.2 um it
   pulled the pin below its running level and settled in 42 to 53 ns. 12 um / 0.3 um has neither problem.
-  More than 2 pF on the iref pin makes the tails overshoot, so the pin must be kept below that.
+  More than 2 pF on the iref pin made the first bias block's tails overshoot. With the RC release timer and
+  the amplitude loop, `make irefcap` met every row with 2 and 5 pF (doc/runs_outside_ci.rst), so the
+  datasheet allows 5 pF.
 
 Buffer
 ------
@@ -107,7 +109,7 @@ each against gear at a fixed 5 ps step (2.61965 GHz, 90.00 degrees).
   a run with half the step. Gear at 2.5 ps read 2.62408 GHz.
 - A trrandom hold of 10 ps cut every time step in the startup deck. The same two 200 ns transients took
   721 CPU-seconds with a 10 ps hold, 290 with a 50 ps hold and 207 with no noise at all (three runs at
-  once). The tank noise is now held for 40 ps with its sigma rescaled from the same density, which still
+  once). The tank noise was then held for 40 ps (80 ps since the margin step, below) with its sigma rescaled from the same density, which still
   covers 2.8 GHz. That draws a new random sequence, so the start-up lag at tt moved from 89.99 and 90.22
   degrees to 89.93 and 89.96 degrees. With the old 10 ps hold the trapezoidal run read 89.99 and 90.22.
 - Saving every node made the startup raw files 115 MB a transient at 10 ps (715 vectors, 528 of them
@@ -159,6 +161,8 @@ measurements, again in plain ngspice and `signoff sim` runs of 2026-12-23, found
 - The startup decks now hold their tank noise for 80 ps. Three startup runs at tt (`signoff sim` of
   2026-12-24, 150 ns each) took 442 CPU-seconds against 527 with the 40 ps hold, and every figure was the same
   to five digits. The startup deck then grew from 150 to 200 ns for the slowest crossing (Amplitude loop).
+  The clean-clone `.ci/run` of commit f8eb476 took 123.7 CPU-minutes and 22.5 minutes, and the fault's rerun
+  at tt 303 s of wall time.
 
 Model
 -----
@@ -395,7 +399,7 @@ amplifier integrates the difference on the loop filter, and a PMOS converter fee
 - The base and a held boost (0.65 mA at codes 0 to 3 and 0.9 mA at codes 4 to 7 at 50 uA) are what the
   tanks grow on after the release. They are safe at the strong end, where the tanks reach a plateau on
   them and the loop lifts them from there, and no detector glitch can take the tail below the base.
-- The loop is let go REGULATE_AFTER ns after the release (an RC from release; 21 to 32 ns before the change
+- The loop is let go 14 to 20 ns after the release (an RC from release; 21 to 32 ns before the change
   at the end of this section). At -40 C the envelope has then reached its plateau on the held boost, while
   at 95 C it has not grown at all, so the loop sees no swing there and raises the boost at once.
 - The set point is a density ratio between the followers (four 1 um / 0.5 um on 12.5 uA) and the replica
@@ -473,3 +477,12 @@ and the device voltage rises by up to 28 mV. The middle one takes 12 ns off the 
 5 mV, and is kept. The startup bench now runs for 200 ns, so that the slowest start ends before the last 20 %
 of the run, which its post takes as the final amplitude. A 40 ps hold of its tank noise gave the same
 start-up figures at tt to five digits as an 80 ps hold and took 19 % more CPU time, so the hold is now 80 ps.
+With this delay the whole crossing set of `make crossings` (60 corners, runs of commit f8eb476) settled and met
+every row: the slowest start is 126.3 ns at ss_hot_1v08_wcs with 40 uA, and the largest device voltage 1.573 V
+at ff_hot_1v32_bcs.
+
+The model bench's bias block run takes the band2 tail ratio at 145 and 195 ns, while its loop, seeing no swing,
+is still raising the boost. Letting the loop go sooner moved the ratio at tt from 1.246 to 1.164 (plain ngspice
+runs of the CI run's bias deck with both bias blocks), and the model's band2 points by about 0.2 %, so that
+model_agreement read 0.80 % at ff_cold_bcs in the clean-clone CI run of f8eb476 against 0.75 % before. The
+ratio's dependence on the sampling time is open in signoff/pending.

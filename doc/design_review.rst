@@ -193,7 +193,7 @@ cases M1 to M5 come from those runs, and B1, B2 and B4 from the reading.
        24 ns.
      - high
      - The tanks grow on a base and a held boost that are safe at the strong end, and the loop is let go about
-       REGULATE_AFTER ns after the release (M7). Its set point is a density ratio between detector and replica followers, so
+       14 to 20 ns after the release (M7). Its set point is a density ratio between detector and replica followers, so
        it moves 3 to 4 % over the reference range. It rises with temperature, so the strong end is judged at
        95 C too.
      - Rows loop_overshoot and loop_settling (loop stability bench, a step of the coil's loss at ss_hot and
@@ -204,7 +204,7 @@ cases M1 to M5 come from those runs, and B1, B2 and B4 from the reading.
        a few percent small moves the low edge above the band.
      - high
      - Varactor 81.2 um a side, bank plates 9.9 x 10.6 um and fixed halves 9.4 x 9.8 um, so both edges keep
-       2 % (COVLOW and COVHIGH GHz in the CI run that README names) with the specification's coil.
+       2 % (2.3369 and 2.8748 GHz in the CI run that README names) with the specification's coil.
      - Rows coverage_low_margin, coverage_high_margin and coverage_overlap_margin at every corner, tuning
        bench; `make coils` for the coil's ends.
    * - B2
@@ -233,7 +233,7 @@ cases M1 to M5 come from those runs, and B1, B2 and B4 from the reading.
        every hot start waited out the regulation delay of 21 to 32 ns, and the start took 138.6 ns against
        150 ns (a 200 ns run; the 150 ns run of `make crossings` ended before the start was over).
      - high
-     - The regulation delay is cut to about REGULATE_AFTER ns (126.9 ns at that crossing); the shortest delay tried
+     - The regulation delay is cut to about 14 to 20 ns (126.3 ns at that crossing); the shortest delay tried
        added 28 mV of device voltage at ff, 1.32 V, 95 C, bcs with Q 16. The startup bench runs for 200 ns.
      - `make crossings` with 40 and 60 uA at ss_hot_1v08_wcs and ff_hot_1v32_bcs, `make coils`; the table in
        the design notes.
@@ -243,7 +243,7 @@ cases M1 to M5 come from those runs, and B1, B2 and B4 from the reading.
      - medium
      - The fault is judged by the project's row model_agreement_typical, the same figure and limit at tt
        alone, and the startup decks hold their tank noise for 80 ps instead of 40 ps.
-     - README, Cost: the clean-clone run.
+     - README, Cost: the clean-clone run of f8eb476, 123.7 CPU-minutes.
    * - M4
      - Within a band the tuning gain at tt falls from about 440 to 40 MHz/V over vtune 0.1 to 1.1 V (12 to 1,
        20 to 1 at ss_cold), which moves a PLL's loop bandwidth by the same factor.

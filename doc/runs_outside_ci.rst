@@ -8,72 +8,178 @@ the circuit changes. A row missed is printed in the target's table in build/outs
 succeeds, while a run or figure that is missing makes it fail. CPU figures are user plus system time from
 build/outside_ci/cpu.txt.
 
-The crossings, coil ends, tuning gain and model terms below are `signoff sim` runs of 2026-12-24 with
-ngspice 45 and the kit's models, seed 1, on commit 6b825ec: the drawn core's merged extraction (varactor
-81.2 um, bank plates 9.9 x 10.6 um, fixed halves 9.4 x 9.8 um) with the bias block, its amplitude loop and the
-buffers from their netlists. They ran beside the clean-clone CI run of the same commit on the shared 8-core
-machine, so their CPU times carry about 20 % of load.
+The crossings, coil ends and iref pin capacitance runs below are `signoff sim` runs of 2026-12-24 with
+ngspice 45 and the kit's models, seed 1, of the circuit of commit f8eb476: the drawn core's merged extraction
+(varactor 81.2 um, bank plates 9.9 x 10.6 um, fixed halves 9.4 x 9.8 um) with the bias block, its amplitude
+loop (let go about 14 to 20 ns after the release) and the buffers from their netlists, and the startup
+deck of 200 ns with an 80 ps noise hold. The bench's iref pin capacitor (0 F unless a corner sets it) was added
+to benches/fixture.spice while the first of them ran. The tuning gain and model terms are runs of commit
+6b825ec, whose steady circuit is the same, since the regulation delay and the noise hold act only on a start
+from pd and the tuning and model decks start from pd low. The runs shared the 8-core machine, six to eight at a
+time, so their CPU times carry load.
 
 Crossings
 ---------
 
 `make crossings` runs the startup bench as startup_settled at the crossings of benches/outside_ci.toml:
 every process (ss, ff, sf and fs) with three passive sets (res, cap and hbt all bcs, all wcs, and res bcs
-with cap wcs, which gives the weakest swing), at both temperature ends and both supply ends, and the
-reference current at 40 and 60 uA (the corner parameter reference_current, 50 uA by default in
-benches/fixture.spice) where it bounds a row. The corners are named PROCESS_TEMP_SUPPLY_PASSIVES, so 56 in
-all. startup_settled adds end_rise_pct, the mean tank envelope over the last 10 % of the run over that of the
-10 % before, less 1. A case beyond 2 % is listed as unsettled, and its start-up time and swing are not
-figures. The figures are judged against startup_time, startup_quadrature, swing and device_voltage, and the
-steady frequency (freq_ghz, on the I output over the last 20 % of the run) against coverage_low at code 7,
-vtune 0.1 V and coverage_high at code 0, vtune 1.1 V. The swing row names only the ss corners, but we judge
-it everywhere.
+with cap wcs, which gives the weakest swing), at both temperature ends and both supply ends, the two crossings
+kept as corners (ff_cold_bcs and ss_cold_1v32), and the reference current at 40 and 60 uA (the corner
+parameter reference_current, 50 uA by default in benches/fixture.spice) at the five crossings that bound a row:
+ss_hot_1v08_resbcs_capwcs (swing), ss_hot_1v08_wcs (start-up), ff_cold_bcs, ss_cold_1v32 and ff_hot_1v32_bcs
+(device voltage). The corners are named PROCESS_TEMP_SUPPLY_PASSIVES, 60 in all. startup_settled adds
+end_rise_pct, the mean tank envelope over the last 10 % of the run over that of the 10 % before, less 1. A case
+beyond 2 % is listed as unsettled, and its start-up time and swing are not figures. The figures are judged
+against startup_time, startup_quadrature, swing and device_voltage, and the steady frequency (freq_ghz, on the
+I output over the last 20 % of the run) against coverage_low at code 7, vtune 0.1 V and coverage_high at code
+0, vtune 1.1 V. The swing row names only the ss corners, but we judge it everywhere.
 
-The whole set takes about 150 CPU-seconds a corner, or about 140 CPU-minutes. On this design we ran the
-eleven corners that bound a row (`make crossings CROSSINGS="..."` with the names in the table), and the other
-45 were not run on it. A run of the whole set on the previous commit (fixed halves of 9.8 um) was stopped
-after 33 corners when the fixed halves changed, and its figures were not kept. The eleven took 2619
-CPU-seconds in 26 minutes, three at a time.
+The whole set ran in two parts, six at a time. The first stopped after 42 corners when the disk filled with
+the runs' waveforms (each corner writes about 0.7 GB), having taken 10173 CPU-seconds in 29 minutes with the
+runs it lost. Its 42 finished corner folders were kept without their waveforms, the other 18 corners were run
+again (3477 CPU-seconds in 10 minutes), and the 42 folders were put back beside them before the collection, so
+the table is one collection over all 60. The second part took about 190 CPU-seconds a corner, so the whole set
+takes about 190 CPU-minutes.
 
 ==============================  ====  ==========  ===============  ==========  ========  ========  ============
 corner                          code  startup_ns  q_lag_start_deg  swing_mvpp  stress_v  freq_ghz  end_rise_pct
 ==============================  ====  ==========  ===============  ==========  ========  ========  ============
-ss_hot_1v08_resbcs_capwcs       7     112.11      90.057           431.78      1.2672    2.2002    0.5437
-ss_hot_1v08_resbcs_capwcs       0     100.58      90.1             423.06      1.2856    2.9184    -0.8138
-ss_hot_1v08_resbcs_capwcs_40ua  7     117.13      90.068           357.62      1.2517    2.2053    51.56
-ss_hot_1v08_resbcs_capwcs_40ua  0     104.69      89.935           361.8       1.264     2.9209    -2.098
-ss_hot_1v08_resbcs_capwcs_60ua  7     105.86      89.963           474.18      1.266     2.1982    -0.7107
-ss_hot_1v08_resbcs_capwcs_60ua  0     97.971      89.851           467.28      1.2711    2.9165    1.504
-ff_cold_bcs_60ua                7     86.958      89.973           706.22      1.4932    2.2678    0.3223
-ff_cold_bcs_60ua                0     85.362      90.098           696.1       1.4984    3.0054    0.1244
-ss_cold_1v32_60ua               7     77.891      89.903           538.33      1.4713    2.2937    0.02857
-ss_cold_1v32_60ua               0     76.366      90.001           533.59      1.476     3.0282    0.2042
-ff_hot_1v32_bcs                 7     78.887      90.014           520.5       1.559     2.2837    -0.06487
-ff_hot_1v32_bcs                 0     74.137      90.072           518.46      1.5472    3.0059    0.07329
-ss_hot_1v32_bcs                 7     83.293      89.975           483.52      1.5427    2.3062    -0.08994
-ss_hot_1v32_bcs                 0     77.417      89.876           482.92      1.5331    3.033     0.1376
-sf_cold_1v08_bcs                7     79.66       89.975           410.94      1.2065    2.3311    0.03231
-sf_cold_1v08_bcs                0     78.088      89.964           409.46      1.2101    3.0245    0.17
-ff_hot_1v08_wcs                 7     117.19      89.864           526.24      1.2716    2.1824    59.78
-ff_hot_1v08_wcs                 0     107.31      89.75            517.62      1.2775    2.8896    4.935
-fs_hot_1v08_wcs                 7     123.86      89.986           514.91      1.2665    2.1946    693.9
-fs_hot_1v08_wcs                 0     112.81      89.925           498.36      1.2691    2.9052    9.317
-ss_hot_1v08_wcs                 7     126.46      90.062           477.94      1.2527    2.2024    2187
-ss_hot_1v08_wcs                 0     114.46      89.947           467.47      1.2587    2.9202    20.34
+ss_cold_1v08_bcs                7     79.1        90.133           383.06      1.214     2.338     -0.01454
+ss_cold_1v08_bcs                0     76.39       90.156           381.72      1.214     3.0296    -0.0709
+ss_cold_1v08_wcs                7     109.93      90.009           434.73      1.2145    2.1939    0.4027
+ss_cold_1v08_wcs                0     106.99      89.508           431.29      1.2145    2.9105    0.2123
+ss_cold_1v08_resbcs_capwcs      7     98.084      89.896           373.19      1.2141    2.1981    -0.03728
+ss_cold_1v08_resbcs_capwcs      0     89.034      90.026           372.47      1.2142    2.9109    0.1217
+ss_cold_1v32_bcs                7     67.992      89.981           460.37      1.4614    2.2939    -0.02152
+ss_cold_1v32_bcs                0     66.399      90.013           457.13      1.4683    3.0288    -0.01765
+ss_cold_1v32_wcs                7     103.75      89.944           532         1.4602    2.1569    0.1133
+ss_cold_1v32_wcs                0     96.36       90.054           521.83      1.4674    2.9101    0.05328
+ss_cold_1v32_resbcs_capwcs      7     81.663      89.897           451.84      1.4595    2.1611    -0.009104
+ss_cold_1v32_resbcs_capwcs      0     79.427      90.082           446.99      1.4648    2.9105    -0.01894
+ss_hot_1v08_bcs                 7     84.62       89.981           417.65      1.2814    2.3368    0.03772
+ss_hot_1v08_bcs                 0     76.689      89.925           421.01      1.2879    3.0363    -0.03082
+ss_hot_1v08_wcs                 7     118.12      90.004           470.29      1.2488    2.1934    0.3853
+ss_hot_1v08_wcs                 0     105.01      89.897           473.05      1.2618    2.9159    0.1255
+ss_hot_1v08_resbcs_capwcs       7     102.63      89.911           407.43      1.2624    2.1983    -0.07954
+ss_hot_1v08_resbcs_capwcs       0     90.374      89.988           411.25      1.2702    2.9171    0.04936
+ss_hot_1v32_bcs                 7     77.114      90.041           483.35      1.5527    2.3055    0.01455
+ss_hot_1v32_bcs                 0     70.593      89.895           483.09      1.5574    3.0314    0.03978
+ss_hot_1v32_wcs                 7     109.46      89.931           553.19      1.5252    2.167     0.08887
+ss_hot_1v32_wcs                 0     98.423      89.939           547.5       1.531     2.9118    0.03199
+ss_hot_1v32_resbcs_capwcs       7     93.71       89.986           474.71      1.5363    2.1719    -0.04371
+ss_hot_1v32_resbcs_capwcs       0     84.142      89.899           472.98      1.5473    2.9131    -0.02635
+ff_cold_1v08_bcs                7     66.989      90.015           453.23      1.2174    2.32      -0.02129
+ff_cold_1v08_bcs                0     67.98       89.936           451.05      1.2208    3.0083    0.09992
+ff_cold_1v08_wcs                7     99.722      89.99            518.78      1.2153    2.1784    0.1515
+ff_cold_1v08_wcs                0     94.469      89.939           512.21      1.2212    2.8915    -0.01516
+ff_cold_1v08_resbcs_capwcs      7     79.957      90.034           444.15      1.2143    2.1829    0.04117
+ff_cold_1v08_resbcs_capwcs      0     79.931      89.804           441.35      1.219     2.892     0.01643
+ff_cold_1v32_bcs                7     65.553      89.852           522.06      1.4795    2.2729    -0.02488
+ff_cold_1v32_bcs                0     65.379      89.975           517.72      1.4884    3.0074    -0.05016
+ff_cold_1v32_wcs                7     90.827      90.047           603.86      1.4795    2.1388    0.0381
+ff_cold_1v32_wcs                0     90.883      90.013           591.69      1.4861    2.891     0.04436
+ff_cold_1v32_resbcs_capwcs      7     77.424      89.879           514.28      1.4769    2.1434    0.03672
+ff_cold_1v32_resbcs_capwcs      0     76.877      89.947           507.82      1.4822    2.8916    -0.009339
+ff_hot_1v08_bcs                 7     75.59       89.949           465.39      1.2987    2.3165    -0.06542
+ff_hot_1v08_bcs                 0     69.099      89.871           466.19      1.2915    3.0039    0.04118
+ff_hot_1v08_wcs                 7     107.58      90.026           524.11      1.2725    2.1759    0.1964
+ff_hot_1v08_wcs                 0     97.053      89.944           522.89      1.2813    2.8863    0.1374
+ff_hot_1v08_resbcs_capwcs       7     92.832      90.011           456.85      1.2894    2.1814    -0.04273
+ff_hot_1v08_resbcs_capwcs       0     83.882      89.995           457.45      1.2988    2.8888    0.0246
+ff_hot_1v32_bcs                 7     72.91       89.966           520.37      1.5734    2.283     0.01005
+ff_hot_1v32_bcs                 0     66.145      90.047           518.51      1.553     3.0043    0.04949
+ff_hot_1v32_wcs                 7     103.54      89.902           592.85      1.5455    2.1476    0.09833
+ff_hot_1v32_wcs                 0     93.568      90.001           585.23      1.5481    2.8865    0.09211
+ff_hot_1v32_resbcs_capwcs       7     87.968      89.909           513.18      1.5547    2.1534    -0.02408
+ff_hot_1v32_resbcs_capwcs       0     78.931      89.929           509.59      1.5454    2.8894    -0.004534
+sf_cold_1v08_bcs                7     68.148      89.937           411.18      1.2066    2.3303    -0.07027
+sf_cold_1v08_bcs                0     67.072      89.873           409.57      1.2102    3.0228    0.09603
+sf_cold_1v08_wcs                7     104.3       89.999           469.95      1.2038    2.1873    0.2199
+sf_cold_1v08_wcs                0     96.778      89.86            464.77      1.2101    2.9045    0.05894
+sf_cold_1v08_resbcs_capwcs      7     82.634      90.091           401.87      1.2036    2.1917    0.03974
+sf_cold_1v08_resbcs_capwcs      0     79.624      90.013           400.23      1.209     2.9049    -0.03405
+sf_cold_1v32_bcs                7     64.055      89.907           484.13      1.4692    2.2835    -0.01658
+sf_cold_1v32_bcs                0     65.112      89.986           480.38      1.4764    3.0221    0.0769
+sf_cold_1v32_wcs                7     99.054      90.115           561.17      1.4687    2.1481    0.1156
+sf_cold_1v32_wcs                0     90.855      89.944           550.05      1.4756    2.9041    -0.04641
+sf_cold_1v32_resbcs_capwcs      7     77.181      89.888           476         1.4667    2.1524    -0.03116
+sf_cold_1v32_resbcs_capwcs      0     76.844      89.71            470.43      1.4725    2.9046    -0.04958
+sf_hot_1v08_bcs                 7     77.566      89.84            440.15      1.2922    2.3279    0.04133
+sf_hot_1v08_bcs                 0     70.386      89.999           442.25      1.2948    3.0257    -0.05427
+sf_hot_1v08_wcs                 7     109.38      89.893           497.82      1.2605    2.1859    0.1656
+sf_hot_1v08_wcs                 0     97.37       89.894           498.35      1.2716    2.9064    0.1298
+sf_hot_1v08_resbcs_capwcs       7     96.05       90.02            430.62      1.2853    2.1909    -0.04745
+sf_hot_1v08_resbcs_capwcs       0     83.679      89.975           432.71      1.2849    2.9078    0.04063
+sf_hot_1v32_bcs                 7     72.939      89.94            500         1.5642    2.2947    0.01899
+sf_hot_1v32_bcs                 0     66.219      89.856           499.2       1.5533    3.0237    -0.06392
+sf_hot_1v32_wcs                 7     104.41      89.96            573.22      1.5408    2.1578    0.01626
+sf_hot_1v32_wcs                 0     93.049      89.97            566.11      1.5393    2.9047    0.02995
+sf_hot_1v32_resbcs_capwcs       7     88.927      90.042           491.91      1.5499    2.1629    -0.01902
+sf_hot_1v32_resbcs_capwcs       0     78.862      89.999           489.21      1.543     2.9064    -0.04381
+fs_cold_1v08_bcs                7     72.678      89.925           426.04      1.2145    2.3288    0.08314
+fs_cold_1v08_bcs                0     70.674      89.829           423.87      1.2145    3.0171    0.06239
+fs_cold_1v08_wcs                7     102.97      89.976           485.63      1.2153    2.1858    0.1898
+fs_cold_1v08_wcs                0     102.67      90.006           480.44      1.2142    2.8993    0.09019
+fs_cold_1v08_resbcs_capwcs      7     88.539      89.82            416.24      1.2147    2.1903    0.02593
+fs_cold_1v08_resbcs_capwcs      0     83.294      89.696           414.24      1.2147    2.8998    -0.02086
+fs_cold_1v32_bcs                7     67.309      89.981           500.22      1.4716    2.2845    0.01078
+fs_cold_1v32_bcs                0     68.844      89.908           496.23      1.4786    3.0162    0.06844
+fs_cold_1v32_wcs                7     101.82      90.059           578.44      1.4711    2.1487    0.07247
+fs_cold_1v32_wcs                0     95.722      89.954           566.97      1.4777    2.8988    0.03312
+fs_cold_1v32_resbcs_capwcs      7     81.217      89.898           492.19      1.469     2.1532    -0.03776
+fs_cold_1v32_resbcs_capwcs      0     80.824      89.742           486.32      1.4744    2.8993    -0.02691
+fs_hot_1v08_bcs                 7     82.27       89.972           448.11      1.2966    2.3267    0.02364
+fs_hot_1v08_bcs                 0     74.753      89.941           450.01      1.293     3.0207    -0.02808
+fs_hot_1v08_wcs                 7     115.48      89.896           503.75      1.262     2.1846    0.2279
+fs_hot_1v08_wcs                 0     103.93      90.1             504.45      1.2726    2.9017    0.1027
+fs_hot_1v08_resbcs_capwcs       7     99.483      89.925           438.63      1.2766    2.1898    -0.05851
+fs_hot_1v08_resbcs_capwcs       0     88.857      89.981           440.63      1.2823    2.9035    -0.0319
+fs_hot_1v32_bcs                 7     77.24       90.026           507.58      1.5693    2.2952    0.003449
+fs_hot_1v32_bcs                 0     70.266      89.979           506.29      1.5588    3.0156    -0.02216
+fs_hot_1v32_wcs                 7     109.4       89.967           578.7       1.5387    2.158     0.0794
+fs_hot_1v32_wcs                 0     98.777      89.907           571.99      1.5404    2.8971    0.1178
+fs_hot_1v32_resbcs_capwcs       7     93.098      89.934           499.69      1.5485    2.1634    -0.04001
+fs_hot_1v32_resbcs_capwcs       0     83.714      89.979           496.87      1.5471    2.8994    0.01711
+ff_cold_bcs                     7     78.696      89.863           615.16      1.4826    2.2686    -0.01589
+ff_cold_bcs                     0     77.025      90.214           606.42      1.488     3.0074    -0.04875
+ss_cold_1v32                    7     67.992      89.981           460.37      1.4614    2.2939    -0.02152
+ss_cold_1v32                    0     66.399      90.013           457.13      1.4683    3.0288    -0.01765
+ss_hot_1v08_resbcs_capwcs_40ua  7     109.96      89.976           342         1.2514    2.1992    -0.163
+ss_hot_1v08_resbcs_capwcs_40ua  0     96.714      90.051           345.19      1.2679    2.9196    0.05289
+ss_hot_1v08_resbcs_capwcs_60ua  7     99.74       89.99            464.96      1.2819    2.1976    -0.1258
+ss_hot_1v08_resbcs_capwcs_60ua  0     86.426      89.776           468.35      1.2717    2.915     -0.053
+ss_hot_1v08_wcs_40ua            7     126.34      90.018           395.85      1.2404    2.1944    0.3071
+ss_hot_1v08_wcs_40ua            0     111.1       90.115           398.74      1.2544    2.9185    0.1498
+ss_hot_1v08_wcs_60ua            7     112.67      89.933           533.92      1.2582    2.1926    0.3833
+ss_hot_1v08_wcs_60ua            0     107.04      90.248           536.75      1.2714    2.9137    0.1146
+ff_cold_bcs_40ua                7     77.792      89.888           513.43      1.4715    2.2702    -0.03231
+ff_cold_bcs_40ua                0     77.448      90.275           506.64      1.4769    3.0111    -0.1123
+ff_cold_bcs_60ua                7     78.009      89.874           706.68      1.4934    2.2671    0.04045
+ff_cold_bcs_60ua                0     76.348      89.993           696.08      1.4986    3.0038    0.08406
+ss_cold_1v32_40ua               7     75.86       89.94            379.29      1.4874    2.295     -0.05184
+ss_cold_1v32_40ua               0     71.169      90.136           376.94      1.5       3.0314    0.0799
+ss_cold_1v32_60ua               7     69.896      90.044           538.58      1.4713    2.293     0.008178
+ss_cold_1v32_60ua               0     68.855      89.89            533.69      1.4761    3.0266    0.009964
+ff_hot_1v32_bcs_40ua            7     77.421      89.96            439.38      1.571     2.2849    -0.01409
+ff_hot_1v32_bcs_40ua            0     69.579      89.835           438.49      1.561     3.0096    -0.03847
+ff_hot_1v32_bcs_60ua            7     68.216      89.966           593.64      1.5568    2.2814    -0.02176
+ff_hot_1v32_bcs_60ua            0     65.858      90.069           591.12      1.5596    2.9991    -0.01622
 ==============================  ====  ==========  ===============  ==========  ========  ========  ============
 
-- At 95 C and 1.08 V with wcs resistors (ss_hot_1v08_wcs, fs_hot_1v08_wcs and ff_hot_1v08_wcs) and at
-  ss_hot_1v08_resbcs_capwcs with 40 uA, the tanks were still growing when the run ended (end_rise_pct 2 to
-  2187 %), so these cases are unsettled. Their start takes more than about 140 ns, and startup_time is
-  unproven there. The held boost does not start the tanks at 1.08 V and 95 C, so they wait for the loop,
-  and the RC that lets it go is longest with wcs resistors. The first cut, without the loop, started at
-  the same wcs crossings within 101 ns (runs of 2026-12-23). This stays open in signoff/pending.
-- Every settled case meets its rows. The least swing is 357.6 mVpp (ss_hot_1v08_resbcs_capwcs at 40 uA,
-  code 7, unsettled) and 423.1 mVpp among the settled ones, against 285.8 mVpp at the same crossing before the
-  loop. The largest device voltage is 1.559 V at ff_hot_1v32_bcs, code 7, where the loop's set point is
-  highest.
-- At the crossing with the highest code-7 frequency (sf_cold_1v08_bcs) code 7 at vtune 0.1 V reads 2.331 GHz,
-  and at ff_hot_1v08_wcs code 0 at vtune 1.1 V reads 2.890 GHz, both steady frequencies over the end of the run.
+- Every case settled (end_rise_pct within 0.41 %) and met every row. No crossing was left out.
+- The slowest start is 126.3 ns (ss_hot_1v08_wcs with 40 uA, code 7) against 150 ns; at 50 uA the same
+  crossing starts in 118.1 ns. In the runs of commit 6b825ec, with the loop let go 21 to 32 ns after the
+  release and a 150 ns run, this crossing and fs_hot_1v08_wcs and ff_hot_1v08_wcs had not settled (design notes,
+  Amplitude loop).
+- The least swing is 342.0 mVpp (ss_hot_1v08_resbcs_capwcs with 40 uA, code 7), and 372.5 mVpp at 50 uA
+  (ss_cold_1v08_resbcs_capwcs).
+- The largest device voltage is 1.573 V at ff_hot_1v32_bcs (code 7, 50 uA), where the loop's set point is
+  highest. Its start-up overshoot sets it, and that moves by about 10 mV with the seeded tank noise: the same
+  corner read 1.557 to 1.571 V with 40 and 60 uA.
+- Code 7 at vtune 0.1 V runs highest at sf and ss crossings at -40 C and 1.08 V with bcs passives (2.3380 GHz
+  at ss_cold_1v08_bcs), and code 0 at vtune 1.1 V lowest at ff_hot_1v08_wcs (2.8863 GHz), both inside the
+  margin rows' 2.352 and 2.856 GHz.
+- The Q lag at the start spans 89.51 to 90.28 degrees.
 
 Coil ends
 ---------
@@ -91,9 +197,8 @@ The low edge is judged with the small coil at the corners where code 7 runs high
 ss_cold_1v32), the high edge with the large coil where code 0 runs lowest (ff_cold, ff_hot, ff_cold_bcs).
 The device voltage is judged with the large coil and 60 uA at the crossings that bound it, cold (ff_cold_bcs)
 and hot (ff_hot_1v32_bcs, where the loop's set point is highest), and the start-up and the swing with the
-small coil and 40 uA at the crossings that bound them (ss_hot_1v08_wcs and ss_hot_1v08_resbcs_capwcs). These
-runs are of commit COMMIT (the regulation delay of about REGULATE_AFTER ns, the startup deck of 200 ns with an
-80 ps noise hold), `signoff sim` of 2026-12-24, two at a time beside the crossing runs.
+small coil and 40 uA at the crossings that bound them (ss_hot_1v08_wcs and ss_hot_1v08_resbcs_capwcs). They
+ran two at a time beside the crossing runs.
 
 =====  ==============================  =========  ==========  ===============  ==========  ========  ========  ============
 set    corner                          case       startup_ns  q_lag_start_deg  swing_mvpp  stress_v  freq_ghz  end_rise_pct
@@ -128,6 +233,41 @@ large  ff_cold_bcs                     edges 0    -           -                -
   start takes at most 136.3 ns (ss_hot_1v08_wcs, code 7) against 150 ns. With the large coil and 60 uA the
   device voltage is at most 1.567 V (ff_hot_1v32_bcs, code 0). Every case settled (end_rise_pct under 1 %).
 - The ten runs took 1056 CPU-seconds in 9.9 minutes, two at a time.
+
+Iref pin capacitance
+--------------------
+
+The integrator's wiring loads the iref pin. In power-down the pin is left open and rises to the bench supply,
+and when pd falls its charge goes into the mirror diode. `make irefcap` runs startup_settled with 2 and 5 pF
+on the pin (the corner parameter iref_capacitance, a capacitor in the bench reference that is 0 F by default)
+at ff_hot, where the pin's charge is largest, at ff_cold_bcs, the strong end, and at ss_hot_1v08_wcs, the
+slowest start. tail_settle_ns is the time from pd falling to the mirror gate settling within 1 %, judged up to
+the release.
+
+===================  ====  ==========  ===============  ==========  ========  ========  ==============  ============
+corner               code  startup_ns  q_lag_start_deg  swing_mvpp  stress_v  freq_ghz  tail_settle_ns  end_rise_pct
+===================  ====  ==========  ===============  ==========  ========  ========  ==============  ============
+ff_hot_2pf           7     103.59      89.914           592.86      1.5451    2.1476    15.908          0.09787
+ff_hot_2pf           0     93.673      89.955           585.2       1.548     2.8865    15.909          0.1046
+ff_hot_5pf           7     102.66      90.013           592.86      1.5425    2.1476    52.007          0.1159
+ff_hot_5pf           0     94.386      90.052           585.26      1.548     2.8865    52.008          0.08963
+ff_cold_bcs_2pf      7     78.99       89.898           615.17      1.4826    2.2686    15.738          -0.02042
+ff_cold_bcs_2pf      0     77.039      90.237           606.33      1.4881    3.0075    15.739          -0.03149
+ff_cold_bcs_5pf      7     79.12       89.86            615.08      1.4826    2.2686    40.645          0.01886
+ff_cold_bcs_5pf      0     76.956      90.178           606.38      1.4883    3.0074    40.645          -0.03841
+ss_hot_1v08_wcs_2pf  7     118.21      90.003           470.3       1.2488    2.1934    25.902          0.3792
+ss_hot_1v08_wcs_2pf  0     105.04      89.897           473.08      1.2618    2.9159    25.904          0.1341
+ss_hot_1v08_wcs_5pf  7     117.42      90.1             470.32      1.2488    2.1934    47.562          0.393
+ss_hot_1v08_wcs_5pf  0     104.32      89.907           473.18      1.2618    2.9159    47.557          0.1439
+===================  ====  ==========  ===============  ==========  ========  ========  ==============  ============
+
+- Every row holds with 5 pF. The device voltage and the swing are those of the runs without the capacitor to
+  within 3 mV and 1 mVpp (ff_hot in the CI run, ss_hot_1v08_wcs and ff_cold_bcs in the crossings above), since
+  the loop sets the amplitude.
+- The mirror settles later with more capacitance: 15.7 to 25.9 ns with 2 pF and 40.6 to 52.0 ns with 5 pF,
+  still before the release (about 47 to 59 ns after pd at these corners). The datasheet therefore allows 5 pF.
+  Above that the mirror would still be moving at the release; larger values were not run.
+- The six corners took 1138 CPU-seconds in 9.6 minutes, two at a time, beside the crossing runs.
 
 Tuning gain and supply pushing
 ------------------------------

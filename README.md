@@ -41,11 +41,11 @@ let go after the release, the tanks grow on a held current that is safe at the s
 ## Results
 
 Every row is judged with the drawn core's extraction in the `signoff run signoff/gantank.toml` that `.ci/run`
-made on 2026-12-24 in a clean clone of commit ad069cc, at the five locked corners and at two crossings kept as
+made on 2026-12-24 in a clean clone of commit f8eb476, at the five locked corners and at two crossings kept as
 corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs capacitors). The bias block and the buffers are not
 drawn, so they are simulated from their netlists with estimated wire loads on the nets between blocks
 (inductor leads, buffer inputs, detector taps, tail lines), and signoff labels these rows "schematic". Each
-run's cells.spice names gantank_core "extracted by the project". Both configurations ended in SIGNOFF PASS: signoff/gantank.toml with spec 24 of 24 (the phase-noise stretch row missed and printed) and both planted faults caught, and signoff/gantank_core.toml with DRC, LVS, pex, core_function and its fault.
+run's cells.spice names gantank_core "extracted by the project". Both configurations ended in SIGNOFF PASS: signoff/gantank.toml with spec 25 of 25 (the phase-noise stretch row missed and printed) and both planted faults caught, and signoff/gantank_core.toml with DRC, LVS, pex, core_function and its fault.
 signoff/pending lists what stays open, with its reason.
 
 | Row | Limit | Extracted core, worst | Where | Bench |
@@ -53,31 +53,33 @@ signoff/pending lists what stays open, with its reason.
 | coverage_low | at most 2.4 GHz | 2.3369 GHz | ss_cold | tuning |
 | coverage_high | at least 2.8 GHz | 2.8748 GHz | ff_hot | tuning |
 | coverage_overlap | at least 25 % | 48.1 % | ss_cold | tuning |
-| startup_time | at most 150 ns | 112.8 ns | ff_hot | startup |
-| startup_quadrature | 85 to 95 deg | 89.82 to 90.15 deg | every corner | startup |
+| startup_time | at most 150 ns | 103.5 ns | ff_hot | startup |
+| startup_quadrature | 85 to 95 deg | 89.86 to 90.21 deg | every corner | startup |
 | quadrature_typical | 88 to 92 deg | 89.98 deg | tt | quadrature |
 | quadrature_mismatch | 85 to 95 deg | 87.87 to 92.24 deg | tt, 3sigma of 30 samples | quadrature |
-| swing | at least 300 mVpp | 381.3 mVpp | ss_cold | startup |
+| swing | at least 300 mVpp | 381.7 mVpp | ss_cold | startup |
 | power | at most 20 mW | 7.269 mW | tt | quadrature |
 | powerdown_current | at most 5 uA | 1.072 uA | ff_hot | powerdown |
-| device_voltage | at most 1.6 V | 1.545 V | ff_hot | startup |
-| model_agreement | at most 1 % | 0.7504 % | ff_hot | model |
+| device_voltage | at most 1.6 V | 1.548 V | ff_hot | startup |
+| model_agreement | at most 1 % | 0.8016 % | ff_cold_bcs | model |
 | function_typical | 2.4 to 2.8 GHz | 2.6124 GHz | tt | quadrature |
 | function | 2.4 to 2.8 GHz | 2.4918 to 2.7091 GHz | every corner | quadrature |
-| phase_noise (stretch, estimate) | at most -112 dBc/Hz | -101.9 dBc/Hz | tt | noise |
+| phase_noise (stretch, estimate) | at most -112 dBc/Hz | -106.1 dBc/Hz | tt | noise |
+| model_agreement_typical | at most 1 % | 0.6804 % | tt | model |
 | coverage_low_margin | at most 2.352 GHz | 2.3369 GHz | ss_cold | tuning |
 | coverage_high_margin | at least 2.856 GHz | 2.8748 GHz | ff_hot | tuning |
 | coverage_overlap_margin | at least 40 % | 48.1 % | ss_cold | tuning |
-| swing_reference | at least 300 mVpp | 353.7 mVpp | ss_hot 40 uA | startup |
-| startup_time_reference | at most 150 ns | 98.83 ns | ss_hot 40 uA | startup |
-| device_voltage_reference | at most 1.6 V | 1.557 V | ff_hot 60 uA | startup |
+| swing_reference | at least 300 mVpp | 350.1 mVpp | ss_hot 40 uA | startup |
+| startup_time_reference | at most 150 ns | 91.02 ns | ss_hot 40 uA | startup |
+| device_voltage_reference | at most 1.6 V | 1.560 V | ff_hot 60 uA | startup |
 | loop_overshoot | at most 20 % | 2.364 % | ff_cold | loop_stability |
 | loop_settling | at most 30 ns | 23.32 ns | ss_hot | loop_stability |
-| loop_startup_settling | at most 130 ns | 111.2 ns | ff_hot | loop_startup |
-| loop_startup_overshoot | at most 25 % | 16.54 % | ss_hot | loop_startup |
+| loop_startup_settling | at most 130 ns | 107.7 ns | ff_hot | loop_startup |
+| loop_startup_overshoot | at most 25 % | 13.93 % | ss_hot | loop_startup |
 | core_function | 2.40 to 2.80 GHz | 2.5185 to 2.7201 GHz | every corner | core |
 
-The rows below the locked ones are the project's own. The margin rows keep both band edges 2 % beyond the
+The rows below the locked ones are the project's own. model_agreement_typical is model_agreement at tt alone,
+which the fault coupling_polarity is judged by, so that its rerun takes one corner. The margin rows keep both band edges 2 % beyond the
 specification's with the specification's coil, so that a coil 4 % off its value still covers the band. The
 reference rows run the startup bench once more with 40 uA (ss_hot) and 60 uA (ff_hot) into iref. The loop rows
 come from two benches of their own at the corners that bound them, each named with its reason in
@@ -89,10 +91,10 @@ alone (`signoff run signoff/gantank_core.toml`, same CI run) reads 2.6258 GHz at
 and 119.65 fF (qn), so the I and Q tanks differ by 0.03 fF or less.
 
 The phase-noise figure is a Leeson estimate from `.noise` at the operating point of the noise deck, and counts
-one tank only. ngspice has no periodic noise analysis, so it is no phase-noise simulation. That operating point
-is taken with pd low, where the amplitude loop sees no swing and holds the boost at full, so the estimate
-(-101.9 dBc/Hz, against -105.5 before the loop) belongs to a state that the running oscillator does not reach;
-this stays open in signoff/pending. The startup bench adds a seeded random current across each tank, sized from
+one tank only. ngspice has no periodic noise analysis, so it is no phase-noise simulation. The deck first runs
+the oscillator for 50 ns and then holds the amplitude loop's control node at its running value (0.648 V at tt)
+for the `.noise` run, so the tails carry their running currents; at full boost, as the operating point with pd
+low would have it, the estimate read -101.9 dBc/Hz in the CI run of ad069cc. The startup bench adds a seeded random current across each tank, sized from
 the noise bench, in place of the device noise that transient runs leave out.
 
 The powerdown current is the sum of the magnitudes of the currents into vdd, iref, pd, band2..band0 and vtune,
@@ -102,7 +104,9 @@ The quadrature, tuning and noise benches take their operating point with pd low,
 held 20 mV low as the pre-charge holds them, and let the cores grow from there. The loop then starts from full
 boost and pulls back within about 25 ns. In a 100 ns run of the quadrature deck at tt the frequency over the
 tuning bench's first window (17 to 25 ns) read 0.13 % below that of 80 to 100 ns, its second window (32 to 40 ns)
-0.03 % below, and the quadrature window (30 to 50 ns) 0.02 % below, with 1.5 % more power. The startup bench
+0.03 % below, and the quadrature window (30 to 50 ns) 0.02 % below, with 1.5 % more power. A run of the tuning
+deck at tt started from the loop's settled state read code 7 and code 0 at vtune 0.1 V 0.045 and 0.021 % higher
+than the tuning bench; signoff/pending lists this. The startup bench
 covers the start from pd falling. The transient benches integrate with the trapezoidal rule at a fixed 10 ps step
 and solve with KLU, except the noise bench, since ngspice refuses .noise with KLU.
 
@@ -110,20 +114,20 @@ and solve with KLU, except the noise bench, since ngspice refuses .noise with KL
 
 The integrator controls the reference current, the coil and the supply only loosely. The runs outside CI below
 are make targets, with their tables in doc/runs_outside_ci.rst (`signoff sim` runs of 2026-12-24 of the
-circuit of commit COMMIT).
+circuit of commit f8eb476).
 
 | Condition | Range | Held | Shown by |
 |---|---|---|---|
-| reference current | 40 to 60 uA | every row at the crossings that bound one with 40 and 60 uA: start at most XSTART40 ns and swing at least XSWING40 mVpp with 40 uA, device voltage at most XSTRESS60 V with 60 uA | rows *_reference; `make crossings` |
+| reference current | 40 to 60 uA | every row at the crossings that bound one with 40 and 60 uA: start at most 126.3 ns and swing at least 342.0 mVpp with 40 uA, device voltage at most 1.571 V with 40 uA and 1.560 V with 60 uA (ff_hot_1v32_bcs, where the start-up overshoot sets it) | rows *_reference; `make crossings` |
 | coil | 4 nH +- 4 %, Q 8 to 16 at 2.6 GHz | code 7 at vtune 0.1 V at most 2.3900 GHz with 3.84 nH at Q 8, code 0 at vtune 1.1 V at least 2.8074 GHz with 4.16 nH at Q 16; with 40 uA and Q 8 swing at least 335.0 mVpp and start at most 136.3 ns, with 60 uA and Q 16 device voltage at most 1.567 V | `make coils` |
-| crossings | ss, ff, sf, fs with bcs, wcs and res bcs with cap wcs, 1.08 and 1.32 V, -40 and 95 C | every row at all 60 crossings and reference ends | `make crossings` |
-| iref pin capacitance | 2 and 5 pF | IREFCAP_SUMMARY | `make irefcap` |
+| crossings | ss, ff, sf, fs with bcs, wcs and res bcs with cap wcs, 1.08 and 1.32 V, -40 and 95 C | every row at all 60 crossings and reference ends; device voltage at most 1.573 V (ff_hot_1v32_bcs), code 7 at vtune 0.1 V at most 2.3380 GHz, code 0 at vtune 1.1 V at least 2.8863 GHz | `make crossings` |
+| iref pin capacitance | 2 and 5 pF | every row at ff_hot, ff_cold_bcs and ss_hot_1v08_wcs; the mirror settles before the release (40.6 to 52.0 ns after pd with 5 pF) | `make irefcap` |
 | tuning gain | goal: largest over least at most 3 | 11.7 to 12.3 at tt, 19.2 to 20.8 at ss_cold, 10.9 to 11.8 at ff_cold | `make tuninggain` |
 | supply pushing at code 3, vtune 0.6 V | goal: at most a third of the tuning gain | 0.98 of the gain at tt (-171 MHz/V), 0.93 at ss_cold, 0.97 at ff_cold | `make tuninggain` |
 
 - At 95 C the held boost does not start the tanks, so every hot start waits for the amplitude loop to be let
-  go. The regulation delay is about REGULATE_AFTER ns after the release, and the slowest start, at ss with wcs
-  passives, 1.08 V and 95 C, takes XSTART40 ns with 40 uA and 136.3 ns with 40 uA and the coil of Q 8, against
+  go. The regulation delay is about 14 to 20 ns after the release, and the slowest start, at ss with wcs
+  passives, 1.08 V and 95 C, takes 118.1 ns at 50 uA, 126.3 ns with 40 uA and 136.3 ns with 40 uA and the coil of Q 8, against
   150 ns.
 - The tuning-gain and pushing goals were missed after three recorded attempts, and a ratio of 3 is out of reach
   with sg13_lv MOS varactors whose gates sit at or below vdd (design notes, Varactor curve and supply pushing).
@@ -135,7 +139,7 @@ Each core tail is a base of 18 units (0.45 mA at 50 uA) and 10 more with band2, 
 gate set by the loop. Four followers on the tank nodes share one source and are compared with a replica
 follower at vdd at a lower current density, so the set point follows neither iref nor the rppd corner. An error
 amplifier with mirrors of both sides integrates the difference on 5.7 kOhm and 0.8 pF, and a degenerated PMOS
-converter drives the boost mirror. Until the loop is let go, about REGULATE_AFTER ns after the release, the control is held
+converter drives the boost mirror. Until the loop is let go, about 14 to 20 ns after the release, the control is held
 at a replica level that passes a boost of 0.2 mA, so the tanks grow on 0.65 mA (codes 0 to 3) or 0.9 mA
 (codes 4 to 7), which is safe at the strong end. The release timer is an RC sensed at half the supply, so the
 release (40.4 to 58.8 ns after pd over the corners) does not follow iref. The design notes give the attempts.
@@ -175,18 +179,26 @@ and coupling offsets (the model's frequency above its tank's own resonance):
 
 | Corner | Largest error | At | Errors | Coupling offset |
 |---|---|---|---|---|
-| tt | 0.50 % | code 3, vtune 0.1 V | -0.19 to +0.50 % | 5.04 to 5.68 % |
-| ss_cold | 0.40 % | code 3, vtune 0.1 V | -0.14 to +0.40 % | 4.79 to 5.42 % |
-| ss_hot | 0.71 % | code 7, vtune 0.1 V | -0.10 to +0.71 % | 5.14 to 5.98 % |
-| ff_cold | 0.54 % | code 3, vtune 0.1 V | -0.38 to +0.54 % | 4.77 to 5.36 % |
-| ff_hot | 0.75 % | code 0, vtune 0.1 V | +0.11 to +0.75 % | 5.54 to 5.70 % |
-| ff_cold_bcs | 0.62 % | code 7, vtune 0.1 V | -0.37 to +0.62 % | 4.78 to 5.57 % |
-| ss_cold_1v32 | 0.67 % | code 7, vtune 0.1 V | -0.25 to +0.67 % | 4.83 to 5.80 % |
+| tt | 0.68 % | code 7, vtune 0.1 V | -0.19 to +0.68 % | 5.04 to 5.90 % |
+| ss_cold | 0.48 % | code 7, vtune 0.1 V | -0.14 to +0.48 % | 4.79 to 5.56 % |
+| ss_hot | 0.74 % | code 7, vtune 0.1 V | -0.10 to +0.74 % | 5.14 to 6.01 % |
+| ff_cold | 0.54 % | code 3, vtune 0.1 V | -0.28 to +0.54 % | 4.93 to 5.38 % |
+| ff_hot | 0.75 % | code 0, vtune 0.1 V | +0.38 to +0.75 % | 5.67 to 5.84 % |
+| ff_cold_bcs | 0.80 % | code 7, vtune 0.1 V | -0.37 to +0.80 % | 4.78 to 5.76 % |
+| ss_cold_1v32 | 0.79 % | code 7, vtune 0.1 V | -0.25 to +0.79 % | 4.83 to 5.92 % |
+
+The band2 codes read about 0.2 % higher at tt than in the CI run of ad069cc (code 7 at vtune 0.1 V: +0.68
+against +0.48 %). The bias block run takes the band2 tail ratio at 145 and 195 ns, while its loop, seeing no
+swing, is still raising the boost. Let go sooner, the boost is further up at the first sample (3.49 against
+3.25 mA at tt), so the ratio falls (1.164 against 1.246 at tt, plain ngspice runs of the CI run's bias deck with
+the new and the old bias block), and the model's band2 amplitude and coupling follow. The ratio therefore
+depends on the sampling time, which signoff/pending lists.
 
 The loop holds the transistors' amplitude near its set point, while the model's amplitude still follows the
 tail current, and the transistors grow on the held boost to a plateau at some corners before the loop lifts
-them. The model's start-up therefore misses the startup bench's by up to about 25 ns (tt, code 7: 101 against
-93.2 ns; ss_hot, code 7: 115.3 against 92.4 ns), which no row judges and signoff/pending lists. Compared once at
+them. The model's start-up therefore misses the startup bench's by up to about 21 ns (tt, code 7: 97.3 against
+85.4 ns; ss_hot, code 7: 106.0 against 84.6 ns; ff_cold, code 0: 70.1 against 90.9 ns), which no row judges and
+signoff/pending lists. Compared once at
 tt, code 3, vtune 0.6 V with the supply and the temperature at their ends (`make modelterms`, commit 6b825ec),
 the model reads +1.07 % at 1.08 V, -0.72 % at 1.32 V, +0.58 % at -40 C and +0.35 % at 95 C against +0.31 % at
 1.2 V and 27 C. Its supply term is a first-order coefficient from driven runs, which miss the loop's own move
@@ -195,23 +207,25 @@ signoff/pending lists the supply term.
 
 The planted fault coupling_polarity reverses the cross of the Q core's coupling pair in the schematic and the
 layout alike. The cores then lock 180 degrees apart at the tank's own resonance, and the model, which keeps the
-quadrature lock, misses by 5.68 to 9.82 % (9.82 % at ff_hot) in the faults check of the same CI run, past the 1 % limit at every
-corner.
+quadrature lock, misses by 6.28 % at tt in the faults check of the same CI run, which judges the fault by the
+row model_agreement_typical at tt alone. In the CI run of ad069cc, which judged it at all seven corners, it missed
+by 5.68 to 9.82 %, past the 1 % limit at every corner.
 
 ### Cost
 
-The clean-clone `.ci/run` of commit ad069cc on 2026-12-24 took 11223 s user and 134 s system time (189.3
-CPU-minutes) and 33.8 minutes on the 8-core machine. That is over the budget of 150 CPU-minutes, and this stays
-open in signoff/pending. The run before this step (commit a790d20) took 104.4 CPU-minutes. The amplitude loop
-adds devices to every whole-circuit run, the model bench's start-up block run is longer so that the loop
-settles at every corner, and the new rows add three startup runs (the reference rows), two loop stability runs
-and two loop start-up runs. The model bench and its reruns for the fault coupling_polarity (14 runs) carry the
-largest share. Each simulation is one single-threaded ngspice process, and the model bench runs its
-simulations one after another, so a run's CPU time is at most its wall time, and no run came near 10
-CPU-minutes. On a 2-core machine the same run would take about 95 minutes, within CI's 120.
+The clean-clone `.ci/run` of commit f8eb476 on 2026-12-24 took 7304 s user and 117 s system time (123.7
+CPU-minutes) and 22.5 minutes on the 8-core machine, within the budget of 150 CPU-minutes. The run before the
+margin step (commit a790d20) took 104.4 CPU-minutes, and the first run with the amplitude loop (commit ad069cc)
+189.3, most of it the fault coupling_polarity rerunning the model bench at all seven corners. That fault is now
+judged at tt alone, and the startup decks hold their tank noise for 80 ps instead of 40 ps, while the startup
+deck grew from 150 to 200 ns (design notes, Bench cost). Each simulation is one single-threaded ngspice
+process, and the model bench runs its simulations one after another, so a run's CPU time is at most its wall
+time. The longest runs were the model bench at 329 to 367 s a corner (303 s for the fault's rerun) and the
+startup bench at 177 to 238 s, so no run came near 10 CPU-minutes. On a 2-core machine the same run would take
+about an hour.
 
-Runs outside CI are make targets (`make crossings`, `coils`, `tuninggain`, `modelterms`, `bandstep`, `pdpulse`,
-`precharge`), and their results are in doc/runs_outside_ci.rst.
+Runs outside CI are make targets (`make crossings`, `coils`, `irefcap`, `tuninggain`, `modelterms`, `bandstep`,
+`pdpulse`, `precharge`), and their results are in doc/runs_outside_ci.rst.
 
 ## Commands
 
