@@ -76,12 +76,19 @@ SETTLED := --settled end_rise_pct=2
 # A row missed is a result, so signoff's exit code is set aside and collect.py fails only on a run or figure that is missing.
 # CROSSINGS may be given on the command line to run a few of them. A case whose envelope still moves by
 # more than 2 % at the end of the run has no start-up time or swing, and is listed as unsettled.
-crossings: extract
+# $(call settled_runs,CORNERS,NAME,FIGURES): startup_settled at the corners, then the table NAME.txt
+CROSSINGS_FIGURES := startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz,end_rise_pct
+IREFCAP_FIGURES := startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz,tail_settle_ns,end_rise_pct
+define settled_runs
 	mkdir -p $(OUTSIDE_LOG)
-	-$(call CPU_TIME,startup_settled) signoff sim $(OUTSIDE) startup_settled --corner $(subst $() ,$(comma),$(CROSSINGS)) --samples 0 -j $(OUTSIDE_JOBS) \
-		> $(OUTSIDE_LOG)/crossings.log 2>&1
-	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.startup_settled/spec/startup_settled $(CROSSINGS) --limits $(LIMITS) $(STARTUP_ROWS) $(SETTLED) \
-		--cases startup_c7.raw,startup_c0.raw --figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz,end_rise_pct --out $(OUTSIDE_LOG)/crossings.txt
+	-$(call CPU_TIME,startup_settled) signoff sim $(OUTSIDE) startup_settled --corner $(subst $() ,$(comma),$(1)) --samples 0 -j $(OUTSIDE_JOBS) \
+		> $(OUTSIDE_LOG)/$(2).log 2>&1
+	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.startup_settled/spec/startup_settled $(1) --limits $(LIMITS) $(STARTUP_ROWS) $(SETTLED) \
+		--cases startup_c7.raw,startup_c0.raw --figures $(3) --out $(OUTSIDE_LOG)/$(2).txt
+endef
+
+crossings: extract
+	$(call settled_runs,$(CROSSINGS),crossings,$(CROSSINGS_FIGURES))
 
 # IREF PIN CAPACITANCE
 # The startup bench with 2 and 5 pF on the iref pin (the corner parameter iref_capacitance, none by default
@@ -90,11 +97,7 @@ crossings: extract
 IREFCAP := $(foreach corner,ff_hot ff_cold_bcs ss_hot_1v08_wcs,$(corner)_2pf $(corner)_5pf)
 
 irefcap: extract
-	mkdir -p $(OUTSIDE_LOG)
-	-$(call CPU_TIME,startup_settled) signoff sim $(OUTSIDE) startup_settled --corner $(subst $() ,$(comma),$(IREFCAP)) --samples 0 -j $(OUTSIDE_JOBS) \
-		> $(OUTSIDE_LOG)/irefcap.log 2>&1
-	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.startup_settled/spec/startup_settled $(IREFCAP) --limits $(LIMITS) $(STARTUP_ROWS) $(SETTLED) \
-		--cases startup_c7.raw,startup_c0.raw --figures startup_ns,q_lag_start_deg,swing_mvpp,stress_v,freq_ghz,tail_settle_ns,end_rise_pct --out $(OUTSIDE_LOG)/irefcap.txt
+	$(call settled_runs,$(IREFCAP),irefcap,$(IREFCAP_FIGURES))
 
 bandstep: extract
 	mkdir -p $(OUTSIDE_LOG)
