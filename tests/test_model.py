@@ -62,12 +62,14 @@ def van_der_pol(time, final, seed, rate):
     return final / np.sqrt(1 + ((final / seed) ** 2 - 1) * np.exp(-2 * rate * time))
 
 
-def test_growth_returns_rate_and_seed():
+@pytest.mark.parametrize("fit, rate_tolerance, seed_tolerance",
+                         [(measure.growth, 1e-3, 1e-2), (measure.fastest_growth, 2e-2, 1e-1)])
+def test_growth_returns_rate_and_seed_of_one_stage(fit, rate_tolerance, seed_tolerance):
     times = np.arange(0, 40e-9, 0.38e-9) + 5e-9
     peaks = van_der_pol(times - 5e-9, 0.26, 4e-3, 0.4e9)
-    rate, seed = measure.growth(times, peaks, 5e-9, 0.26)
-    assert rate == pytest.approx(0.4e9, rel=1e-3)
-    assert seed == pytest.approx(4e-3, rel=1e-2)
+    rate, seed = fit(times, peaks, 5e-9, 0.26)
+    assert rate == pytest.approx(0.4e9, rel=rate_tolerance)
+    assert seed == pytest.approx(4e-3, rel=seed_tolerance)
 
 
 def test_growth_doubles_with_a_faster_envelope():
@@ -88,14 +90,6 @@ def test_growth_refuses_a_falling_envelope():
     peaks = van_der_pol(times, 0.26, 4e-3, 0.4e9)[::-1].copy()
     with pytest.raises(MeasureError):
         measure.growth(times, peaks, 0.0, 0.26)
-
-
-def test_fastest_growth_matches_growth_on_one_stage():
-    times = np.arange(0, 40e-9, 0.38e-9) + 5e-9
-    peaks = van_der_pol(times - 5e-9, 0.26, 4e-3, 0.4e9)
-    rate, seed = measure.fastest_growth(times, peaks, 5e-9, 0.26)
-    assert rate == pytest.approx(0.4e9, rel=2e-2)
-    assert seed == pytest.approx(4e-3, rel=1e-1)
 
 
 def test_fastest_growth_takes_the_fast_stage_after_a_plateau():

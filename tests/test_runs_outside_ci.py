@@ -563,6 +563,13 @@ def outside_corners():
     return corners
 
 
+def assert_variant(corner, base, params):
+    """A corner that is its base corner with the given parameters."""
+    assert corner["params"] == {name: pytest.approx(value) for name, value in params.items()}
+    assert {key: value for key, value in corner.items() if key not in ("name", "params")} == \
+        {key: value for key, value in base.items() if key != "name"}
+
+
 def test_crossings_cover_the_set():
     names = re.search(r"startup_settled --corner (\S+)", make_dry("crossings"))[1].split(",")
     corners = outside_corners()
@@ -578,10 +585,7 @@ def test_crossings_cover_the_set():
     for base in ("ss_hot_1v08_resbcs_capwcs", "ss_hot_1v08_wcs", "ff_cold_bcs", "ss_cold_1v32", "ff_hot_1v32_bcs"):
         assert base in names
         for current in (40, 60):
-            corner = corners[f"{base}_{current}ua"]
-            assert corner["params"] == {"reference_current": pytest.approx(current * 1e-6)}
-            assert {key: value for key, value in corner.items() if key not in ("name", "params")} == \
-                {key: value for key, value in corners[base].items() if key != "name"}
+            assert_variant(corners[f"{base}_{current}ua"], corners[base], {"reference_current": current * 1e-6})
 
     # A few crossings can be run on their own
     assert re.search(r"startup_settled --corner ss_hot_1v32_wcs,ff_cold_bcs_60ua ", make_dry("crossings", "CROSSINGS=ss_hot_1v32_wcs ff_cold_bcs_60ua"))
@@ -602,9 +606,7 @@ def test_irefcap_corners():
         for picofarads in (2, 5):
             corner = corners[f"{base}_{picofarads}pf"]
             assert corner["name"] in names
-            assert corner["params"] == {"iref_capacitance": pytest.approx(picofarads * 1e-12)}
-            assert {key: value for key, value in corner.items() if key not in ("name", "params")} == \
-                {key: value for key, value in corners[base].items() if key != "name"}
+            assert_variant(corner, corners[base], {"iref_capacitance": picofarads * 1e-12})
 
 
 def test_coil_runs_and_their_collection():
