@@ -62,7 +62,6 @@ set amplitude_value = "$&amplitude"
 set f0_value = "$&f0"
 meas tran control_end avg v(xdut.xbias.control) from=30n to=50n
 set control_value = "$&control_end"
-echo "loop_control_v = $&control_end"
 
 * noise current across the I tank, with the tails at their running currents
 reset
