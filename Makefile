@@ -71,7 +71,7 @@ STARTUP_ROWS := --row startup_ns=startup_time --row q_lag_start_deg=startup_quad
 	--row stress_v=device_voltage --row startup_c7.raw:freq_ghz=coverage_low --row startup_c0.raw:freq_ghz=coverage_high
 SETTLED := --settled end_rise_pct=2
 
-.PHONY: crossings bandstep pdpulse precharge coils tuninggain modelterms irefcap
+.PHONY: crossings bandstep pdpulse precharge coils tuninggain modelterms irefcap standby sbpulse
 
 # A row missed is a result, so signoff's exit code is set aside and collect.py fails only on a run or figure that is missing.
 # CROSSINGS may be given on the command line to run a few of them. A case whose envelope still moves by
@@ -98,6 +98,29 @@ IREFCAP := $(foreach corner,ff_hot ff_cold_bcs ss_hot_1v08_wcs,$(corner)_2pf $(c
 
 irefcap: extract
 	$(call settled_runs,$(IREFCAP),irefcap,$(IREFCAP_FIGURES))
+
+# STANDBY AT THE CROSSINGS
+# The standby bench where the tanks regrow slowest, hot at 1.08 V with wcs passives and 40 uA, and where the
+# restart's amplitude is largest, 1.32 V with bcs passives and 60 uA. A row missed is a result here.
+STANDBY_CROSSINGS := ss_hot_1v08_wcs ss_hot_1v08_wcs_40ua ss_hot_1v08_resbcs_capwcs_40ua fs_hot_1v08_wcs \
+	sf_hot_1v08_wcs ff_hot_1v08_wcs ff_cold_bcs_60ua ff_hot_1v32_bcs_60ua
+
+standby: extract
+	mkdir -p $(OUTSIDE_LOG)
+	-$(call CPU_TIME,standby) signoff sim $(OUTSIDE) standby --corner $(subst $() ,$(comma),$(STANDBY_CROSSINGS)) --samples 0 -j $(OUTSIDE_JOBS) \
+		> $(OUTSIDE_LOG)/standby.log 2>&1
+	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.standby/spec/standby $(STANDBY_CROSSINGS) --cases standby.raw \
+		--figures restart_ns,q_lag_restart_deg,stress_v --limits $(CONFIG) --row restart_ns=restart_time \
+		--row q_lag_restart_deg=restart_quadrature --row stress_v=restart_device_voltage --out $(OUTSIDE_LOG)/standby.txt
+
+# sb pulsed while running, held high through a pd pulse, and pulsed inside one
+sbpulse: extract
+	mkdir -p $(OUTSIDE_LOG)
+	$(call CPU_TIME,sbpulse) signoff sim $(OUTSIDE) sbpulse --corner tt,ss_hot --samples 0 -j $(OUTSIDE_JOBS) > $(OUTSIDE_LOG)/sbpulse.log 2>&1 || (tail $(OUTSIDE_LOG)/sbpulse.log; false)
+	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.sbpulse/spec/sbpulse tt ss_hot --cases aborted,restart1,restart2,restart3 \
+		--figures release_ns,restart_ns,q_lag_start_deg,q_lag_deg,swing_mvpp --case aborted=idle_peak_mv \
+		--limits $(LIMITS) --row q_lag_start_deg=startup_quadrature --row q_lag_deg=startup_quadrature --row swing_mvpp=swing \
+		--out $(OUTSIDE_LOG)/sbpulse.txt
 
 bandstep: extract
 	mkdir -p $(OUTSIDE_LOG)

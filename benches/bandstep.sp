@@ -6,7 +6,7 @@ gantank bandstep: code 3 at vtune 0.6 V, band code stepped to 4 at 150 ns and ba
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
-vref vref 0 {vdd}
+vref vref 0 {vdd+reference_step}
 xref irefm vref 0 bench_iref
 viref irefm iref 0
 
@@ -21,8 +21,12 @@ vb0 b0src 0 pwl(0 {vdd} {up} {vdd} {up+edge} 0 {down} 0 {down+edge} {vdd})
 rb0 b0src band0 1k
 vtn tunesrc 0 0.6
 rtn tunesrc vtune 1k
+vsb sbsrc 0 0
+rsb sbsrc sb 1k
+ven2f en2fsrc 0 0
+ren2f en2fsrc en2f 1k
 
-xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
+xdut vdd 0 pd sb en2f band2 band1 band0 vtune iref outip outin outqp outqn out2p out2n gantank
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 

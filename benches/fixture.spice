@@ -4,7 +4,7 @@
 * A corner may set reference_current and iref_capacitance. signoff writes a corner's .param after a
 * deck's body, and the last one counts. The model bench's own decks take the header first, so these
 * defaults win there.
-.param reference_current=50u iref_capacitance=0
+.param reference_current=50u iref_capacitance=0 reference_step=0
 
 .subckt bench_iref out vref vss
 * compliance-limited PMOS mirror on its own supply; the ideal reference sits

@@ -1,29 +1,22 @@
 gantank loop start-up: pd falls at 10 ns, code 7 at vtune 0.1 V, the boost gate followed until it settles
 .include ../netlist/gantank.spice
 .include fixture.spice
+.include pins.spice
 .option method=trap reltol=1e-4 klu
 .param code=7 tune=0.1
 .param tank_noise=23.7p noise_hold=80p
 
-* SUPPLIES
-vvdd vdd 0 {vdd}
-vref vref 0 {vdd}
-xref irefm vref 0 bench_iref
-viref irefm iref 0
-
 * CONTROLS
 vpd pdsrc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rpd pdsrc pd 1k
-vb2 b2src 0 {vdd*floor(code/4)}
-rb2 b2src band2 1k
-vb1 b1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
-rb1 b1src band1 1k
-vb0 b0src 0 {vdd*(code-2*floor(code/2))}
-rb0 b0src band0 1k
 vtn tunesrc 0 {tune}
 rtn tunesrc vtune 1k
+vsb sbsrc 0 0
+rsb sbsrc sb 1k
+ven2f en2fsrc 0 0
+ren2f en2fsrc en2f 1k
 
-xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
+xdut vdd 0 pd sb en2f band2 band1 band0 vtune iref outip outin outqp outqn out2p out2n gantank
 
 * TANK NOISE
 * The startup bench's stand-in for device noise, so that the loop meets the same seed.

@@ -127,18 +127,22 @@ def final_amplitude(times, peaks, time):
     return peaks[tail].mean()
 
 
-def reach_time(time, signal, start, share=0.9):
-    times, peaks = envelope(time, signal)
-    level = share * final_amplitude(times, peaks, time)
+def level_time(times, peaks, start, level):
+    """Time after start at which the cycle peaks reach level and stay at or above it."""
     after = times > start
     low = np.nonzero(after & (peaks < level))[0]
     if not len(low):
-        raise MeasureError(f"the envelope is above {share:.0%} of final from the start time on, so no start-up is seen")
+        raise MeasureError(f"the envelope is above {level:.4g} from the start time on, so no start-up is seen")
     last = low[-1]
     if last == len(peaks) - 1:
-        raise MeasureError(f"the envelope does not stay above {share:.0%} of its final amplitude")
+        raise MeasureError(f"the envelope does not stay above {level:.4g}")
     fraction = (level - peaks[last]) / (peaks[last + 1] - peaks[last])
     return times[last] + fraction * (times[last + 1] - times[last])
+
+
+def reach_time(time, signal, start, share=0.9):
+    times, peaks = envelope(time, signal)
+    return level_time(times, peaks, start, share * final_amplitude(times, peaks, time))
 
 
 def startup(time, signal_i, signal_q, start):

@@ -14,7 +14,7 @@ import post_tuning
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-CELLS = ("gantank_core", "gantank_bias", "gantank_buffer")
+CELLS = ("gantank_core", "gantank_bias", "gantank_buffer", "gantank_twof")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # BLOCK RUN SETTINGS
@@ -30,6 +30,7 @@ SUPPLY_STEP = 0.06
 TEMPERATURE_STEP = 20.0
 BIAS_SAMPLES = (145e-9, 195e-9)               # band2 low, then high
 STARTUP_WINDOW = (155e-9, 175e-9)            # steady, for the reference frequency
+STANDBY = (175e-9, 185e-9)                   # sb high, then the restart
 TUNE_STEPS = 20                               # model points 0.05 V apart
 
 NGSPICE_FAILURES = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|doAnalyses", re.IGNORECASE | re.MULTILINE)
@@ -151,13 +152,19 @@ def startup(folder, header, netlist):
     signal = measure.differential(waves, "v(ip)", "v(in)")
     pd_fall = measure.falling_edge(time, measure.vector(waves, "v(pd)"), 0.0)
     release = measure.falling_edge(time, measure.vector(waves, "v(pre)"), pd_fall)
-    times, peaks = measure.envelope(time, signal)
-    final = measure.final_amplitude(times, peaks, time)
+    running = time <= STANDBY[0]
+    times, peaks = measure.envelope(time[running], signal[running])
+    final = measure.final_amplitude(times, peaks, time[running])
     # The tanks grow on the held boost, at some corners to a plateau below the final amplitude, and the
     # loop lifts them from there. The steepest stage is the one that the model's single growth keeps.
     rate, seed = measure.fastest_growth(times, peaks, release, final)
+
+    # The restart grows on the loop's held state back to the same amplitude.
+    sb_fall = measure.falling_edge(time, measure.vector(waves, "v(sb)"), STANDBY[0])
+    times, peaks = measure.envelope(time, signal)
+    restart = measure.level_time(times, peaks, sb_fall, 0.9 * final)
     return {"FINAL_AMPLITUDE": final, "REFERENCE_FREQUENCY": measure.frequency(time, signal, *STARTUP_WINDOW),
-            "SEED_AMPLITUDE": seed, "GROWTH_RATE": rate}
+            "SEED_AMPLITUDE": seed, "GROWTH_RATE": rate, "RESTART_DELAY": restart - sb_fall}
 
 
 # TANKS
@@ -295,11 +302,19 @@ def tuning_windows(config=ROOT / "signoff" / "gantank.toml"):
         raise ModelError(f"{config}: no tuning bench with --low and --high windows in its post line") from None
 
 
-def transistor_points(folder, header, netlist):
+def macro_deck(name, folder, header, netlist):
+    """A bench deck of the whole macro, with the top level and the bench includes taken from the project."""
     write_top(folder)
-    path = deck("tuning.sp", folder, header, netlist)
+    path = deck(name, folder, header, netlist)
     text = path.read_text().replace(".include ../netlist/gantank.spice", ".include top.spice")
-    path.write_text(text.replace(".include fixture.spice", f".include {BENCHES / 'fixture.spice'}"))
+    for include in ("fixture.spice", "pins.spice"):
+        text = text.replace(f".include {include}", f".include {BENCHES / include}")
+    path.write_text(text)
+    return path
+
+
+def transistor_points(folder, header, netlist):
+    path = macro_deck("tuning.sp", folder, header, netlist)
     ngspice(path, [f"tuning_c{code}.raw" for code in range(8)])
     windows = tuning_windows()
     return {code: post_tuning.band_ends(folder, code, windows) for code in range(8)}
@@ -324,7 +339,7 @@ UNITS = {  # printed scale and unit of each parameter
     "CHARACTERISED_VDD": (1, "v"), "CHARACTERISED_TEMPERATURE": (1, "c"),
     "COUPLING_TRANSCONDUCTANCE": (1e3, "ms"), "COUPLING_TRANSCONDUCTANCE_BAND2": (1e3, "ms"), "COUPLING_DELAY": (1e12, "ps"),
     "COUPLING_EXPONENT": (1, "exponent"), "DRIVE_AMPLITUDE": (1e3, "mv"), "FINAL_AMPLITUDE": (1e3, "mv"),
-    "REFERENCE_FREQUENCY": (1e-9, "ghz"), "TAIL_RATIO_BAND2": (1, "ratio"), "RELEASE_DELAY": (1e9, "ns"),
+    "REFERENCE_FREQUENCY": (1e-9, "ghz"), "TAIL_RATIO_BAND2": (1, "ratio"), "RELEASE_DELAY": (1e9, "ns"), "RESTART_DELAY": (1e9, "ns"),
     "SEED_AMPLITUDE": (1e3, "mv"), "GROWTH_RATE": (1e-9, "per_ns"),
     **{f"VARACTOR_CAPACITANCE_{index}": (1e15, "ff") for index in range(len(TUNE_POINTS))},
 }

@@ -20,12 +20,13 @@ vtaili tail_i 0 0.4
 vtailq tail_q 0 0.4
 vbtaili btail_i 0 0.6
 vbtailq btail_q 0 0.6
+vbtail2f btail_2f 0 0.6
 cpre pre 0 0.2p
 
 * The detector inputs sit at vdd, the tanks' common mode, so the amplitude loop sees no swing and
 * its boost legs run at full current. Their share makes the band2 ratio close to the loop's level
 * amplitude across the codes.
-xbias iref pd band2 vdd vdd vdd vdd tail_i tail_q btail_i btail_q pre vdd 0 gantank_bias
+xbias iref pd 0 0 band2 vdd vdd vdd vdd tail_i tail_q btail_i btail_q btail_2f twof_enable pre vdd 0 gantank_bias
 
 .control
 save v(pd) v(pre) i(vtaili) i(vtailq)

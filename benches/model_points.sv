@@ -9,11 +9,13 @@ module model_points;
   localparam int MEASURED_PERIODS = 16;
 
   logic       pd = 1'b1;
+  logic       sb = 1'b0;
+  logic       en2f = 1'b0;
   logic [2:0] band = 3'd0;
   real        vtune = 0.1;
   real        vdd = `CORNER_VDD;
   real        temperature = `CORNER_TEMPERATURE;
-  logic       outip, outin, outqp, outqn;
+  logic       outip, outin, outqp, outqn, out2p, out2n;
   real        amplitude, frequency;
   realtime    first_edge;
   real        measured, resonance;

@@ -27,9 +27,10 @@ rtn tunesrc vtune 1k
 * BLOCKS
 xcore ip in qp qn tail_i tail_q pre band2 band1 band0 vtune vdd 0 gantank_core
 xwires ip in qp qn tail_i tail_q 0 gantank_wires
-xbias iref pd band2 ip in qp qn tail_i tail_q btail_i btail_q pre vdd 0 gantank_bias
+xbias iref pd 0 0 band2 ip in qp qn tail_i tail_q btail_i btail_q btail_2f twof_enable pre vdd 0 gantank_bias
 xbufi ip in outip outin btail_i vdd 0 gantank_buffer
 xbufq qp qn outqp outqn btail_q vdd 0 gantank_buffer
+xtwof tail_i tail_q out2p out2n twof_enable btail_2f vdd 0 gantank_twof
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 

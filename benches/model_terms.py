@@ -39,10 +39,7 @@ def moved_header(text, vdd, temperature):
 
 def transistor_frequency(folder, header, netlist, window):
     model.write_spiceinit(folder, model.kit_folder(header))
-    model.write_top(folder)
-    path = model.deck("quadrature.sp", folder, header, netlist)
-    text = path.read_text().replace(".include ../netlist/gantank.spice", ".include top.spice")
-    path.write_text(text.replace(".include fixture.spice", f".include {model.BENCHES / 'fixture.spice'}"))
+    path = model.macro_deck("quadrature.sp", folder, header, netlist)
     model.ngspice(path, ["quadrature.raw"])
     waves = measure.read_raw(folder / "quadrature.raw")
     time = measure.vector(waves, "time")

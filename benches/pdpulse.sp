@@ -1,14 +1,10 @@
 gantank pdpulse: pd pulled back high before the release twice, then pd pulses of 3 ns and 30 ns while running
 .include ../netlist/gantank.spice
 .include fixture.spice
+.include pins.spice
 .option method=trap reltol=1e-4 klu
+.param code=7
 .param tank_noise=23.7p noise_hold=80p
-
-* SUPPLIES
-vvdd vdd 0 {vdd}
-vref vref 0 {vdd}
-xref irefm vref 0 bench_iref
-viref irefm iref 0
 
 * CONTROLS
 * pd low for 30 ns and 50 ns, both under the release delay, then low for good at 110 ns
@@ -16,16 +12,14 @@ viref irefm iref 0
 vpd pdsrc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 110n {vdd} 110.1n 0
 + 260n 0 260.1n {vdd} 263n {vdd} 263.1n 0 410n 0 410.1n {vdd} 440n {vdd} 440.1n 0)
 rpd pdsrc pd 1k
-vb2 b2src 0 {vdd}
-rb2 b2src band2 1k
-vb1 b1src 0 {vdd}
-rb1 b1src band1 1k
-vb0 b0src 0 {vdd}
-rb0 b0src band0 1k
 vtn tunesrc 0 0.1
 rtn tunesrc vtune 1k
+vsb sbsrc 0 0
+rsb sbsrc sb 1k
+ven2f en2fsrc 0 0
+ren2f en2fsrc en2f 1k
 
-xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
+xdut vdd 0 pd sb en2f band2 band1 band0 vtune iref outip outin outqp outqn out2p out2n gantank
 
 * TANK NOISE
 * as in the startup bench

@@ -19,8 +19,9 @@ def span(text):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--aborted", type=span, required=True, help="START,STOP around the pd pulses that end before the release")
-    parser.add_argument("--restart", type=span, action="append", required=True, help="FALL,END: pd falls for good at FALL and stays low to END")
+    parser.add_argument("--raw", default="pdpulse.raw", help="raw file in $SIGNOFF_DIR")
+    parser.add_argument("--aborted", type=span, required=True, help="START,STOP in which the tanks must stay idle")
+    parser.add_argument("--restart", type=span, action="append", required=True, help="FALL,END: pd or sb falls for good at FALL and stays low to END")
     parser.add_argument("--tank-i", type=pair, default=["v(xdut.ip)", "v(xdut.in)"])
     parser.add_argument("--tank-q", type=pair, default=["v(xdut.qp)", "v(xdut.qn)"])
     parser.add_argument("--out-i", type=pair, default=["v(outip)", "v(outin)"])
@@ -29,7 +30,7 @@ def main():
     parser.add_argument("--least-swing", type=float, default=0.1, help="output swing that counts as running, Vpp")
     arguments = parser.parse_args()
 
-    waves = measure.read_raw(measure.run_folder() / "pdpulse.raw")
+    waves = measure.read_raw(measure.run_folder() / arguments.raw)
     time = measure.vector(waves, "time")
     tanks = [measure.differential(waves, *arguments.tank_i), measure.differential(waves, *arguments.tank_q)]
     outputs = [measure.differential(waves, *arguments.out_i), measure.differential(waves, *arguments.out_q)]
@@ -38,7 +39,7 @@ def main():
     start, stop = arguments.aborted
     inside = measure.window(time, start, stop)
     idle = max(np.max(np.abs(tank[inside])) for tank in tanks)
-    lines = [f"idle_peak_mv = {idle * 1e3:.6g}", f"aborted: pd pulses between {start * 1e9:.4g} and {stop * 1e9:.4g} ns"]
+    lines = [f"idle_peak_mv = {idle * 1e3:.6g}", f"aborted: idle between {start * 1e9:.4g} and {stop * 1e9:.4g} ns"]
 
     for number, (fall, end) in enumerate(arguments.restart, 1):
         inside = measure.window(time, fall, end)
@@ -56,7 +57,7 @@ def main():
                   f"q_lag_start_deg = {lag:.6g}",
                   f"q_lag_deg = {measure.q_lag_deg(part, outputs[0][inside], outputs[1][inside], steady, end):.6g}",
                   f"swing_mvpp = {swing * 1e3:.6g}",
-                  f"restart{number}: pd falls at {fall * 1e9:.4g} ns, judged up to {end * 1e9:.4g} ns"]
+                  f"restart{number}: from {fall * 1e9:.4g} ns, judged up to {end * 1e9:.4g} ns"]
     print("\n".join(lines))
 
 

@@ -1,29 +1,23 @@
 gantank quadrature: code 3, vtune 0.6 V, running from the operating point, measured from 30 to 50 ns
 .include ../netlist/gantank.spice
 .include fixture.spice
+.include pins.spice
 * Trapezoidal at a fixed 10 ps reads the frequency of gear at 5 ps in about 60 % of its time.
 * KLU solves the extracted core's coupling capacitors about six times faster than the default solver.
 .option method=trap reltol=1e-4 klu
-
-* SUPPLIES
-vvdd vdd 0 {vdd}
-vref vref 0 {vdd}
-xref irefm vref 0 bench_iref
-viref irefm iref 0
+.param code=3
 
 * CONTROLS
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-vb2 b2src 0 0
-rb2 b2src band2 1k
-vb1 b1src 0 {vdd}
-rb1 b1src band1 1k
-vb0 b0src 0 {vdd}
-rb0 b0src band0 1k
 vtn tunesrc 0 0.6
 rtn tunesrc vtune 1k
+vsb sbsrc 0 0
+rsb sbsrc sb 1k
+ven2f en2fsrc 0 0
+ren2f en2fsrc en2f 1k
 
-xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
+xdut vdd 0 pd sb en2f band2 band1 band0 vtune iref outip outin outqp outqn out2p out2n gantank
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 

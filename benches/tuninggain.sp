@@ -7,7 +7,7 @@ gantank tuninggain: every band code with vtune 50 mV either side of 0.1, 0.35, 0
 * SUPPLIES
 * vdd steps only after 103 ns, which codes 0, 3 and 7 alone reach. vref is the reference's own supply and stays.
 vvdd vdd 0 pwl(0 {vdd} 103n {vdd} 103.2n {vdd-0.03} 118n {vdd-0.03} 118.2n {vdd+0.03})
-vref vref 0 {vdd}
+vref vref 0 {vdd+reference_step}
 xref irefm vref 0 bench_iref
 viref irefm iref 0
 
@@ -29,8 +29,12 @@ rb0 b0src band0 1k
 vtn vtune 0 pwl(0 0.05 22n 0.05 22.2n 0.15 31n 0.15 31.2n 0.3 40n 0.3 40.2n 0.4 49n 0.4 49.2n 0.55
 + 58n 0.55 58.2n 0.65 67n 0.65 67.2n 0.8 76n 0.8 76.2n 0.9 85n 0.9 85.2n 1.05 94n 1.05 94.2n 1.15
 + 103n 1.15 103.2n 0.6)
+vsb sbsrc 0 0
+rsb sbsrc sb 1k
+ven2f en2fsrc 0 0
+ren2f en2fsrc en2f 1k
 
-xdut vdd 0 pd band2 band1 band0 vtune iref outip outin outqp outqn gantank
+xdut vdd 0 pd sb en2f band2 band1 band0 vtune iref outip outin outqp outqn out2p out2n gantank
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 

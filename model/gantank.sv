@@ -44,6 +44,7 @@ module gantank #(
   parameter real GROWTH_RATE = 0.5e9,                  // 1/s, envelope while small
   parameter real TAIL_RATIO_BAND2 = 1.3,               // tail current, band2 high over low
   parameter real RELEASE_DELAY = 60.0e-9,              // s, pd falling to pre-charge release
+  parameter real RESTART_DELAY = 10.0e-9,              // s, sb falling to 90 % of the final amplitude
   parameter real SEED_AMPLITUDE = 0.3e-3,              // V, differential peak at the release
   parameter real OUTPUT_SHARE = 0.5,                   // of the final amplitude, where the buffers switch fully
 
@@ -56,6 +57,8 @@ module gantank #(
   parameter real TEMPERATURE_MAX = 95.0                // C
 ) (
   input  logic       pd,
+  input  logic       sb,
+  input  logic       en2f,
   input  logic [2:0] band,
   input  real        vtune,        // V
   input  real        vdd,          // V
@@ -64,6 +67,8 @@ module gantank #(
   output logic       outin,
   output logic       outqp,
   output logic       outqn,
+  output logic       out2p,
+  output logic       out2n,
   output real        amplitude,    // V, differential peak at each tank
   output real        frequency     // Hz
 );
@@ -140,16 +145,16 @@ module gantank #(
   // INPUT CHECKS
 
   function automatic logic inputs_valid();
-    inputs_valid = !$isunknown(pd) && !$isunknown(band)
+    inputs_valid = !$isunknown(pd) && !$isunknown(sb) && !$isunknown(en2f) && !$isunknown(band)
                 && vtune >= VTUNE_MIN && vtune <= VTUNE_MAX
                 && vdd >= VDD_MIN && vdd <= VDD_MAX
                 && temperature >= TEMPERATURE_MIN && temperature <= TEMPERATURE_MAX;
   endfunction
 
-  always @(pd or band or vtune or vdd or temperature) begin
+  always @(pd or sb or en2f or band or vtune or vdd or temperature) begin
     if (!inputs_valid())
-      $error("gantank: input out of range or unknown (pd %b, band %b, vtune %g V, vdd %g V, temperature %g C)",
-             pd, band, vtune, vdd, temperature);
+      $error("gantank: input out of range or unknown (pd %b, sb %b, en2f %b, band %b, vtune %g V, vdd %g V, temperature %g C)",
+             pd, sb, en2f, band, vtune, vdd, temperature);
   end
 
   // START-UP
@@ -171,39 +176,54 @@ module gantank #(
 
   // OSCILLATION
   // Each quarter period moves one output, in the order I rising, Q rising, I falling, Q falling,
-  // so I leads Q by 90 degrees. The frequency follows the inputs at every quarter period.
+  // so I leads Q by 90 degrees, and with en2f high the second-harmonic output as well, so that it
+  // runs at twice the frequency. The frequency follows the inputs at every quarter period.
 
   int quarter;
-  logic powered_down;
-  realtime release_time;
+  logic powered_down, standing_by;
+  realtime release_time, restart_time;
   real capacitance, final_value;
+
+  task automatic outputs_off();
+    // buffers off, so both sides of each output sit at vdd
+    amplitude = 0.0;
+    frequency = 0.0;
+    {outip, outin, outqp, outqn, out2p, out2n} = 6'b111111;
+    quarter = 0;
+  endtask
 
   initial begin
     quarter = 0;
     powered_down = 1'b1;
+    standing_by = 1'b0;
     release_time = 0.0;
+    restart_time = 0.0;
     amplitude = 0.0;
     frequency = 0.0;
-    {outip, outin, outqp, outqn} = 4'b1111;
+    {outip, outin, outqp, outqn, out2p, out2n} = 6'b111111;
     #0;
     forever begin
       if (!inputs_valid()) begin
         amplitude = 0.0;
         frequency = 0.0;
-        {outip, outin, outqp, outqn} = 4'bxxxx;
+        {outip, outin, outqp, outqn, out2p, out2n} = 6'bxxxxxx;
         quarter = 0;
         powered_down = 1'b1;
+        standing_by = 1'b0;
         #(IDLE_STEP);
       end else if (pd === 1'b1 || powered_down || $realtime < release_time) begin
         // The release is timed from the first valid step with pd low.
         if (pd === 1'b0 && powered_down) release_time = $realtime + RELEASE_DELAY * 1.0e12;
         powered_down = (pd === 1'b1);
-
-        // buffers off, so both sides of each output sit at vdd
-        amplitude = 0.0;
-        frequency = 0.0;
-        {outip, outin, outqp, outqn} = 4'b1111;
-        quarter = 0;
+        standing_by = 1'b0;
+        outputs_off();
+        #(IDLE_STEP);
+      end else if (sb === 1'b1 || standing_by || $realtime < restart_time) begin
+        // Standby holds the reference, the mirror and the loop's state, so the restart is a fixed
+        // delay from the first step with sb low, the one a block run at this corner measures.
+        if (sb === 1'b0 && standing_by) restart_time = $realtime + RESTART_DELAY * 1.0e12;
+        standing_by = (sb === 1'b1);
+        outputs_off();
         #(IDLE_STEP);
       end else begin
         capacitance = tank_capacitance(band, vtune, vdd, temperature);
@@ -218,6 +238,7 @@ module gantank #(
             2: {outip, outin} = 2'b01;
             default: {outqp, outqn} = 2'b01;
           endcase
+          {out2p, out2n} = !en2f ? 2'b11 : quarter[0] ? 2'b01 : 2'b10;
           quarter = (quarter + 1) % 4;
         end
         #(0.25e12 / frequency);

@@ -6,22 +6,27 @@ module gantank_tb;
   localparam real RELEASE_DELAY = 60.0e-9;  // s
   localparam real RELEASE_PS = RELEASE_DELAY * 1.0e12;
   localparam real PD_FALL_PS = 200.0e3;
+  localparam real RESTART_DELAY = 12.0e-9;  // s
+  localparam real RESTART_PS = RESTART_DELAY * 1.0e12;
 
   logic       pd = 1'b1;
+  logic       sb = 1'b0;
+  logic       en2f = 1'b0;
   logic [2:0] band = 3'd3;
   real        vtune = 0.6;
   real        vdd = 1.2;
   real        temperature = 27.0;
-  logic       outip, outin, outqp, outqn;
+  logic       outip, outin, outqp, outqn, out2p, out2n;
   real        amplitude, frequency;
 
   int         failures = 0;
   int         edges = 0;
+  int         second_edges = 0;
   bit         checking_unknown = 1'b0;
   realtime    first_i, first_q;
-  real        low, middle, high, previous;
+  real        low, middle, high, previous, second;
 
-  gantank #(.RELEASE_DELAY(RELEASE_DELAY)) dut (.*);
+  gantank #(.RELEASE_DELAY(RELEASE_DELAY), .RESTART_DELAY(RESTART_DELAY)) dut (.*);
 
   task automatic fail(input string message);
     failures++;
@@ -36,10 +41,42 @@ module gantank_tb;
     result = 16.0 / (($realtime - start) * 1.0e-12);
   endtask
 
+  task automatic measure_second(output real result);
+    realtime start;
+    repeat (3) @(posedge out2p);
+    start = $realtime;
+    repeat (32) @(posedge out2p);
+    result = 32.0 / (($realtime - start) * 1.0e-12);
+  endtask
+
+  // The outputs must be still, both sides high, from now for the given time.
+  task automatic expect_still(input real span_ps, input string state);
+    edges = 0;
+    second_edges = 0;
+    #(span_ps);
+    if (edges != 0 || second_edges != 0) fail($sformatf("%0d and %0d output changes in %s", edges, second_edges, state));
+    if ({outip, outin, outqp, outqn, out2p, out2n} !== 6'b111111) fail($sformatf("outputs not all high in %s", state));
+    if (amplitude != 0.0) fail($sformatf("amplitude in %s", state));
+  endtask
+
+  // I must rise first, Q a quarter period later, no sooner than the given time.
+  task automatic expect_start(input realtime earliest, input string event_name);
+    @(posedge outip) first_i = $realtime;
+    @(posedge outqp) first_q = $realtime;
+    if (first_i < earliest) fail($sformatf("I rose %0.1f ns before its delay after %s", (earliest - first_i) * 1.0e-3, event_name));
+    if ((first_q - first_i) * 1.0e-12 * frequency < 0.24 || (first_q - first_i) * 1.0e-12 * frequency > 0.26)
+      fail($sformatf("after %s Q lags I by %.3f of a period", event_name, (first_q - first_i) * 1.0e-12 * frequency));
+  endtask
+
   // OUTPUT MONITORS
   always @(outip or outin or outqp or outqn) begin
     edges++;
     if (checking_unknown && $isunknown({outip, outin, outqp, outqn})) fail("unknown output while running");
+  end
+
+  always @(out2p or out2n) begin
+    second_edges++;
+    if (checking_unknown && $isunknown({out2p, out2n})) fail("unknown second-harmonic output while running");
   end
 
   initial begin
@@ -84,11 +121,70 @@ module gantank_tb;
     end
     band = 3'd3;
 
+    // SECOND HARMONIC
+    second_edges = 0;
+    measure(middle);
+    if (second_edges != 0) fail("second-harmonic output moved with en2f low");
+    en2f = 1'b1;
+    measure(middle);
+    measure_second(second);
+    if (second < 1.99 * middle || second > 2.01 * middle) fail($sformatf("second harmonic at %g Hz against I at %g Hz", second, middle));
+    if (out2p === out2n) fail("second-harmonic output not differential");
+
+    // STANDBY WHILE RUNNING, WITH en2f HIGH
+    sb = 1'b1;
+    #1.0e3;
+    expect_still(20.0e3, "standby");
+    sb = 1'b0;
+    expect_start($realtime + RESTART_PS - 1.0e3, "sb falling");
+    @(posedge out2p);
+    if (!(frequency > 0.0)) fail("no frequency after the restart");
+
+    // A SHORT sb PULSE
+    sb = 1'b1;
+    #2.0e3 sb = 1'b0;
+    expect_start($realtime + RESTART_PS - 1.0e3, "a 2 ns sb pulse");
+
+    // pd WHILE RUNNING WITH en2f HIGH, AND sb HELD HIGH THROUGH A pd PULSE
+    pd = 1'b1;
+    #1.0e3;
+    expect_still(10.0e3, "power-down from the second-harmonic mode");
+    sb = 1'b1;
+    expect_still(10.0e3, "power-down with sb high");
+    pd = 1'b0;
+    expect_still(RELEASE_PS + 20.0e3, "standby entered from power-down");
+    sb = 1'b0;
+    expect_start($realtime + RESTART_PS - 1.0e3, "sb falling after power-down");
+
+    // sb IN POWER-DOWN AND BEFORE THE RELEASE
+    pd = 1'b1;
+    #1.0e3 sb = 1'b1;
+    #5.0e3 sb = 1'b0;
+    expect_still(10.0e3, "power-down after an sb pulse");
+    pd = 1'b0;
+    #(RELEASE_PS / 2) sb = 1'b1;
+    expect_still(RELEASE_PS, "standby before the release");
+    pd = 1'b1;
+    #1.0e3 pd = 1'b0;
+    sb = 1'b0;
+    expect_start($realtime + RELEASE_PS - 1.0e3, "pd falling with sb low again");
+    en2f = 1'b0;
+    #1.0e3;
+    second_edges = 0;
+    measure(middle);
+    if (second_edges != 0 || {out2p, out2n} !== 2'b11) fail("second-harmonic output still running with en2f low");
+
     // UNKNOWN AND OUT-OF-RANGE INPUTS
     checking_unknown = 1'b0;
     pd = 1'bx;
     #1.0e3 if (!$isunknown(outip) || amplitude != 0.0) fail("pd unknown not flagged");
     pd = 1'b0;
+    sb = 1'bx;
+    #1.0e3 if (!$isunknown(outip) || !$isunknown(out2p)) fail("sb unknown not flagged");
+    sb = 1'b0;
+    en2f = 1'bx;
+    #1.0e3 if (!$isunknown(outip) || !$isunknown(out2p)) fail("en2f unknown not flagged");
+    en2f = 1'b0;
     band = 3'b1x1;
     #1.0e3 if (!$isunknown(outip)) fail("band bit unknown not flagged");
     band = 3'd3;
@@ -110,7 +206,7 @@ module gantank_tb;
     #1.0e3;
     edges = 0;
     #10.0e3;
-    if (edges != 0 || {outip, outin, outqp, outqn} !== 4'b1111 || amplitude != 0.0) fail("still running with pd high");
+    if (edges != 0 || {outip, outin, outqp, outqn, out2p, out2n} !== 6'b111111 || amplitude != 0.0) fail("still running with pd high");
 
     if (failures == 0) $display("gantank_tb: PASS");
     else $fatal(1, "gantank_tb: %0d failures", failures);

@@ -1,13 +1,37 @@
-.subckt gantank_bias iref pd band2 ip in qp qn tail_i tail_q btail_i btail_q pre vdd vss
+.subckt gantank_bias iref pd sb en2f band2 ip in qp qn tail_i tail_q btail_i btail_q btail_2f twof_enable pre vdd vss
 
 * POWER-DOWN INVERTERS
 xinv_pd1_n pd_bar pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xinv_pd1_p pd_bar pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_pd2_n pd_buf pd_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_pd2_p pd_buf pd_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* drives 134 um of footer gates
+* drives the mirror's footers and the parks
 xinv_run_n run pd_buf vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 xinv_run_p run pd_buf vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
+
+* STANDBY INPUT
+xinv_sb1_n sb_bar sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinv_sb1_p sb_bar sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xinv_sb2_n sb_buf sb_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinv_sb2_p sb_buf sb_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* BUFFER ENABLE, pd and sb low
+xnand_active_n1 active_bar run active_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnand_active_n2 active_mid sb_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnand_active_p1 active_bar run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnand_active_p2 active_bar sb_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* drives 120 um of buffer footers
+xinv_active_n active active_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xinv_active_p active active_bar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
+
+* SECOND-HARMONIC ENABLE, buffers enabled and en2f high
+xnand_twof_n1 twof_enable_bar active twof_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnand_twof_n2 twof_mid en2f vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnand_twof_p1 twof_enable_bar active vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xnand_twof_p2 twof_enable_bar en2f vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* drives 64 um of footer and the tap's own enable
+xinv_twof_n twof_enable twof_enable_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xinv_twof_p twof_enable twof_enable_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.6p ps=6.9u pd=4.6u
 
 * REFERENCE SWITCH
 * The pin is left open in power-down and rises to the bench supply, which can sit above vdd.
@@ -60,16 +84,19 @@ xtail_boost_q tail_q boost_gate source_boost_q vss sg13_lv_nmos w=83.2u l=0.5u n
 xfoot_boost_q source_boost_q release vss vss sg13_lv_nmos w=64u l=0.13u ng=32 as=10.2p ad=9.6p ps=78.2u pd=73.6u
 
 xbtail_i btail_i mirror source_btail_i vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u
-xfoot_btail_i source_btail_i run vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
+xfoot_btail_i source_btail_i active vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
 xbtail_q btail_q mirror source_btail_q vss sg13_lv_nmos w=78u l=0.5u ng=60 as=12.09p ad=11.7p ps=99.2u pd=96u
-xfoot_btail_q source_btail_q run vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
+xfoot_btail_q source_btail_q active vss vss sg13_lv_nmos w=60u l=0.13u ng=30 as=9.6p ad=9p ps=73.6u pd=69u
+* 64 units, 1.6 mA for the second-harmonic output stage
+xbtail_2f btail_2f mirror source_btail_2f vss sg13_lv_nmos w=83.2u l=0.5u ng=64 as=12.87p ad=12.48p ps=105.6u pd=102.4u
+xfoot_btail_2f source_btail_2f twof_enable vss vss sg13_lv_nmos w=64u l=0.13u ng=32 as=10.2p ad=9.6p ps=78.2u pd=73.6u
 
 * AMPLITUDE DETECTOR
 * Four followers share one source, so peak rides about one Vgs below the highest of the four
 * tank nodes, and I and Q see the same load. The replica sits at vdd, the tanks' common mode,
 * at a lower current density, and the loop settles where peak meets level. Setting the point by a
 * density ratio keeps it off iref and rppd, and its rise with temperature follows the buffers'
-* need for swing.
+* need for swing. Both sinks are off in standby, and they settle again within the resume delay.
 xdetect_ip vdd ip peak vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdetect_in vdd in peak vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdetect_qp vdd qp peak vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -77,12 +104,12 @@ xdetect_qn vdd qn peak vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u
 * about 0.18 pF, and 12.5 uA lets peak follow a falling envelope at 70 mV/ns
 xpeak_c peak vss cap_cmim w=11u l=11u
 xpeak_sink peak mirror source_peak vss sg13_lv_nmos w=0.65u l=0.5u ng=1 as=0.2p ad=0.2p ps=2u pd=2u
-xfoot_peak source_peak run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfoot_peak source_peak active vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xlevel vdd vdd level vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xlevel_c level vss cap_cmim w=8u l=8u
 * about 5 uA
 xlevel_sink level mirror source_level vss sg13_lv_nmos w=1.3u l=2.5u ng=1 as=0.39p ad=0.39p ps=3.2u pd=3.2u
-xfoot_level source_level run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfoot_level source_level active vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * In power-down both followers are parked at vdd, as are the error amplifier's nodes, the held level
 * and the boost gate below. Left to leakage, those nodes float, and at ss and -40 C the operating point
 * then needed more Newton iterations than ngspice allows by default, or converged only by device order.
@@ -94,10 +121,11 @@ xlevel_park level run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p
 * and the output is built from mirrors of each side, because a pair drain at the output drops into
 * triode when the amplitude overshoots and then holds the boost at full. The 2 kOhm source resistors
 * keep the gain from rising at -40 C as a bare pair's does, since the loop's gain is highest there.
-* The tail is off until regulate.
+* The tail is off until regulate, and in standby (resume, below).
 * 2 units, 50 uA
 xamp_tail amp_source mirror source_amp vss sg13_lv_nmos w=2.6u l=0.5u ng=2 as=0.78p ad=0.39p ps=6.4u pd=3.2u
-xfoot_amp source_amp regulate vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xfoot_amp source_amp regulate foot_amp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+xfoot_amp_resume foot_amp resume vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
 xdegen_peak degen_peak amp_source vss rppd w=1u l=8u b=0
 xdegen_level degen_level amp_source vss rppd w=1u l=8u b=0
 xpair_peak amp_peak peak degen_peak vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.6p ad=2.4p ps=25.8u pd=17.2u
@@ -124,9 +152,9 @@ xfilter_c filter vdd cap_cmim w=23u l=23u
 * HELD BOOST
 * Until regulate the control node is held at the gate of a replica of the converter that carries
 * half a unit, so the boost legs carry 0.2 mA. Holding it at vdd instead would leave a dead band of
-* one PMOS threshold for the loop to cross.
+* one PMOS threshold for the loop to cross. The replica's sink is off once the loop is let go.
 xhold_sink hold_level mirror source_hold vss sg13_lv_nmos w=0.65u l=0.5u ng=1 as=0.2p ad=0.2p ps=2u pd=2u
-xfoot_hold source_hold run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfoot_hold source_hold regulate_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xhold_r vdd hold_degen vss rppd w=2u l=11u b=0
 xhold_diode hold_level hold_level hold_degen vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
 xhold_switch control regulate hold_level vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -134,7 +162,8 @@ xhold_park hold_level run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0
 
 * BOOST CONVERTER
 * The 1.4 kOhm source resistor flattens the converter's gain, which for a bare PMOS rises steeply with
-* the boost and again near its threshold at -40 C.
+* the boost and again near its threshold at -40 C. It keeps running in standby, because a floating boost
+* gate is lifted by the boost legs' sources as their footers open (to 1.18 V at ff, 1.32 V, 95 C).
 xconvert_r vdd convert_degen vss rppd w=2u l=11u b=0
 xconvert boost_gate control convert_degen vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
 * 4 units
@@ -149,13 +178,30 @@ xboost_park boost_gate pd_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p 
 * start the tanks, and they wait for this delay: 21 to 32 ns (l = 110 um) gave 139 ns of start-up at ss,
 * 1.08 V, 95 C, wcs, 40 uA, and this one 127 ns. Letting go 6 to 9 ns after the release (l = 35 um) gave
 * 118 ns, but 1.582 V instead of 1.558 V across the devices at ff, 1.32 V, 95 C, bcs with a coil of Q 16.
+* The delay runs from the timer, so standby leaves the loop regulating.
 * about 36 kOhm and 0.6 pF
-xregulate_r release regulate_delay vss rppd w=0.5u l=70u b=0
+xregulate_r expired_buf regulate_delay vss rppd w=0.5u l=70u b=0
 xregulate_c regulate_delay vss cap_cmim w=20u l=20u
 xinv_regulate1_n regulate_bar regulate_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xinv_regulate1_p regulate_bar regulate_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_regulate2_n regulate regulate_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xinv_regulate2_p regulate regulate_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* LOOP HOLD IN STANDBY
+* The error amplifier stops as soon as sb rises, so the control node keeps its running value on the filter
+* capacitor and the tails restart on it. The amplifier starts again about 15 ns after sb falls, once the envelope
+* is back, because at no swing its proportional kick would push the boost to full during the regrowth.
+xresume_r sb_buf resume_delay vss rppd w=0.5u l=70u b=0
+xresume_c resume_delay vss cap_cmim w=20u l=20u
+xinv_resume1_n resume_delay_bar resume_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinv_resume1_p resume_delay_bar resume_delay vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xinv_resume2_n resume_late resume_delay_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinv_resume2_p resume_late resume_delay_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* resume, sb and its delayed copy both low
+xnor_resume_n1 resume sb_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xnor_resume_n2 resume resume_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xnor_resume_p1 resume_mid sb_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnor_resume_p2 resume resume_late resume_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * RELEASE TIMER
 * An RC sensed by an inverter at half the supply, so the delay follows neither iref nor vdd. A timer
@@ -175,11 +221,13 @@ xinv_expired2_p expired_buf expired_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 a
 
 * CORE TAIL ENABLE
 * The core tails stay off until the release, so no core can start from noise while its mirror
-* settles. Their footers and the pre-charge command both follow the timer edge, two and three
-* gate delays after it.
-xinv_release1_n release_bar expired_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xinv_release1_p release_bar expired_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* drives 164 um of footer gates, the band2 gate and the regulation delay
+* settles, and in standby. Their footers and the pre-charge command follow the timer edge or sb
+* falling, two and three gate delays after it.
+xnand_release_n1 release_bar expired_buf release_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnand_release_n2 release_mid sb_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnand_release_p1 release_bar expired_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnand_release_p2 release_bar sb_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* drives 164 um of footer gates and the band2 gate
 xinv_release2_n release release_bar vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.8p ad=1.2p ps=13.8u pd=9.2u
 xinv_release2_p release release_bar vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.6p ad=2.4p ps=27.6u pd=18.4u
 
@@ -193,14 +241,29 @@ xinv_band_n band_enable band_enable_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 a
 xinv_band_p band_enable band_enable_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.6p ps=6.9u pd=4.6u
 
 * PRE-CHARGE COMMAND
+* on from pd falling to the release, and in standby
+* Once in standby for the resume delay, the command's high level drops to the gate voltage of a replica of
+* the core's pre-charge switch at a third of its width on about 19 uA, so each tank steers about 60 uA instead
+* of 108 uA. Before a release from pd and on entering standby the level is vdd. A low level as the command
+* rises leaves its last inverter too weak to hold the gate against its own Miller kick, which took the gate
+* to -0.21 V against a tank node at 1.45 V (1.66 V across the switch) at ff, 1.32 V, -40 C, bcs.
+xnand_standby_n1 standby_bar run standby_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xnand_standby_n2 standby_mid sb_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xnand_standby_p1 standby_bar run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xnand_standby_p2 standby_bar sb_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpre_full pre_supply resume_late vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.9p ad=0.6p ps=6.9u pd=4.6u
+xpre_header pre_level_top standby_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpre_level_r pre_level_top pre_supply vss rppd w=0.5u l=70u b=0
+xpre_replica pre_supply pre_supply pre_replica_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xfoot_pre_replica pre_replica_foot resume_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpre_n1 pre_bar pd_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpre_n2 pre_bar expired_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpre_n2 pre_bar release vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpre_p1 pre_mid pd_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xpre_p2 pre_bar expired_buf pre_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xpre_p2 pre_bar release pre_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xinv_pre1_n pre_buf pre_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xinv_pre1_p pre_buf pre_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * fall under 60 ps into the core's switch gates
 xinv_pre2_n pre pre_buf vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xinv_pre2_p pre pre_buf vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xinv_pre2_p pre pre_buf pre_supply vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 .ends gantank_bias

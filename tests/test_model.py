@@ -251,7 +251,7 @@ def test_testbench_passes():
     result = subprocess.run(["make", "-s", "model_tb"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "gantank_tb: PASS" in result.stdout
-    assert result.stdout.count("gantank: input out of range or unknown") == 5
+    assert result.stdout.count("gantank: input out of range or unknown") == 7
 
 
 def test_model_points_with_plan_values(tmp_path):

@@ -240,7 +240,12 @@ def test_post_pdpulse(tmp_path):
         assert restart["swing_mvpp"] == pytest.approx(400, rel=1e-3)
     assert [round(restart["q_lag_start_deg"]) for restart in restarts] == [90, 270, 90]
     assert [round(restart["q_lag_deg"]) for restart in restarts] == [90, 270, 90]
-    assert done.stdout.count("pd falls at") == 3 and "aborted:" in done.stdout
+    assert done.stdout.count("from 110 ns, judged up to 260 ns") == 1 and done.stdout.count(", judged up to") == 3 and "aborted:" in done.stdout
+
+    # another raw file by name, and a missing one
+    (tmp_path / "pdpulse.raw").rename(tmp_path / "sbpulse.raw")
+    assert figures(post("post_pdpulse.py", tmp_path, *PDPULSE, "--raw", "sbpulse.raw")) == found
+    assert post("post_pdpulse.py", tmp_path, *PDPULSE).returncode != 0
 
 
 def test_post_pdpulse_failures(tmp_path):
@@ -593,7 +598,7 @@ def test_crossings_cover_the_set():
 
 def test_bench_reference_default():
     fixture = (ROOT / "benches" / "fixture.spice").read_text()
-    assert re.findall(r"(?m)^\.param reference_current=(\S+) iref_capacitance=(\S+)$", fixture) == [("50u", "0")]
+    assert re.findall(r"(?m)^\.param reference_current=(\S+) iref_capacitance=(\S+) reference_step=(\S+)$", fixture) == [("50u", "0", "0")]
     assert re.search(r"(?m)^iset ref vss \{reference_current\}$", fixture)
     assert re.search(r"(?m)^cpin out vss \{iref_capacitance\}$", fixture)
 
@@ -651,8 +656,10 @@ def test_model_terms_window(tmp_path):
 
 
 def deck_circuit(name):
-    """The deck's element and dot lines outside .control, less its title and comments."""
+    """The deck's element and dot lines outside .control, less its title and comments, with the shared bench
+    lines of pins.spice in place of their include."""
     text = re.sub(r"\n\+", " ", (ROOT / "benches" / name).read_text().split("\n", 1)[1])
+    text = text.replace(".include pins.spice\n", (ROOT / "benches" / "pins.spice").read_text())
     text = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", text)
     return [line for line in text.split("\n") if line.strip() and not line.startswith("*")]
 
@@ -664,8 +671,9 @@ def test_short_decks_follow_the_tuning_bench():
         [line for line in tuning if not line.startswith(".param")]
 
     # The gain deck drives vtune, vdd and the band bits its own way and keeps the rest
-    kept = [line for line in tuning if re.match(r"(x|\.inc|\.option|\.ic|vref|viref|vpd|rpd)", line)]
-    assert kept == [line for line in deck_circuit("tuninggain.sp") if re.match(r"(x|\.inc|\.option|\.ic|vref|viref|vpd|rpd)", line)]
+    kept = sorted(line for line in tuning if re.match(r"(x|\.inc|\.option|\.ic|vref|viref|vpd|rpd|vsb|rsb|ven2f|ren2f)", line))
+    assert kept == sorted(line for line in deck_circuit("tuninggain.sp")
+                          if re.match(r"(x|\.inc|\.option|\.ic|vref|viref|vpd|rpd|vsb|rsb|ven2f|ren2f)", line))
 
 
 def test_post_tuninggain_arguments(tmp_path):
