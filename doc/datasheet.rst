@@ -24,12 +24,57 @@ Port           Direction  Level               Use
 =============  =========  ==================  ===========================================================
 vdd, vss       supply     1.08 to 1.32 V      one supply and one ground
 pd             in         CMOS                high powers down; the falling edge starts the oscillator
+sb             in         CMOS                high puts the running macro in standby; the falling edge restarts it
+en2f           in         CMOS                high turns the second-harmonic output on
 band2..band0   in         CMOS                band code; code 0 is the highest band
 vtune          in         0.1 to 1.1 V        fine tuning, from the loop filter; frequency rises with vtune
 iref           in         40 to 60 uA sunk    from a mirror on its own supply; left open in power-down
 outip, outin   out        CML                 I output, for 100 fF per side
 outqp, outqn   out        CML                 Q output, for 100 fF per side; lags I by 90 degrees
+out2p, out2n   out        CML                 second harmonic, 4.5 to 6.1 GHz, for 100 fF per side
 =============  =========  ==================  ===========================================================
+
+States
+------
+
+pd has priority over sb, and sb over en2f. Each figure names its source, and every run is a `signoff sim` run
+of 2026-12-24 of the extracted core with the other blocks from their netlists.
+
+====  ====  ====  ===========================================  ============================  ==============================
+pd    sb    en2f  State                                        Current, tt                   Back to 90 % amplitude
+====  ====  ====  ===========================================  ============================  ==============================
+1     any   any   off, leakage only                            1.244 uA at ff_hot (worst)    start-up from pd falling, below
+0     1     any   standby: reference, mirror, release timer    277.4 uA (standby bench)      11.6 ns at tt, 14.0 ns at
+                  and the loop's state held; core tails,                                     ss_hot after sb falls (standby
+                  buffers and tap off; pre-charge held at                                    bench); model: its block run's
+                  about 60 uA a tank                                                         delay (7.98 ns at tt)
+0     0     0     running, I and Q outputs                     7.233 mW at code 3            -
+0     0     1     running, with the second-harmonic output     10.78 mW (code 0), 12.26 mW   the 2f output within 13 to 14
+                                                               (code 7), twof bench          ns of en2f rising, tt
+====  ====  ====  ===========================================  ============================  ==============================
+
+A restart is timed from the standby's own entry. Standby entered straight from pd, with sb high as pd falls,
+holds the loop's held boost instead of a running state, and its restart after sb falls took 35.2 ns at tt and
+41.9 ns at ss_hot (`make sbpulse`). sb pulsed for 3 ns while running, sb held high through a pd pulse and sb
+pulsed inside a pd pulse each ended in the running state with I leading Q (`make sbpulse`).
+
+Second-harmonic output
+----------------------
+
+The output is the difference of the two core tails' second harmonics, which are half a period apart, so it runs
+at exactly twice the I frequency. The tap's two gain stages are npn13G2 common-emitter stages and its output stage
+is CML like the I and Q buffers. Least differential swing into 100 fF per side with en2f high, twof bench:
+
+=========  ==========================  =====================
+Corner     least swing, codes 7 and 0  frequency ratio
+=========  ==========================  =====================
+tt         708.2 to 842.4 mVpp         1.9999 to 2.0000
+ss_hot     320.5 to 404.6 mVpp         2.0000
+ss_cold    374.4 to 491.5 mVpp         2.0000 to 2.0004
+ff_hot     793.5 to 953.0 mVpp         1.9999 to 2.0000
+=========  ==========================  =====================
+
+Turning the tap on moved the Q lag by at most 0.058 degree at these corners.
 
 Operating conditions
 --------------------
@@ -51,44 +96,51 @@ Results
 -------
 
 The figures come from the sign-off run `signoff run signoff/gantank.toml` that `.ci/run` made on 2026-12-24
-in a clean clone of commit f8eb476, at the five locked corners and the two crossings kept as corners
+in a clean clone of commit d0c92fc, at the five locked corners and the two crossings kept as corners
 (ff_cold_bcs and ss_cold_1v32, 1.32 V and -40 C with bcs capacitors), with 50 uA into iref and the
 specification's coil (4 nH, Q 10) unless a row says otherwise. The worst figure over those corners is given,
 and the corner where it falls.
 
-Row                              Limit                Figure                Where                     Bench
-Row                              Limit                Figure                Where                     Bench
-===============================  ===================  ====================  ========================  ==============
-coverage_low                     at most 2.4 GHz      2.3369 GHz            ss_cold                   tuning
-coverage_high                    at least 2.8 GHz     2.8748 GHz            ff_hot                    tuning
-coverage_overlap                 at least 25 %        48.1 %                ss_cold                   tuning
-startup_time                     at most 150 ns       103.5 ns              ff_hot                    startup
-startup_quadrature               85 to 95 deg         89.86 to 90.21 deg    every corner              startup
-quadrature_typical               88 to 92 deg         89.98 deg             tt                        quadrature
-quadrature_mismatch              85 to 95 deg         87.87 to 92.24 deg    tt, 3sigma of 30 samples  quadrature
-swing                            at least 300 mVpp    381.7 mVpp            ss_cold                   startup
-power                            at most 20 mW        7.269 mW              tt                        quadrature
-powerdown_current                at most 5 uA         1.072 uA              ff_hot                    powerdown
-device_voltage                   at most 1.6 V        1.548 V               ff_hot                    startup
-model_agreement                  at most 1 %          0.8016 %              ff_cold_bcs               model
-function_typical                 2.4 to 2.8 GHz       2.6124 GHz            tt                        quadrature
-function                         2.4 to 2.8 GHz       2.4918 to 2.7091 GHz  every corner              quadrature
-phase_noise (stretch, estimate)  at most -112 dBc/Hz  -106.1 dBc/Hz         tt                        noise
-model_agreement_typical          at most 1 %          0.6804 %              tt                        model
-coverage_low_margin              at most 2.352 GHz    2.3369 GHz            ss_cold                   tuning
-coverage_high_margin             at least 2.856 GHz   2.8748 GHz            ff_hot                    tuning
-coverage_overlap_margin          at least 40 %        48.1 %                ss_cold                   tuning
-swing_reference                  at least 300 mVpp    350.1 mVpp            ss_hot 40 uA              startup
-startup_time_reference           at most 150 ns       91.02 ns              ss_hot 40 uA              startup
-device_voltage_reference         at most 1.6 V        1.560 V               ff_hot 60 uA              startup
-loop_overshoot                   at most 20 %         2.364 %               ff_cold                   loop_stability
-loop_settling                    at most 30 ns        23.32 ns              ss_hot                    loop_stability
-loop_startup_settling            at most 130 ns       107.7 ns              ff_hot                    loop_startup
-loop_startup_overshoot           at most 25 %         13.93 %               ss_hot                    loop_startup
-===============================  ===================  ====================  ========================  ==============
+===================================  ===================  ====================  ========================  ==============
+Row                                  Limit                Figure                Where                     Bench
+===================================  ===================  ====================  ========================  ==============
+coverage_low                         at most 2.4 GHz      2.3367 GHz            ss_cold                   tuning
+coverage_high                        at least 2.8 GHz     2.8746 GHz            ff_hot                    tuning
+coverage_overlap                     at least 25 %        48.15 %               ss_cold                   tuning
+startup_time                         at most 150 ns       104.3 ns              ff_hot                    startup
+startup_quadrature                   85 to 95 deg         89.55 to 90.23 deg    every corner              startup
+quadrature_typical                   88 to 92 deg         89.98 deg             tt                        quadrature
+quadrature_mismatch                  85 to 95 deg         87.66 to 92.40 deg    tt, 3sigma of 30 samples  quadrature
+swing                                at least 300 mVpp    382.1 mVpp            ss_cold                   startup
+power                                at most 20 mW        7.234 mW              tt                        quadrature
+powerdown_current                    at most 5 uA         1.246 uA              ff_hot                    powerdown
+device_voltage                       at most 1.6 V        1.549 V               ff_hot                    startup
+model_agreement                      at most 1 %          0.77 %                ff_cold_bcs               model
+function_typical                     2.4 to 2.8 GHz       2.6121 GHz            tt                        quadrature
+function                             2.4 to 2.8 GHz       2.4916 to 2.7087 GHz  every corner              quadrature
+phase_noise (stretch, estimate)      at most -112 dBc/Hz  -106.1 dBc/Hz         tt                        noise
+model_agreement_typical              at most 1 %          0.6439 %              tt                        model
+twof_ratio                           1.999 to 2.001       1.99988 to 2.00038    ss_cold, ff_hot           twof
+twof_swing                           at least 200 mVpp    319.7 mVpp            ss_hot                    twof
+twof_loading                         at most 0.5 deg      0.054 deg             ff_hot                    twof
+restart_time                         at most 30 ns        14.00 ns              ss_hot                    standby
+restart_quadrature                   85 to 95 deg         89.91 to 90.03 deg    ff_cold_bcs, ss_hot       standby
+restart_device_voltage               at most 1.6 V        1.500 V               ff_cold_bcs               standby
+standby_current (stretch)            at most 300 uA       250.4 uA              tt                        standby
+coverage_low_margin                  at most 2.352 GHz    2.3367 GHz            ss_cold                   tuning
+coverage_high_margin                 at least 2.856 GHz   2.8746 GHz            ff_hot                    tuning
+coverage_overlap_margin              at least 40 %        48.15 %               ss_cold                   tuning
+swing_reference                      at least 300 mVpp    350.8 mVpp            ss_hot 40 uA              startup
+startup_time_reference               at most 150 ns       92.00 ns              ss_hot 40 uA              startup
+device_voltage_reference             at most 1.6 V        1.561 V               ff_hot 60 uA              startup
+loop_overshoot                       at most 20 %         2.325 %               ff_cold                   loop_stability
+loop_settling                        at most 30 ns        24.16 ns              ss_hot                    loop_stability
+loop_startup_settling                at most 130 ns       108.8 ns              ff_hot                    loop_startup
+loop_startup_overshoot               at most 25 %         14.41 %               ss_hot                    loop_startup
+===================================  ===================  ====================  ========================  ==============
 
-Every figure in the table is extracted: the drawn core's extraction with the bias block and buffers from their
-netlists, which signoff labels "schematic" because those two blocks are not drawn. model_agreement compares the
+Every figure in the table is extracted: the drawn core's extraction with the bias block, the buffers and the
+second-harmonic tap from their netlists, which signoff labels "schematic" because those blocks are not drawn. model_agreement compares the
 model with those runs, and phase_noise is an estimate.
 The locked row core_function, the drawn core alone between its inductor models at code 3, vtune 0.6 V
 (`signoff run signoff/gantank_core.toml`, same CI run), reads 2.5185 to 2.7201 GHz over the corners against 2.40 to
@@ -97,7 +149,9 @@ The locked row core_function, the drawn core alone between its inductor models a
 The phase-noise figure is a Leeson estimate from `.noise` of the tank and the active devices, for one tank.
 ngspice has no periodic noise analysis, so it is not a phase-noise simulation. The amplitude loop's control node is
 held at its running value for the `.noise` run, so the tails carry their running currents. It misses the stretch
-goal by 5.9 dB.
+goal by 5.9 dB. A narrower coupling pair with longer switching pairs met the goal on the schematic with the
+quadrature spread kept (design notes, Phase noise against the quadrature spread), but was not taken into the
+drawn core, since it raised the device voltage at the strong crossings to about the limit.
 
 Integrator's range
 ------------------
@@ -186,10 +240,10 @@ stands in for device noise), and the time at which the model reaches 90 % of its
 After the release the tanks grow on the base tail and a held boost that are safe at the strong end, and 14 to
 20 ns later (ss_hot and ff_hot, loop start-up bench) the amplitude loop is let go and sets the boost. At 95 C the
 held boost does not start the tanks, so there they wait for the loop. From pd falling, 90 % of the final
-amplitude is reached within 103.5 ns at every corner (ff_hot, code 7, extracted), against 150 ns, with Q lagging I
-by 89.86 to 90.21 degrees at that point. The release follows pd by 40.4 to 58.8 ns over the corners (model bench,
-bias block from its netlist), and the loop's control settles within 107.7 ns of pd falling (loop start-up bench). After a
-step of the coil's loss from Q 10 to Q 8 and back the envelope settles to 2 % within 23.3 ns with 2.4 %
+amplitude is reached within 104.3 ns at every corner (ff_hot, code 7, extracted), against 150 ns, with Q lagging I
+by 89.55 to 90.23 degrees at that point. The release follows pd by 40.4 to 58.8 ns over the corners (model bench,
+bias block from its netlist), and the loop's control settles within 108.8 ns of pd falling (loop start-up bench). After a
+step of the coil's loss from Q 10 to Q 8 and back the envelope settles to 2 % within 24.2 ns with 2.3 %
 overshoot of the boost gate (loop stability bench at ss_hot and ff_cold).
 
 The model reaches 90 % at 97.3 ns at tt, code 7, vtune 0.1 V, where the startup bench reads 85.4 ns, and at
@@ -203,15 +257,20 @@ Outputs
 .. image:: outputs.png
 
 In steady state at tt, code 3, vtune 0.6 V, Q lags I by 89.98 degrees (quadrature bench, extracted core). Each
-output swings at least 381.7 mVpp differential into 100 fF per side (ss_cold, startup bench), and 504 to
-508 mVpp at tt at the band edges. Over 30 fixed-seed mismatch samples at tt the lag has a sigma of 0.73
-degrees, so the mean plus and minus three sigma spans 87.87 to 92.24 degrees, with no trim.
+output swings at least 382.1 mVpp differential into 100 fF per side (ss_cold, startup bench), and 504 to
+508 mVpp at tt at the band edges. Over 30 fixed-seed mismatch samples at tt the lag has a sigma of 0.79
+degrees, so the mean plus and minus three sigma spans 87.66 to 92.40 degrees, with no trim.
 
 Model
 -----
 
-model/gantank.sv is a real-number SystemVerilog model of the macro. Its frequency comes from the tank's phase
-condition, with the coupling current in quadrature:
+model/gantank.sv is a real-number SystemVerilog model of the macro. It follows the states table above. In standby
+every output sits high, and after sb falls the outputs resume after RESTART_DELAY, which the model bench takes
+from a block run of the core and the bias block at the same corner (7.98 ns at tt, code 3, vtune 0.6 V). With
+en2f high out2p and out2n toggle at every quarter period, so they run at twice the frequency. The model leaves
+out the 13 to 14 ns that the tap takes to build up and the longer restart of a standby entered straight from
+pd, which signoff/pending lists. Its frequency comes from the tank's phase condition, with the coupling current
+in quadrature:
 
 .. math::
 

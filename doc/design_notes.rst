@@ -486,3 +486,147 @@ is still raising the boost. Letting the loop go sooner moved the ratio at tt fro
 runs of the CI run's bias deck with both bias blocks), and the model's band2 points by about 0.2 %, so that
 model_agreement read 0.80 % at ff_cold_bcs in the clean-clone CI run of f8eb476 against 0.75 % before. The
 ratio's dependence on the sampling time is open in signoff/pending.
+
+Second-harmonic tap
+-------------------
+
+The tap takes the second harmonic from the two core tails, whose second harmonics are half a period apart
+because I and Q are a quarter period apart. We measured them first, in a plain ngspice run of the quadrature
+deck of the extracted core at tt with both tails saved: 18.9 mV of second harmonic at each tail, 179.9
+degrees apart, so 37.8 mV of difference amplitude (76 mVpp). The coupling pairs' share hardly matters. On the
+schematic the tails carried 19.4 mV at a coupling ratio of 1 and 20.6 mV at a ratio of 0.5 (`signoff sim`
+twof runs at tt with both cores' sizes), so the cancellation between the switching and coupling pairs is
+small next to the tails' own capacitance, about 0.5 pF of pair sources, which shunts the second-harmonic
+current. At ss_hot the tails carry 15.3 mV (code 7) and 16.3 mV (code 0), and 14.5 to 15.6 mV once the tap
+loads them. The buffer therefore needs a gain of about 3.5 at up to 6 GHz (code 0 at ss) into 100 fF a side.
+
+Attempts, all with AC-coupled inputs and the output stage's tail from the bias block:
+
+- Two sg13_lv stages, a pseudo-differential common-source stage of 12 um / 0.13 um at 0.6 mA a side with
+  430 Ohm loads into a CML output stage of 16 um / 0.13 um on 1.2 mA with 200 Ohm loads. It gave 68.7 and
+  67.6 mVpp at tt (extracted core, code 7 and code 0). The first stage's gain was 1.6 and the output stage's
+  0.74 at 5.2 GHz.
+- Three sg13_lv stages at 2.7 to 3.2 mA in all. A random search of 400 sizings in `.ac` runs of the tap
+  alone with the kit's models (stage widths, loads and currents, the DC headroom of each tail at ss_cold
+  kept) found at most a gain of 1.26 at 6 GHz at ss_hot and ss_cold within 3.3 mA. The best sizing drawn out
+  in full gave 99.7 and 79.6 mVpp at ss_hot (extracted core).
+- A common-gate input stage fed from the tails through 1 pF, 16 um at 0.55 mA a side, with a CML output stage
+  gave 70 to 82 mVpp at ss_hot and 114 to 136 mVpp at tt (schematic). Its input conductance at that current
+  was too low to draw the tails' second-harmonic current, and the source node swung with the tail.
+- An NMOS active-inductor load on the output stage lowered the output's DC level by a Vgs and gave less gain
+  than the resistor (`.ac` of the tap alone).
+- The kept design has two npn13G2 common-emitter stages, eight emitters at about 0.6 mA a side and then two
+  at 0.15 mA, each AC coupled and biased from one npn diode fed by rppd, into the sg13_lv CML output stage
+  on 1.6 mA with 400 Ohm loads. Each npn stage gives 2 to 5 at 6 GHz where the sg13_lv stage gave about 1.2.
+  In `signoff sim` twof runs of the extracted core it gives 320.5 to 404.6 mVpp at ss_hot, 374.4 to
+  491.5 mVpp at ss_cold, 707.1 to 841.6 mVpp at tt and 793.5 to 953.0 mVpp at ff_hot, with en2f raising
+  the supply current by about 3 mA at tt.
+
+The base resistors were 20 um of rppd at first, and the output then took about 30 ns after en2f to build up
+(a twof run at ss_cold with the ratio read over 3 ns windows), so the ratio over the first window read 2.0006.
+At 5 um each coupling settles about four times sooner, and the output reaches 90 % of its swing 13 to 14 ns
+after en2f rises at tt. The bench now raises en2f at 40 ns and measures from 60 to 85 ns.
+
+The npn13G2 is the first bipolar device in the macro. Its collectors stay within the supply (1.32 V at most,
+under its BVceo), and the bases sit within 0.25 V of the collectors' DC level at every corner, so no stage
+saturates. The crossings' runs hold en2f low, so they do not exercise hbt.
+
+Standby
+-------
+
+Standby holds the reference, the mirror, the release timer and the loop's state, and turns off the core
+tails, the buffers and the tap. The pre-charge is held on, as before a release. The budget of the restart
+after sb falls, against 30 ns:
+
+- Footers and the pre-charge release follow sb through the release NAND and the pre-charge NOR, three gate
+  delays, under 0.2 ns.
+- The mirror and the boost converter stay up, so the boost gate is at its running value when the footers
+  close, and the boost legs restart at their running current.
+- The error amplifier stops when sb rises, so the control node keeps its running value on the filter
+  capacitor. It starts again about 15 ns after sb falls (the resume delay, an RC like the regulation delay),
+  since at no swing its proportional kick would push the boost to full while the tanks regrow.
+- The tanks regrow from the pre-charge seed at the running boost, not at the held boost of a start from pd,
+  so the growth is that of the running tails. At 95 C the held boost does not start the tanks at all (Amplitude loop, above), so a restart on it would wait out the resume
+  delay.
+
+Design failures on the way:
+
+- The first cut kept the whole loop running in standby and drew 386.6 uA at tt (standby run at tt, sb high
+  from 40 to 70 ns).
+- Cutting the converter's header and its diode's footer left the boost gate floating, and it drew 310.1 uA,
+  287.9 uA with the detector's two sinks off as well. At `make standby`'s ff_hot_1v32_bcs_60ua the floating
+  gate rose from 0.49 to 1.18 V as the boost legs' sources floated up with their footers open, and came back
+  to 0.52 V at the restart, so the restart overshot by 16 %. The converter now runs in standby.
+- The detector's sinks stay off in standby and settle again within the resume delay.
+- To pay for the converter, the pre-charge holds less in standby. Its command's high level drops to the gate
+  voltage of a replica of the core's switch at a third of its width on about 19 uA, so each tank steers about
+  60 uA instead of 108 uA. Lowered at once with sb, the weak last inverter let its own Miller kick take the
+  gate to -0.21 V against a tank node at 1.45 V, 1.656 V across the switch at ff_cold_bcs. The level now
+  drops only after the resume delay, when the tanks have died away.
+- The standby bench entered standby at 40 ns at first. At the strong crossings the loop, which starts from
+  full boost in the bench, had not settled by then (510 mV of tank amplitude at 35 ns against 465 mV final at
+  ff_hot_1v32_bcs_60ua), and the device voltage over the whole run read 1.78 V from the start at full boost.
+  sb now rises at 60 ns and the device voltage is judged from there.
+
+In `signoff sim` standby runs of the extracted core (code 7, vtune 0.1 V, sb high from 60 to 90 ns), the restart
+took 11.6 ns at tt, 14.0 ns at ss_hot and 9.9 ns at ff_cold_bcs, with the Q lag at 89.90 to 90.03 degrees,
+and standby drew 277.4 uA at tt. The two pre-charge legs, the reference (50 uA) and the converter leg make most
+of it. The hold replica's sink is now off once the loop is let go, which took 36 uW off the running power.
+
+The regulation delay now runs from the timer instead of the gated release, so standby leaves the loop
+regulating, and a pd pulse still resets it. A standby entered straight from pd (sb high as pd falls) holds the
+held boost instead of a running state, so its restart waits for the resume delay at 95 C (`make sbpulse`: 35.2
+ns at tt and 41.9 ns at ss_hot).
+
+The control node is held on the filter capacitor against the leakage of the amplifier's output devices. The
+longest standby simulated lasts 150 ns (`make sbpulse`), so how long the held state lasts at 95 C has not been
+run. A state that has drifted is corrected by the loop once it resumes.
+
+Phase noise against the quadrature spread
+-----------------------------------------
+
+The stretch row asks for -112 dBc/Hz from the noise deck's Leeson estimate with the sigma of the Q lag over the
+30 fixed-seed samples at tt at most 1.0 degree. The trade-off was run on the schematic, in `signoff sim` runs of
+2026-12-24 of the noise deck, the quadrature deck with its 30 samples, the tuning deck at ss_cold and ff_hot and
+the startup deck, each on a copy of the netlists with the design's sizes. The schematic reads -106.18 dBc/Hz
+for the present core, against -106.1 extracted.
+
+=========================================  ==============  ==============  ==============  ==============  ==============
+Design                                     present         attempt 1       attempt 2       attempt 3       design 4
+=========================================  ==============  ==============  ==============  ==============  ==============
+switching pairs                            120/0.2 um      120/0.3 um      120/0.3 um      100/0.4 um      100/0.4 um
+coupling pairs (ratio)                     120/0.2 (1.0)   60/0.2 (0.5)    84/0.2 (0.7)    60/0.2 (0.6)    60/0.2 (0.6)
+gate resistors, coupling delay at code 3   2.1 um, 26.0°   4.2 um, 24.5°   3.0 um, 24.7°   4.2 um, 25.2°   2.1 um, 14.0°
+fixed MIM halves, level replica            9.8 um, 4 um    9.0 um, 4 um    8.7 um, 4 um    8.9 um, 8 um    8.55 um, 5 um
+noise estimate, tt                         -106.18         -111.59         -110.14         -112.33         -112.34
+sigma of the Q lag, 30 samples             0.725°          1.178°          0.911°          0.826°          0.901°
+power, tt                                  7.227 mW        6.473 mW        6.720 mW        7.405 mW        7.026 mW
+oscillation over one tank's resonance      1.0254          1.0088          1.0126          1.0114          1.0163
+second harmonic at each tail               20.9 mV         31.5 mV         28.1 mV         39.2 mV         27.6 mV
+code 7 at vtune 0.1 V, ss_cold             2.3376 GHz      2.3213 GHz      2.3214 GHz      2.3265 GHz      2.3389 GHz
+code 0 at vtune 1.1 V, ff_hot              2.9178 GHz      2.8904 GHz      2.8966 GHz      2.8544 GHz      2.9153 GHz
+device voltage, ff_hot, 60 uA              not run         not run         not run         not run         1.5823 V
+=========================================  ==============  ==============  ==============  ==============  ==============
+
+The one-tank resonance comes from a run with the coupling pairs' drains on vdd and an off device of the
+coupling size on each tank net in their place. A `.noise` summary of every generator split the present core's
+23.1 pA/rtHz across a tank into 29.6 % switching pairs, 27.7 % coupling pairs, 23.8 % coupling gate resistors
+and 17.5 % inductors. About three quarters comes from the Q core through the coupling transconductance, so the
+coupling ratio is the strongest lever, and the Q core's share falls about as its square. The tail's noise does
+not enter this estimate, since at f0 it is common mode across both tank nodes.
+
+- Attempt 1 halved the coupling ratio and lengthened the switching pairs. The estimate reached -111.6 dBc/Hz,
+  but the sigma rose to 1.18 degrees, because the capacitance of a 2 nm length error does not shrink with L and
+  the weaker coupling corrects less of it (one switching device 2 nm long moved the tank lag by -0.34 degree).
+- Attempt 2 took the ratio back to 0.7. The sigma recovered to 0.91 degree and the estimate fell to -110.1.
+- Attempt 3 used 100/0.4 um switching pairs at a ratio of 0.6 and a wider level replica for 23 % more swing.
+  It met both goals, but the larger swing at ff_hot took the high band edge 2.2 % down, past the margin.
+- Design 4 spends 12 % more swing, halves the gate resistors' noise and delay, and is trimmed on the tuning
+  runs. It meets both goals on the schematic (-112.34 dBc/Hz, sigma 0.901 degree) and keeps both band edges of
+  the present core within 0.1 %.
+
+Design 4 was not taken into the drawn core in this step. Its device voltage rose by 37 mV against the present
+core at ff_cold_bcs with 60 uA on the schematic, which would take the strong crossings of `make coils` and
+`make crossings` (1.567 and 1.573 V today) to about 1.60 to 1.61 V. Its start-up and swing at ss_hot with 40 uA,
+the loop benches, the model bench and every row on an extracted core were not run, and the pair row would have
+to be redrawn. The stretch row therefore stays missed with the extracted figure of the present core.

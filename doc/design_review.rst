@@ -266,3 +266,69 @@ cases M1 to M5 come from those runs, and B1, B2 and B4 from the reading.
        notes). The spread of the levels tried (0.81 to 1.00 V over the reference range) moves the band edges
        by about 0.05 %.
      - The varactor block run and the attempts, design notes.
+
+Modes at the cores' common-mode node
+------------------------------------
+
+The plan's second step beyond the specification (the second-harmonic output, standby and the phase-noise
+stretch) was read against the present circuit, and its cases were then tried in runs of the extracted core.
+B3 and B5 come from the reading, C1 to C5 from the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The tails carry only 18.9 mV of second harmonic at tt and 14.5 to 15.6 mV at ss_hot with the tap on,
+       against the 200 mVpp wanted at up to 6 GHz into 100 fF a side. sg13_lv stages give about 1.2 a stage
+       there at ss_hot, and the best three-stage sg13_lv tap gave 79.6 mVpp.
+     - high
+     - Two npn13G2 common-emitter stages, AC coupled and biased from an npn diode fed by rppd, before an
+       sg13_lv CML output stage. The macro's first bipolar devices.
+     - Project row twof_swing at ss_hot, twof bench; the attempts in the design notes.
+   * - C2
+     - With coupling pairs as wide as the switching pairs, their second-harmonic currents on one tail were
+       expected to cancel. Measured, the cancellation is small next to the tails' own capacitance (19.4 mV at a
+       coupling ratio of 1 against 20.6 mV at 0.5, schematic, tt).
+     - low
+     - None needed; the coupling ratio is left to the phase-noise trade-off.
+     - Twof runs of both ratios, design notes.
+   * - C3
+     - The tap's coupling capacitors and input stages load the tails, and an unequal load moves the Q lag.
+     - medium
+     - The two inputs are the same circuit, and with en2f low the bases sit at vss through their resistors.
+     - Project row twof_loading (at most 0.5 degree) at ss_cold and ff_hot, twof bench.
+   * - C4
+     - The tap's inputs both taken from one tail (a slip in the top level) leave an output of mismatch and
+       noise only.
+     - medium
+     - None, a planted fault.
+     - Fault twof_one_tail against row twof_swing.
+   * - C5
+     - Standby, pd and en2f meet in the bias block. sb held through a pd pulse, sb pulsed while running, sb
+       pulsed in power-down and sb high before the release must each end in a defined state, with pd first.
+     - medium
+     - The tails' release is gated by sb, the regulation delay runs from the timer so that only pd resets the
+       loop, and the error amplifier's resume follows sb through a NOR with a delayed copy.
+     - Model testbench (every state with a pd and an sb edge); `make sbpulse` at tt and ss_hot.
+   * - B3
+     - Growth from the seed to 90 % takes 16 ns at tt, 23.7 ns at ss_hot and about 37 to 46 ns at the hot wcs
+       crossings, against a restart of at most 30 ns, and the held pre-charge, the sense leg and the reference
+       already make the whole standby goal of 0.3 mA.
+     - high
+     - The restart budget in the design notes. The tanks regrow on the loop's held running state, with the
+       boost gate left floating at its running value, instead of on the held boost. The boost converter and
+       the detector's sinks are off in standby.
+     - Project rows restart_time at ss_hot and restart_quadrature, the stretch row standby_current at tt,
+       standby bench; `make standby` at the hot wcs crossings.
+   * - B5
+     - New benches and a fault at every corner would take CI past 150 CPU-minutes.
+     - medium
+     - The twof and standby rows and the fault run at their bounding corners only, each with its reason.
+       Still not met: the clean-clone run of d0c92fc took 176.2 CPU-minutes against 150.
+     - README, Cost; open in signoff/pending.

@@ -18,6 +18,13 @@ to benches/fixture.spice while the first of them ran. The tuning gain and model 
 from pd and the tuning and model decks start from pd low. The runs shared the 8-core machine, six to eight at a
 time, so their CPU times carry load.
 
+The step that added standby and the second-harmonic tap changed the bias block (the release gated by sb, the
+regulation delay run from the timer, the hold replica's sink off once the loop is let go) and put the tap's
+coupling capacitors on the tails. The crossings, coil ends and iref pin capacitance runs were not repeated for
+that circuit. Its startup bench in CI read up to 2 ns slower than the circuit of f8eb476 at ss_hot and ff_hot
+(`signoff sim` startup runs of 2026-12-24, 93.0 against 91.0 ns at ss_hot with 40 uA, 104.8 against 103.5 ns
+at ff_hot), with the same device voltage. The standby and sb sequence runs below are of that circuit.
+
 Crossings
 ---------
 
@@ -341,6 +348,59 @@ temp_hot   2.6094     2.6003          0.3508     0.04087
   amplitude, and with it the varactors' large-signal capacitance, with the supply. model_agreement compares
   the model only at each corner's own supply, and the supply term stays open in signoff/pending.
 - The run took 422 CPU-seconds.
+
+Standby at the crossings
+------------------------
+
+`make standby` runs the standby bench (code 7, vtune 0.1 V, sb high from 60 to 90 ns) where the tanks regrow
+slowest, hot at 1.08 V with wcs passives and 40 uA, and where the restart's amplitude is largest, 1.32 V with
+bcs passives and 60 uA. The device voltage is judged from sb rising on.
+
+`signoff sim` runs of 2026-12-24 of commit 38a734c, 858 CPU-seconds for the eight:
+
+==============================  ============  ===============  ==============
+Crossing                        restart       Q lag at 90 %    device voltage
+==============================  ============  ===============  ==============
+ss_hot_1v08_wcs                 16.39 ns      89.90 deg        1.289 V
+ss_hot_1v08_wcs_40ua            17.33 ns      89.92 deg        1.279 V
+ss_hot_1v08_resbcs_capwcs_40ua  17.69 ns      89.91 deg        1.281 V
+fs_hot_1v08_wcs                 15.49 ns      89.93 deg        1.302 V
+sf_hot_1v08_wcs                 14.71 ns      89.83 deg        1.305 V
+ff_hot_1v08_wcs                 12.80 ns      89.99 deg        1.305 V
+ff_cold_bcs_60ua                9.42 ns       90.03 deg        1.512 V
+ff_hot_1v32_bcs_60ua            9.58 ns       89.82 deg        1.575 V
+==============================  ============  ===============  ==============
+
+Every crossing met the restart rows (at most 30 ns, 85 to 95 degrees) and the device voltage limit. The
+slowest restart, 17.7 ns, leaves 12 ns against 30 ns.
+
+sb sequences
+------------
+
+`make sbpulse` runs one deck at tt and ss_hot: sb high for 3 ns at 40 ns while running (restart1), sb high
+from 90 to 240 ns with pd high from 100 to 130 ns, so that standby is entered straight from pd (restart2), and
+sb high from 345 to 355 ns inside a pd pulse from 330 to 380 ns (restart3, a start from pd). The tanks must stay
+idle from 100 to 240 ns (aborted), and each restart must end running.
+
+`signoff sim` runs of 2026-12-24 of commit 38a734c, 498 CPU-seconds for the two:
+
+======  ========  =========  =========  ===============  =========  ==========  ===========
+Corner  Case      release    restart    Q lag at 90 %    Q lag      swing       idle peak
+======  ========  =========  =========  ===============  =========  ==========  ===========
+tt      aborted   -          -          -                -          -           2.77 mV
+tt      restart1  0.43 ns    8.25 ns    89.97 deg        89.97 deg  511.9 mVpp  -
+tt      restart2  0.42 ns    35.17 ns   90.00 deg        89.99 deg  508.4 mVpp  -
+tt      restart3  49.32 ns   84.92 ns   90.03 deg        89.98 deg  508.5 mVpp  -
+ss_hot  aborted   -          -          -                -          -           2.45 mV
+ss_hot  restart1  0.63 ns    9.71 ns    90.03 deg        89.97 deg  421.7 mVpp  -
+ss_hot  restart2  0.62 ns    41.86 ns   90.00 deg        90.00 deg  420.2 mVpp  -
+ss_hot  restart3  42.21 ns   85.61 ns   90.00 deg        89.98 deg  419.3 mVpp  -
+======  ========  =========  =========  ===============  =========  ==========  ===========
+
+Every case ended running with I leading Q, and the tanks stayed under 3 mV through the pd pulse and the standby
+that followed it, so no sequence left a stuck state. restart2 is a standby entered straight from pd, which holds
+the held boost instead of a running state. It is the one restart over 30 ns, because at 95 C and at tt the
+tanks wait for the error amplifier's resume delay. The restart rows are judged after a running standby.
 
 Runs of the first cut
 ---------------------

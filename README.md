@@ -2,7 +2,9 @@
 
 gantank is a quadrature LC VCO hard macro for 2.40 to 2.80 GHz on IHP SG13G2, built from sg13_lv devices on a
 1.2 V supply. It serves the clock-recovery PLL of a burst-mode optical-link receiver. The macro powers down between
-bursts and restarts from a set phase, with I leading Q by 90 degrees.
+bursts and restarts from a set phase, with I leading Q by 90 degrees. For short gaps between bursts it has a
+standby state (sb) that keeps the reference, the mirror and the amplitude loop's state and restarts within
+30 ns, and en2f turns on a CML output at twice the frequency, taken from the cores' common-mode nodes.
 
 Two NMOS cross-coupled cores are coupled in quadrature by pairs that share each core's tail. Each tank is a
 center-tapped lumped inductor, a 3-bit binary band bank of MIM units and a pair of MOS varactors. The band bank
@@ -32,60 +34,70 @@ let go after the release, the tanks grow on a held current that is safe at the s
          tail_i       tail_q       pre                 | gantank_buffer I  |--> outip outin
         +--+------------+-----------+-----+            | gantank_buffer Q  |--> outqp outqn
         |  gantank_bias                   |-- btail -->+-------------------+
-        |  iref switch, mirror, tails,    |<---- iref, pd
-        |  amplitude loop, pd logic,      |<---- ip in qp qn (detector)
-        |  release timer                  |
+        |  iref switch, mirror, tails,    |<---- iref, pd, sb, en2f
+        |  amplitude loop, pd and sb      |<---- ip in qp qn (detector)
+        |  logic, release timer           |
         +---------------------------------+
+           tail_i, tail_q ---> gantank_twof (npn gain stages, CML) ---> out2p out2n
 ```
 
 ## Results
 
 Every row is judged with the drawn core's extraction in the `signoff run signoff/gantank.toml` that `.ci/run`
-made on 2026-12-24 in a clean clone of commit f8eb476, at the five locked corners and at two crossings kept as
+made on 2026-12-24 in a clean clone of commit d0c92fc, at the five locked corners and at two crossings kept as
 corners (ff_cold_bcs and ss_cold_1v32: 1.32 V, -40 C, bcs capacitors). The bias block and the buffers are not
 drawn, so they are simulated from their netlists with estimated wire loads on the nets between blocks
 (inductor leads, buffer inputs, detector taps, tail lines), and signoff labels these rows "schematic". Each
-run's cells.spice names gantank_core "extracted by the project". Both configurations ended in SIGNOFF PASS: signoff/gantank.toml with spec 25 of 25 (the phase-noise stretch row missed and printed) and both planted faults caught, and signoff/gantank_core.toml with DRC, LVS, pex, core_function and its fault.
+run's cells.spice names gantank_core "extracted by the project". Both configurations ended in SIGNOFF PASS: signoff/gantank.toml with spec 31 of 31 (the phase-noise stretch row missed and printed) and all three planted faults caught, and signoff/gantank_core.toml with DRC, LVS, pex, core_function and its fault.
 signoff/pending lists what stays open, with its reason.
 
 | Row | Limit | Extracted core, worst | Where | Bench |
 |---|---|---|---|---|
-| coverage_low | at most 2.4 GHz | 2.3369 GHz | ss_cold | tuning |
-| coverage_high | at least 2.8 GHz | 2.8748 GHz | ff_hot | tuning |
-| coverage_overlap | at least 25 % | 48.1 % | ss_cold | tuning |
-| startup_time | at most 150 ns | 103.5 ns | ff_hot | startup |
-| startup_quadrature | 85 to 95 deg | 89.86 to 90.21 deg | every corner | startup |
+| coverage_low | at most 2.4 GHz | 2.3367 GHz | ss_cold | tuning |
+| coverage_high | at least 2.8 GHz | 2.8746 GHz | ff_hot | tuning |
+| coverage_overlap | at least 25 % | 48.15 % | ss_cold | tuning |
+| startup_time | at most 150 ns | 104.3 ns | ff_hot | startup |
+| startup_quadrature | 85 to 95 deg | 89.55 to 90.23 deg | every corner | startup |
 | quadrature_typical | 88 to 92 deg | 89.98 deg | tt | quadrature |
-| quadrature_mismatch | 85 to 95 deg | 87.87 to 92.24 deg | tt, 3sigma of 30 samples | quadrature |
-| swing | at least 300 mVpp | 381.7 mVpp | ss_cold | startup |
-| power | at most 20 mW | 7.269 mW | tt | quadrature |
-| powerdown_current | at most 5 uA | 1.072 uA | ff_hot | powerdown |
-| device_voltage | at most 1.6 V | 1.548 V | ff_hot | startup |
-| model_agreement | at most 1 % | 0.8016 % | ff_cold_bcs | model |
-| function_typical | 2.4 to 2.8 GHz | 2.6124 GHz | tt | quadrature |
-| function | 2.4 to 2.8 GHz | 2.4918 to 2.7091 GHz | every corner | quadrature |
+| quadrature_mismatch | 85 to 95 deg | 87.66 to 92.40 deg | tt, 3sigma of 30 samples | quadrature |
+| swing | at least 300 mVpp | 382.1 mVpp | ss_cold | startup |
+| power | at most 20 mW | 7.234 mW | tt | quadrature |
+| powerdown_current | at most 5 uA | 1.246 uA | ff_hot | powerdown |
+| device_voltage | at most 1.6 V | 1.549 V | ff_hot | startup |
+| model_agreement | at most 1 % | 0.77 % | ff_cold_bcs | model |
+| function_typical | 2.4 to 2.8 GHz | 2.6121 GHz | tt | quadrature |
+| function | 2.4 to 2.8 GHz | 2.4916 to 2.7087 GHz | every corner | quadrature |
 | phase_noise (stretch, estimate) | at most -112 dBc/Hz | -106.1 dBc/Hz | tt | noise |
-| model_agreement_typical | at most 1 % | 0.6804 % | tt | model |
-| coverage_low_margin | at most 2.352 GHz | 2.3369 GHz | ss_cold | tuning |
-| coverage_high_margin | at least 2.856 GHz | 2.8748 GHz | ff_hot | tuning |
-| coverage_overlap_margin | at least 40 % | 48.1 % | ss_cold | tuning |
-| swing_reference | at least 300 mVpp | 350.1 mVpp | ss_hot 40 uA | startup |
-| startup_time_reference | at most 150 ns | 91.02 ns | ss_hot 40 uA | startup |
-| device_voltage_reference | at most 1.6 V | 1.560 V | ff_hot 60 uA | startup |
-| loop_overshoot | at most 20 % | 2.364 % | ff_cold | loop_stability |
-| loop_settling | at most 30 ns | 23.32 ns | ss_hot | loop_stability |
-| loop_startup_settling | at most 130 ns | 107.7 ns | ff_hot | loop_startup |
-| loop_startup_overshoot | at most 25 % | 13.93 % | ss_hot | loop_startup |
-| core_function | 2.40 to 2.80 GHz | 2.5185 to 2.7201 GHz | every corner | core |
+| model_agreement_typical | at most 1 % | 0.6439 % | tt | model |
+| twof_ratio | 1.999 to 2.001 | 1.99988 to 2.00038 | ss_cold, ff_hot | twof |
+| twof_swing | at least 200 mVpp | 319.7 mVpp | ss_hot | twof |
+| twof_loading | at most 0.5 deg | 0.054 deg | ff_hot | twof |
+| restart_time | at most 30 ns | 14.00 ns | ss_hot | standby |
+| restart_quadrature | 85 to 95 deg | 89.91 to 90.03 deg | ff_cold_bcs, ss_hot | standby |
+| restart_device_voltage | at most 1.6 V | 1.500 V | ff_cold_bcs | standby |
+| standby_current (stretch) | at most 300 uA | 250.4 uA | tt | standby |
+| coverage_low_margin | at most 2.352 GHz | 2.3367 GHz | ss_cold | tuning |
+| coverage_high_margin | at least 2.856 GHz | 2.8746 GHz | ff_hot | tuning |
+| coverage_overlap_margin | at least 40 % | 48.15 % | ss_cold | tuning |
+| swing_reference | at least 300 mVpp | 350.8 mVpp | ss_hot 40 uA | startup |
+| startup_time_reference | at most 150 ns | 92.00 ns | ss_hot 40 uA | startup |
+| device_voltage_reference | at most 1.6 V | 1.561 V | ff_hot 60 uA | startup |
+| loop_overshoot | at most 20 % | 2.325 % | ff_cold | loop_stability |
+| loop_settling | at most 30 ns | 24.16 ns | ss_hot | loop_stability |
+| loop_startup_settling | at most 130 ns | 108.8 ns | ff_hot | loop_startup |
+| loop_startup_overshoot | at most 25 % | 14.41 % | ss_hot | loop_startup |
+| core_function | 2.40 to 2.80 GHz | 2.5185 to 2.7202 GHz | every corner | core |
 
-The rows below the locked ones are the project's own. model_agreement_typical is model_agreement at tt alone,
+The rows below the locked ones are the project's own. The twof rows come from the second-harmonic bench, which
+raises en2f at 40 ns in steady oscillation, and the restart rows from the standby bench, which holds sb high
+from 60 to 90 ns. Each runs at the corners that bound it, named with its reason in signoff/gantank.toml. The stretch row standby_current gates nothing. model_agreement_typical is model_agreement at tt alone,
 which the fault coupling_polarity is judged by, so that its rerun takes one corner. The margin rows keep both band edges 2 % beyond the
 specification's with the specification's coil, so that a coil 4 % off its value still covers the band. The
 reference rows run the startup bench once more with 40 uA (ss_hot) and 60 uA (ff_hot) into iref. The loop rows
 come from two benches of their own at the corners that bound them, each named with its reason in
 signoff/gantank.toml.
 
-The quadrature spread over the 30 fixed-seed mismatch samples at tt has a sigma of 0.73 degrees. The drawn core
+The quadrature spread over the 30 fixed-seed mismatch samples at tt has a sigma of 0.79 degrees. The drawn core
 alone (`signoff run signoff/gantank_core.toml`, same CI run) reads 2.6258 GHz at tt, 2.7201 at ss_cold, 2.7187 at ss_hot, 2.5319 at ff_cold and 2.5185 at ff_hot at code 3, vtune 0.6 V, with a lag of
 89.83 to 89.98 degrees at the tank nodes. Its extracted tank nets carry 120.58 fF (ip), 119.65 fF (in), 120.55 fF (qp)
 and 119.65 fF (qn), so the I and Q tanks differ by 0.03 fF or less.
@@ -147,12 +159,15 @@ release (40.4 to 58.8 ns after pd over the corners) does not follow iref. The de
 ### Model
 
 model/gantank.sv is a real-number SystemVerilog model of the macro for simulating the PLL around it. It takes
-pd, band[2:0], vtune, vdd and the temperature, and gives the four outputs as logic, with I leading Q, and the
-amplitude and frequency as reals. Its frequency solves the tank's phase condition with the coupling current
+pd, sb, en2f, band[2:0], vtune, vdd and the temperature, and gives the four outputs and out2p and out2n as logic,
+with I leading Q and the second-harmonic output at twice the frequency, and the amplitude and frequency as reals.
+In standby every output sits high, and after sb falls the outputs resume after the restart delay that the model
+bench's block run measured at the corner. Its frequency solves the tank's phase condition with the coupling current
 in quadrature, its amplitude follows the tail current and the inductor's parallel resistance, and after pd
 falls its envelope grows from the pre-charge seed once the release delay has passed. An unknown or
 out-of-range input is reported and drives the outputs unknown. model/gantank_tb.sv is its self-checking
-testbench (`make model_tb`, run by the tests), which fails on any unknown output while the model runs.
+testbench (`make model_tb`, run by the tests), which fails on any unknown output while the model runs. It checks
+both output modes, and a pd or sb edge in the off, waiting, standby and running states.
 
 The model bench (`model` in signoff/gantank.toml, the command benches/model.py) takes every parameter from
 block runs at its corner and then compares. At each corner it runs:
@@ -161,7 +176,7 @@ block runs at its corner and then compares. At each corner it runs:
 - the bias block from pd falling, for the release delay and the tail-current ratio of band2;
 - the extracted core with the bias block from pd falling at code 3, vtune 0.6 V, for 175 ns, for the final
   amplitude, the reference frequency, the loop's settled state, and the seed and growth rate of the steepest
-  stage of the envelope;
+  stage of the envelope, and then sb high for 10 ns, for the restart delay to 90 % of that amplitude;
 - the extracted core with the bias block and buffers, started from that loop state, both tanks driven by sines
   at that amplitude and 2.6 GHz, with Q behind and then ahead of I, at 11 settings (code 0 at five vtune points,
   codes 1, 2 and 4, a 25 % larger amplitude, vdd 60 mV higher and 20 C warmer), for the tank capacitances and
@@ -213,19 +228,18 @@ by 5.68 to 9.82 %, past the 1 % limit at every corner.
 
 ### Cost
 
-The clean-clone `.ci/run` of commit f8eb476 on 2026-12-24 took 7304 s user and 117 s system time (123.7
-CPU-minutes) and 22.5 minutes on the 8-core machine, within the budget of 150 CPU-minutes. The run before the
-margin step (commit a790d20) took 104.4 CPU-minutes, and the first run with the amplitude loop (commit ad069cc)
-189.3, most of it the fault coupling_polarity rerunning the model bench at all seven corners. That fault is now
-judged at tt alone, and the startup decks hold their tank noise for 80 ps instead of 40 ps, while the startup
-deck grew from 150 to 200 ns (design notes, Bench cost). Each simulation is one single-threaded ngspice
-process, and the model bench runs its simulations one after another, so a run's CPU time is at most its wall
-time. The longest runs were the model bench at 329 to 367 s a corner (303 s for the fault's rerun) and the
-startup bench at 177 to 238 s, so no run came near 10 CPU-minutes. On a 2-core machine the same run would take
-about an hour.
+The clean-clone `.ci/run` of commit d0c92fc on 2026-12-24 took 10438 s user and 132 s system time (176.2
+CPU-minutes) and 30.4 minutes on the 8-core machine. That is over the budget of 150 CPU-minutes, and 52 more
+than the run of f8eb476 (123.7), against the 20 that this step was allowed, so signoff/pending lists it. The
+new rows cost the twof bench at three corners, the standby bench at three, the twof fault and the model
+bench's longer start-up block run. The run of the commit before it, 38a734c, took 149.3 CPU-minutes with its
+startup run at ff_hot stopped early by the operating-point failure that d0c92fc fixes. Each simulation is one
+single-threaded ngspice process, so no run's CPU time exceeds its wall time. The standby bench took about 107
+CPU-seconds a corner (`make standby`), and no run came near 10 CPU-minutes. On a 2-core machine the same run
+would take about 90 minutes.
 
 Runs outside CI are make targets (`make crossings`, `coils`, `irefcap`, `tuninggain`, `modelterms`, `bandstep`,
-`pdpulse`, `precharge`), and their results are in doc/runs_outside_ci.rst.
+`pdpulse`, `precharge`, `standby`, `sbpulse`), and their results are in doc/runs_outside_ci.rst.
 
 ## Commands
 
