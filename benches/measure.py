@@ -368,6 +368,11 @@ def flatten(path):
     return devices
 
 
+def devices_under(path, prefix):
+    """The deck's sg13_lv MOS whose instance path starts with prefix, as flatten gives them."""
+    return [device for device in flatten(path) if device[0].startswith(prefix)]
+
+
 def stress_v(waves, devices):
     """Largest |v(a) - v(b)| over every terminal pair of every device, with that device and pair."""
     if not devices:

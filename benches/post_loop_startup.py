@@ -21,7 +21,7 @@ def main():
     arguments = parser.parse_args()
 
     folder = measure.run_folder()
-    devices = [device for device in measure.flatten(folder / "run.sp") if device[0].startswith(arguments.within)]
+    devices = measure.devices_under(folder / "run.sp", arguments.within)
     lines = []
     for name in arguments.raw:
         waves = measure.read_raw(folder / name)

@@ -14,7 +14,7 @@ def main():
     arguments = parser.parse_args()
 
     folder = measure.run_folder()
-    devices = [device for device in measure.flatten(folder / "run.sp") if device[0].startswith(arguments.within)]
+    devices = measure.devices_under(folder / "run.sp", arguments.within)
     waves = measure.read_raw(folder / arguments.raw)
     time = measure.vector(waves, "time")
     tank_i = measure.differential(waves, "v(xdut.ip)", "v(xdut.in)")
