@@ -1,10 +1,7 @@
 import math
 import os
 import re
-import shlex
 import subprocess
-import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -180,15 +177,17 @@ def tank_configurations(amplitude, temperature):
 
 
 def tank_control(configurations):
-    lines = [".control", "save v(ip) v(in) v(qp) v(qn) i(vip) i(vin) i(vqp) i(vqn)"]
+    # reset drops the saves, so each run saves and writes its own
+    vectors = "v(ip) v(in) v(qp) v(qn) i(vip) i(vin) i(vqp) i(vqn)"
+    lines = [".control"]
     for name, code, tune, supply_step, amplitude, temperature in configurations:
         # I leads Q in the healthy lock; the lead run holds Q ahead instead
         for sequence, phase in (("lag", -90), ("lead", 90)):
             lines += [f"alterparam code = {code}", f"alterparam tune = {tune}", f"alterparam supply_step = {supply_step}",
-                      f"alterparam amplitude = {amplitude:.6g}", f"alterparam q_phase = {phase}", "reset"]
+                      f"alterparam amplitude = {amplitude:.6g}", f"alterparam q_phase = {phase}", "reset", f"save {vectors}"]
             if temperature is not None:
                 lines.append(f"option temp = {temperature:g}")
-            lines += [f"tran {DRIVE_STEP:g} {DRIVE_STOP:g} 0 {DRIVE_STEP:g}", f"write tank_{name}_{sequence}.raw"]
+            lines += [f"tran {DRIVE_STEP:g} {DRIVE_STOP:g} 0 {DRIVE_STEP:g}", f"write tank_{name}_{sequence}.raw {vectors}"]
     return "\n".join(lines + [".endc"])
 
 
@@ -291,17 +290,6 @@ def model_points(folder):
 
 # TRANSISTORS
 
-def tuning_windows(config=ROOT / "signoff" / "gantank.toml"):
-    """The vtune 0.1 V and 1.1 V windows of the tuning bench, from its post line in the sign-off configuration."""
-    benches = tomllib.loads(Path(config).read_text()).get("bench", [])
-    post = next((bench.get("post", "") for bench in benches if bench.get("name") == "tuning"), "")
-    words = shlex.split(post)
-    try:
-        return tuple((float(words[words.index(flag) + 1]), float(words[words.index(flag) + 2])) for flag in ("--low", "--high"))
-    except (ValueError, IndexError):
-        raise ModelError(f"{config}: no tuning bench with --low and --high windows in its post line") from None
-
-
 def macro_deck(name, folder, header, netlist):
     """A bench deck of the whole macro, with the top level and the bench includes taken from the project."""
     write_top(folder)
@@ -313,11 +301,11 @@ def macro_deck(name, folder, header, netlist):
     return path
 
 
-def transistor_points(folder, header, netlist):
+def transistor_points(folder, header, netlist, windows):
+    """Both vtune ends of every band code from the tuning deck, the whole circuit with the corner's netlist."""
     path = macro_deck("tuning.sp", folder, header, netlist)
-    ngspice(path, [f"tuning_c{code}.raw" for code in range(8)])
-    windows = tuning_windows()
-    return {code: post_tuning.band_ends(folder, code, windows) for code in range(8)}
+    ngspice(path, [f"tuning_c{code}.raw" for code in post_tuning.CODES])
+    return {code: post_tuning.band_ends(folder, code, windows) for code in post_tuning.CODES}
 
 
 # COMPARISON
@@ -355,7 +343,7 @@ def report(parameters, model, rows, worst):
         offset = (frequency / model[code, tune][1] - 1) * 100
         lines += [f"freq_c{code}_{end}_model_ghz = {frequency / 1e9:.6g}", f"freq_c{code}_{end}_transistor_ghz = {transistor / 1e9:.6g}",
                   f"error_c{code}_{end}_pct = {error:.4g}", f"coupling_offset_c{code}_{end}_pct = {offset:.4g}"]
-    lines.append(f"error_pct = {worst:.4g}")
+    lines.append(f"model_error_pct = {worst:.4g}")
     return "\n".join(lines)
 
 
@@ -370,33 +358,12 @@ def write_tables(folder, parameters, model, rows):
         stream.write("".join(f"{code},{end},{model_hz:.9e},{transistor:.9e},{error:.6f}\n" for code, end, model_hz, transistor, error in rows))
 
 
-def main():
-    settings = environment()
-    folder, header, netlist = Path(settings["dir"]), settings["header"], settings["netlist"]
-    vdd, temperature = float(settings["vdd"]), float(settings["temp"])
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder, kit_folder(header))
-
+def characterise(folder, header, netlist, vdd, temperature):
+    """Every model parameter from this corner's block runs."""
     parameters = inductor(folder, header, netlist)
     parameters.update(bias(folder, header, netlist))
     parameters.update(startup(folder, header, netlist))
     parameters.update(tank_parameters(tanks(folder, header, netlist, parameters["FINAL_AMPLITUDE"], temperature),
                                       parameters["FINAL_AMPLITUDE"]))
     parameters.update({"CHARACTERISED_VDD": vdd, "CHARACTERISED_TEMPERATURE": temperature})
-    write_parameters(folder, parameters, vdd, temperature)
-    model, startups = model_points(folder)
-
-    transistors = transistor_points(folder, header, netlist)
-    rows, worst = comparison(model, transistors)
-    write_tables(folder, parameters, model, rows)
-    print(report(parameters, model, rows, worst))
-    print("\n".join(f"model_startup_c{code}_{'lo' if tune == TUNE_POINTS[0] else 'hi'}_ns = {value * 1e9:.4g}"
-                    for (code, tune), value in startups.items()))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ModelError, measure.MeasureError, OSError, subprocess.CalledProcessError) as error:
-        detail = getattr(error, "stderr", "") or ""
-        sys.exit(f"model: {error} {detail}".strip())
+    return parameters

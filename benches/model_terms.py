@@ -70,13 +70,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     model.write_spiceinit(folder, model.kit_folder(header))
 
-    # Block runs as the model bench makes them
-    parameters = model.inductor(folder, header, netlist)
-    parameters.update(model.bias(folder, header, netlist))
-    parameters.update(model.startup(folder, header, netlist))
-    parameters.update(model.tank_parameters(model.tanks(folder, header, netlist, parameters["FINAL_AMPLITUDE"], temperature),
-                                            parameters["FINAL_AMPLITUDE"]))
-    parameters.update({"CHARACTERISED_VDD": vdd, "CHARACTERISED_TEMPERATURE": temperature})
+    parameters = model.characterise(folder, header, netlist, vdd, temperature)
 
     window = quadrature_window()
     header_text = Path(header).read_text()

@@ -26,7 +26,7 @@ def rows(path):
 def frequency_against_vtune(run, output):
     figure, axes = plt.subplots(1, len(TUNING_CORNERS), figsize=(10, 3.6), sharey=True)
     for axis, corner in zip(axes, TUNING_CORNERS):
-        folder = run / "model" / corner
+        folder = run / "tuning" / corner
         points = rows(folder / "model_points.csv")
         for code in range(8):
             mine = [row for row in points if int(row["code"]) == code]
@@ -52,7 +52,7 @@ def startup(run, output, corner="tt"):
     figure, axis = plt.subplots(figsize=(8, 3.4))
     axis.plot(time * 1e9, measure.differential(waves, "v(xdut.ip)", "v(xdut.in)"), lw=0.5, label="I tank, extracted core")
     axis.plot(time * 1e9, measure.differential(waves, "v(xdut.qp)", "v(xdut.qn)"), lw=0.5, label="Q tank, extracted core")
-    model_ns = model.printed((run / "model" / corner / "command.log").read_text(), "model_startup_c7_lo_ns")
+    model_ns = model.printed((run / "tuning" / corner / "command.log").read_text(), "model_startup_c7_lo_ns")
     axis.axvline(PD_FALL * 1e9 + model_ns, color="k", ls="--", lw=1, label="model reaches 90 % of its amplitude")
     axis.axvline(PD_FALL * 1e9, color="0.5", lw=0.8)
     axis.text(PD_FALL * 1e9 + 1, 0.9 * axis.get_ylim()[1], "pd falls", fontsize=8)

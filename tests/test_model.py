@@ -1,9 +1,11 @@
 import cmath
 import math
 import os
+import shlex
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 import model  # noqa: E402
+import tuning  # noqa: E402
 
 from test_measure import uneven_time  # noqa: E402
 
@@ -200,12 +203,58 @@ def test_comparison_picks_the_largest_error_by_size(order):
     assert {(row[0], row[1]): round(row[4], 6) for row in rows}[0, "hi"] == pytest.approx(-0.8)
 
 
-def test_tuning_windows_from_the_configuration(tmp_path):
-    assert model.tuning_windows() == ((17e-9, 25e-9), (32e-9, 40e-9))
-    config = tmp_path / "broken.toml"
-    config.write_text('[[bench]]\nname = "tuning"\npost = "python3 benches/post_tuning.py --low 17e-9"\n')
+def tuning_command():
+    benches = tomllib.loads((ROOT / "signoff" / "gantank.toml").read_text())["bench"]
+    return shlex.split(next(bench["command"] for bench in benches if bench["name"] == "tuning"))
+
+
+def test_band_edge_deck_shares_the_tuning_windows():
+    # make bandedges stands for the tuning bench at the band edges, so it reads the same windows
+    words = tuning_command()
+    assert words[:2] == ["python3", "benches/tuning.py"]
+    outside = tomllib.loads((ROOT / "benches" / "outside_ci.toml").read_text())["bench"]
+    bandedges = shlex.split(next(bench["post"] for bench in outside if bench["name"] == "bandedges"))
+    assert bandedges[2:] == words[2:] == ["--low", "17e-9", "25e-9", "--high", "32e-9", "40e-9"]
+
+
+def fake_corner(monkeypatch, tmp_path, errors):
+    """The tuning command with its simulations replaced: code c reads 2.8 - 0.06 c GHz at vtune 0.1 V and
+    0.1 GHz more at 1.1 V, and the model misses each point by the given percentage."""
+    for name, value in (("DIR", tmp_path), ("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "netlist.spice"),
+                        ("CORNER", "tt"), ("VDD", "1.2"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    transistors = {code: ((2.8 - 0.06 * code) * 1e9, (2.9 - 0.06 * code) * 1e9) for code in range(8)}
+    points = {(code, tune): (frequency * (1 + errors.get((code, tune), 0) / 100), frequency / 1.05, 0.3)
+              for code, ends in transistors.items() for tune, frequency in zip((0.1, 1.1), ends)}
+    monkeypatch.setattr(model, "write_spiceinit", lambda folder, kit: None)
+    monkeypatch.setattr(model, "kit_folder", lambda header: tmp_path)
+    monkeypatch.setattr(model, "transistor_points", lambda folder, header, netlist, windows: transistors)
+    monkeypatch.setattr(model, "characterise", lambda folder, header, netlist, vdd, temperature: {"INDUCTANCE": 4e-9})
+    monkeypatch.setattr(model, "model_points", lambda folder: (points, {(7, 0.1): 90e-9, (0, 1.1): 80e-9}))
+
+
+@pytest.mark.parametrize("errors", [{(7, 0.1): 0.6, (0, 1.1): -0.3}, {(7, 0.1): 0.3, (0, 1.1): -0.6}])
+def test_tuning_command_prints_coverage_and_model_error(monkeypatch, tmp_path, capsys, errors):
+    fake_corner(monkeypatch, tmp_path, errors)
+    tuning.main(tuning_command()[2:])
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(found["low_ghz"]) == pytest.approx(2.38)
+    assert float(found["high_ghz"]) == pytest.approx(2.9)
+
+    # adjacent bands overlap by 0.04 of their 0.1 GHz range
+    assert float(found["overlap_pct"]) == pytest.approx(40, abs=0.01)
+    assert float(found["model_error_pct"]) == pytest.approx(0.6, rel=1e-3)
+    assert float(found["error_c0_hi_pct"]) == pytest.approx(errors[0, 1.1], rel=1e-3)
+    assert float(found["model_startup_c7_lo_ns"]) == pytest.approx(90)
+    assert (tmp_path / "model_comparison.csv").is_file()
+
+
+def test_tuning_command_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(ModelError):
-        model.tuning_windows(config)
+        tuning.main(tuning_command()[2:])
+    with pytest.raises(SystemExit):
+        tuning.main(["--low", "17e-9"])
 
 
 def test_printed_needs_exactly_one_line():
