@@ -71,7 +71,7 @@ STARTUP_ROWS := --row startup_ns=startup_time --row q_lag_start_deg=startup_quad
 	--row stress_v=device_voltage --row startup_c7.raw:freq_ghz=coverage_low --row startup_c0.raw:freq_ghz=coverage_high
 SETTLED := --settled end_rise_pct=2
 
-.PHONY: crossings bandstep pdpulse precharge coils tuninggain modelterms irefcap standby sbpulse
+.PHONY: crossings bandstep pdpulse precharge coils tuninggain tuningdeck modelterms irefcap standby sbpulse
 
 # A row missed is a result, so signoff's exit code is set aside and collect.py fails only on a run or figure that is missing.
 # CROSSINGS may be given on the command line to run a few of them. A case whose envelope still moves by
@@ -197,6 +197,16 @@ tuninggain: extract
 	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.tuninggain/spec/tuninggain $(TUNINGGAIN_CORNERS) \
 		--cases $(subst $() ,$(comma),$(foreach code,0 1 2 3 4 5 6 7,tuninggain_c$(code).raw)) --figures $(GAINS) \
 		$(foreach code,0 3 7,--case tuninggain_c$(code).raw=$(PUSHED)) --out $(OUTSIDE_LOG)/tuninggain.txt
+
+# TUNING DECK
+# The tuning bench's deck without the model, at the corners in TUNINGDECK, for the coverage figures alone.
+TUNINGDECK ?= tt
+
+tuningdeck: extract
+	mkdir -p $(OUTSIDE_LOG)
+	$(call CPU_TIME,tuningdeck) signoff sim $(OUTSIDE) tuningdeck --corner $(TUNINGDECK) --samples 0 -j $(OUTSIDE_JOBS) \
+		> $(OUTSIDE_LOG)/tuningdeck.log 2>&1 || (tail $(OUTSIDE_LOG)/tuningdeck.log; false)
+	grep -h "^tuningdeck " $(OUTSIDE_LOG)/tuningdeck.log
 
 # MODEL SUPPLY AND TEMPERATURE TERMS
 # The model with its parameters from the block runs at tt, against the transistors at tt process with

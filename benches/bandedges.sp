@@ -8,7 +8,7 @@ gantank bandedges: code 7 at vtune 0.1 V, then code 0 stepped from vtune 0.1 to 
 * CONTROLS
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-vtn tunesrc 0 pwl(0 0.1 25n 0.1 26n 1.1)
+vtn tunesrc 0 pwl(0 0.1 20n 0.1 21n 1.1)
 rtn tunesrc vtune 1k
 vsb sbsrc 0 0
 rsb sbsrc sb 1k
@@ -26,11 +26,11 @@ xloadq outqp outqn 0 bench_load
 * before vtune steps.
 .control
 save v(outip) v(outin)
-tran 10p 25n 0 10p
+tran 10p 20n 0 10p
 write tuning_c7.raw v(outip) v(outin)
 alterparam code = 0
 reset
-tran 10p 40n 0 10p
+tran 10p 35n 0 10p
 write tuning_c0.raw v(outip) v(outin)
 .endc
 .end

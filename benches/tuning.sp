@@ -9,7 +9,7 @@ gantank tuning: every band code at vtune 0.1 then 1.1 V, running from each opera
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 * vtune steps once the low end is measured
-vtn tunesrc 0 pwl(0 0.1 25n 0.1 26n 1.1)
+vtn tunesrc 0 pwl(0 0.1 20n 0.1 21n 1.1)
 rtn tunesrc vtune 1k
 vsb sbsrc 0 0
 rsb sbsrc sb 1k
@@ -31,7 +31,7 @@ while k < 8
   alterparam code = $&k
   set kk = "$&k"
   reset
-  tran 10p 40n 0 10p
+  tran 10p 35n 0 10p
   write tuning_c{$kk}.raw v(outip) v(outin)
   let k = k + 1
 end

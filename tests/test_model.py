@@ -214,7 +214,7 @@ def test_band_edge_deck_shares_the_tuning_windows():
     assert words[:2] == ["python3", "benches/tuning.py"]
     outside = tomllib.loads((ROOT / "benches" / "outside_ci.toml").read_text())["bench"]
     bandedges = shlex.split(next(bench["post"] for bench in outside if bench["name"] == "bandedges"))
-    assert bandedges[2:] == words[2:] == ["--low", "17e-9", "25e-9", "--high", "32e-9", "40e-9"]
+    assert bandedges[2:] == words[2:] == ["--low", "15e-9", "20e-9", "--high", "28e-9", "35e-9"]
 
 
 def fake_corner(monkeypatch, tmp_path, errors):
