@@ -164,6 +164,27 @@ measurements, again in plain ngspice and `signoff sim` runs of 2026-12-23, found
   The clean-clone `.ci/run` of commit f8eb476 took 123.7 CPU-minutes and 22.5 minutes, and the fault's rerun
   at tt 303 s of wall time.
 
+The second-harmonic and standby step took the clean-clone run to 190 CPU-minutes, and three more drawn
+blocks still have to fit within 150. The round below was measured in `signoff sim` runs of 2026-12-24 with
+other runs on the machine (seven or eight at once, as in CI).
+
+- The model bench ran the tuning deck's 16 points at every corner for its comparison, and the tuning bench
+  ran them again for the coverage rows. One command bench, tuning, now runs the deck once a corner, prints
+  the coverage figures from it, fits the model from the block runs and compares the two. At tt it printed
+  the same figures as the two benches had (model error 0.6439 %, code 7 at vtune 0.1 V 2.23288 GHz) in
+  1206 CPU-seconds, of which the tuning deck took about 560, the start-up block run 265 and the 22 driven
+  tank runs 320.
+- Each driven tank run wrote every node, 16.8 MB a run and 370 MB a corner, because reset drops the saves.
+  Each run now saves and writes its eight vectors (77 kB) and reads the same admittances to every digit.
+- The tank admittances are taken over the first to the third drive cycle instead of the first to the fifth,
+  and the runs stop at 1.3 instead of 2.1 ns. From the raw files of the tt run above the largest model
+  error moved from 0.6439 to 0.6402 % and no point by more than 0.005 %.
+- The tuning deck steps vtune at 20 instead of 25 ns and stops at 35 instead of 40 ns, measuring from 15
+  to 20 ns and from 28 to 35 ns. Against the 40 ns deck the 16 frequencies moved by -0.018 to -0.030 % at
+  tt and -0.02 % at ss_cold (code 7 at vtune 0.1 V, 2.3362 against 2.3367 GHz). At ff_hot the high end is
+  still rising when it is measured (code 0 at 1.1 V by 0.08 % over the 7 ns window), and it read 2.8721
+  against 2.8746 GHz, -0.09 %. A 30 ns deck measured from 25 to 30 ns read -0.18 % there and was not kept.
+
 Model
 -----
 

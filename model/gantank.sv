@@ -2,7 +2,7 @@
 `timescale 1ps / 1fs
 
 module gantank #(
-  // The model bench sets the inductor, tank, coupling, amplitude and start-up parameters from block runs at
+  // The tuning bench sets the inductor, tank, coupling, amplitude and start-up parameters from block runs at
   // its corner. The defaults are round values near the plan's budgets, for the testbench.
 
   // INDUCTOR
