@@ -25,7 +25,9 @@ inoiseq xdut.qn xdut.qp dc 0 trrandom(2 {noise_hold} 0 {tank_noise/sqrt(2*noise_
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
+* The post's stress figure needs every device terminal, but none of the devices' internal nodes.
 .control
+save nointernals
 tran 10p 150n 0 10p
 write loop_startup_c7.raw
 .endc

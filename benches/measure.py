@@ -52,6 +52,22 @@ def read_raw(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
+def write_raw(path, waves, names):
+    """Rewrite path as an ngspice binary raw file holding time and the named vectors of waves."""
+    names = ["time", *dict.fromkeys(name.lower() for name in names if name.lower() != "time")]
+    table = np.column_stack([vector(waves, name) for name in names])
+    kinds = ["time" if name == "time" else "current" if name.startswith("i(") else "voltage" for name in names]
+    head = ["Title: trimmed by the post", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+
+    # Written beside the file and moved over it, so that a failed write leaves the old file whole
+    path = Path(path)
+    part = path.with_name(path.name + ".part")
+    part.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    os.replace(part, path)
+
+
 def vector(waves, name):
     try:
         return waves[name.lower()]

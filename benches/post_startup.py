@@ -22,6 +22,8 @@ def main():
     parser.add_argument("--mirror", default="v(xdut.xbias.mirror)", help="tail mirror gate, for its settling time")
     parser.add_argument("--pre", default="v(xdut.pre)", help="pre-charge command; settling is judged up to its fall")
     parser.add_argument("--within", default="xdut.", help="stress only devices under this instance path")
+    parser.add_argument("--trim", action="store_true",
+                        help="then keep only the vectors read here and the device terminals in each raw file")
     arguments = parser.parse_args()
 
     folder = measure.run_folder()
@@ -49,6 +51,11 @@ def main():
                   f"tail_settle_ns = {(settled - arguments.release_start) * 1e9:.6g}",
                   f"freq_ghz = {frequency / 1e9:.6g}",
                   f"{name}: worst device {device}, terminals {terminals}, {stress:.4f} V"]
+
+        if arguments.trim:
+            read = [*arguments.tank_i, *arguments.tank_q, *arguments.out_i, *arguments.out_q, arguments.mirror, arguments.pre]
+            kept = [f"v({node})" for _, _, nodes in devices for node in nodes if node != "0"]
+            measure.write_raw(folder / name, waves, read + kept)
     print("\n".join(lines))
 
 

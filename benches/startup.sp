@@ -29,16 +29,27 @@ inoiseq xdut.qn xdut.qp dc 0 trrandom(2 {noise_hold} 0 {tank_noise/sqrt(2*noise_
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
-* The run is 200 ns, so that the slowest start seen, 126 ns after pd falls at ss, 1.08 V, 95 C with
-* wcs passives and 40 uA (make crossings), ends before the last 20 % of the run, which the post
-* takes as the final amplitude.
+* RUN LENGTH
+* The post takes the last 20 % of the run as the final amplitude. Every CI corner reaches 90 % within
+* 105 ns of pd falling, but at ff_hot with 60 uA the envelope still rises by 0.4 % over the last 20 %
+* of a 180 ns run, which moves the start-up time by 0.26 %, so the run is 190 ns. The slowest start
+* seen, 136 ns at ss, 1.08 V, 95 C with wcs passives, 40 uA and a coil of Q 8, needs 200 ns, which the
+* runs outside CI set as startup_stop in their start-up file.
+* Only the posts' vectors and the device terminals are needed, so the internal nodes of the devices,
+* two thirds of the vectors, are not saved. A reset drops the save list, so it is given again.
 .control
-tran 10p 200n 0 10p
+save nointernals
+set stop = 190n
+if $?startup_stop
+  set stop = $startup_stop
+end
+tran 10p $stop 0 10p
 write startup_c7.raw
 alterparam code=0
 alterparam tune=1.1
 reset
-tran 10p 200n 0 10p
+save nointernals
+tran 10p $stop 0 10p
 write startup_c0.raw
 .endc
 .end

@@ -85,6 +85,21 @@ def test_raw_round_trip(tmp_path):
     assert np.array_equal(waves["i(vvdd)"], -time)
 
 
+def test_raw_rewrite(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "a.raw", {"time": time, "v(a)": 2 * time, "v(b)": 3 * time, "i(vvdd)": -time})
+    waves = measure.read_raw(tmp_path / "a.raw")
+    measure.write_raw(tmp_path / "a.raw", waves, ["i(vvdd)", "V(A)", "v(a)"])
+    trimmed = measure.read_raw(tmp_path / "a.raw")
+    assert list(trimmed) == ["time", "i(vvdd)", "v(a)"]
+    assert np.array_equal(trimmed["v(a)"], 2 * time) and np.array_equal(trimmed["i(vvdd)"], -time)
+
+    # A vector that is not there fails and leaves the file whole
+    with pytest.raises(MeasureError, match="v\\(c\\)"):
+        measure.write_raw(tmp_path / "a.raw", trimmed, ["v(a)", "v(c)"])
+    assert list(measure.read_raw(tmp_path / "a.raw")) == ["time", "i(vvdd)", "v(a)"]
+
+
 def test_raw_failures(tmp_path):
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(OSError):
@@ -375,6 +390,19 @@ def test_post_startup(tmp_path):
         ("swing_mvpp", pytest.approx(400, rel=1e-3)), ("stress_v", pytest.approx(1.45, abs=1e-3)),
         ("tail_settle_ns", pytest.approx(3 * math.log(100), abs=0.1)), ("freq_ghz", pytest.approx(2.5, rel=1e-3))]
     assert done.stdout.count("worst device xdut.xcore.xm1, terminals d-b") == 2
+
+
+def test_post_startup_trim(tmp_path):
+    (tmp_path / "run.sp").write_text(STARTUP_DECK)
+    startup_case(tmp_path, "startup_c7.raw", 0.2, 0.15, 0.125, 0.1, 4e-9)
+    waves = measure.read_raw(tmp_path / "startup_c7.raw")
+    write_raw(tmp_path / "startup_c7.raw", {**waves, "v(xdut.xcore.unused)": 0 * waves["time"]})
+    whole = figures(post("post_startup.py", tmp_path, "startup_c7.raw", "--release-start", "10e-9"))
+    assert figures(post("post_startup.py", tmp_path, "startup_c7.raw", "--release-start", "10e-9", "--trim")) == whole
+    assert set(measure.read_raw(tmp_path / "startup_c7.raw")) == {
+        "time", "v(vdd)", "v(xdut.xcore.tail)", "v(xdut.xbias.mirror)", "v(xdut.pre)", "v(xdut.ip)", "v(xdut.in)",
+        "v(xdut.qp)", "v(xdut.qn)", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)"}
+    assert figures(post("post_startup.py", tmp_path, "startup_c7.raw", "--release-start", "10e-9")) == whole
 
 
 def test_post_startup_failures(tmp_path):

@@ -694,7 +694,9 @@ def test_startup_settled_is_the_startup_bench():
     outside = {entry["name"]: entry for entry in tomllib.loads((ROOT / "benches" / "outside_ci.toml").read_text())["bench"]}
     assert outside["startup_settled"]["deck"] == signoff_benches["startup"]["deck"]
     first, second = outside["startup_settled"]["post"].split(" && ")
-    assert first == signoff_benches["startup"]["post"]
+
+    # Only CI trims its raw files, since the settled runs read them again
+    assert first == signoff_benches["startup"]["post"].replace(" --trim", "")
     assert second.split()[2:] == first.split()[4:]
 
 
