@@ -24,21 +24,21 @@ xload2 out2p out2n 0 bench_load
 * as the quadrature bench, from the operating point with the positive tank nets held 20 mV low
 .ic v(xdut.ip)={vdd-0.02} v(xdut.qp)={vdd-0.02}
 
-* The post takes the Q lag from 25 to 40 ns with the tap off, and every figure from 60 to 85 ns with it on.
+* The post takes the Q lag from 25 to 40 ns with the tap off, and every figure from 60 to 75 ns with it on.
 .control
 save v(outip) v(outin) v(outqp) v(outqn) v(out2p) v(out2n) v(xdut.tail_i) v(xdut.tail_q) v(vdd) i(vvdd) v(iref) i(viref)
-tran 10p 85n 0 10p
+tran 10p 75n 0 10p
 let supply = -v(vdd)*i(vvdd) + v(iref)*i(viref)
-meas tran power_c7 avg supply from=60n to=85n
+meas tran power_c7 avg supply from=60n to=75n
 let power_twof_mw = power_c7*1e3
 echo "power_twof_mw = $&power_twof_mw"
 write twof_c7.raw v(outip) v(outin) v(outqp) v(outqn) v(out2p) v(out2n) v(xdut.tail_i) v(xdut.tail_q)
 alterparam code=0
 alterparam tune=1.1
 reset
-tran 10p 85n 0 10p
+tran 10p 75n 0 10p
 let supply = -v(vdd)*i(vvdd) + v(iref)*i(viref)
-meas tran power_c0 avg supply from=60n to=85n
+meas tran power_c0 avg supply from=60n to=75n
 let power_twof_mw = power_c0*1e3
 echo "power_twof_mw = $&power_twof_mw"
 write twof_c0.raw v(outip) v(outin) v(outqp) v(outqn) v(out2p) v(out2n) v(xdut.tail_i) v(xdut.tail_q)
