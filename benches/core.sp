@@ -40,9 +40,11 @@ xbufq qp qn outqp outqn btail_q vdd 0 gantank_buffer
 xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 
+* The measures count 20 periods from the first rise after 25 ns, which ends by 33.4 ns at the
+* slowest corner (2.52 GHz), so the run stops at 36 ns.
 .control
 save v(ip) v(in) v(qp) v(qn)
-tran 10p 45n 0 10p
+tran 10p 36n 0 10p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 meas tran t_first when vi=0 rise=1 td=25n

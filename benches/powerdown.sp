@@ -26,7 +26,8 @@ foreach codes 0 7
     alterparam code = $codes
     alterparam reference_step = $step
     reset
-    tran 100p 300n
+    * Nothing switches with pd high, so a 1 ns step reads the same currents as 100 ps in under half the time.
+    tran 1n 300n
     * Every input pin counts, since the band and pd drivers draw from the same supply, and the
     * magnitudes add, so current between vdd and the reference supply cannot cancel.
     meas tran ivdd avg i(vvdd) from=200n to=300n
