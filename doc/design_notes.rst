@@ -164,6 +164,96 @@ measurements, again in plain ngspice and `signoff sim` runs of 2026-12-23, found
   The clean-clone `.ci/run` of commit f8eb476 took 123.7 CPU-minutes and 22.5 minutes, and the fault's rerun
   at tt 303 s of wall time.
 
+The clean-clone CI run of commit d0c92fc was over its budget, with the startup runs the largest share.
+We measured each change below with `signoff sim` runs of 2026-12-24 of commit 1aa98eb, before and after, at tt
+or at the corner that bounds the rows the bench feeds. A change was kept only where every figure stayed within
+the step-size tolerance (0.17 % relative, which is how far the 10 ps step reads below 5 ps, or 0.05 degree of
+lag where that is larger). Where a deck only stops earlier, the raw files of the longer run were cut at the new
+stop time and read by the same post, which is the same transient up to that time. The CPU seconds are the user
+and system time of each `signoff sim`, post included, on the 8-core machine with five to seven other ngspice
+runs beside it. They read about 2.6 times the CI run's minutes per run folder, so only the ratios carry over.
+
+- The startup deck saved every node, 1984 vectors of which 1315 are the devices' internal nodes, and wrote
+  437 MB a transient at tt, 874 MB a run and about 7.9 GB over the nine CI runs. It now saves every node but
+  those (`save nointernals`, given again after the reset, which drops it), 669 vectors. In CI the post then
+  keeps only the vectors it reads and the device terminals (about 145 vectors). The three tt runs then wrote
+  29.3 MB a transient, and the post read the same figures from the trimmed files as from the whole ones.
+  The same save list in the loop start-up deck cut its raw file from 328 to 111 MB at tt, with the same figures.
+- The startup deck's run length follows the slowest start it must settle, not the CI corners. Cut at 150,
+  160, 170, 180 and 190 ns, the 200 ns runs at tt, ss_hot and ff_hot, each with 40, 50 and 60 uA, moved as
+  follows (the largest move of any figure in the nine runs):
+
+  =========  ==================================================================================
+  Stop       Largest move against 200 ns
+  =========  ==================================================================================
+  150 ns     swing +2.96 % (ff_hot, 40 uA, code 7)
+  160 ns     swing +0.56 % (ss_hot, 40 uA, code 7)
+  170 ns     start-up -0.96 % (ff_hot, 60 uA, code 0: 97.28 against 98.22 ns)
+  180 ns     start-up -0.26 % (ff_hot, 60 uA, code 0)
+  190 ns     start-up -0.10 % (ff_hot, 60 uA, code 0), every other figure within 0.04 %
+  =========  ==================================================================================
+
+  At ff_hot with 60 uA the envelope still rises by 0.6 % over the last 20 % of a 170 ns run, which lowers the
+  final amplitude that the 90 % point is taken from. The CI deck now runs for 190 ns. At ss_hot with 40 uA, which bounds
+  the swing, 190 ns read 350.84 mVpp and 92.00 ns as 200 ns did, where 170 ns read the swing 0.22 % high.
+  `make crossings`, `coils`, `irefcap` and `precharge` keep 200 ns through the variable startup_stop, which
+  their configurations set in the start-up file. The three tt runs took 1874 CPU-seconds against
+  2282 for 200 ns with every node saved (startup_ns 85.640 and 81.499 ns, lag 90.013 and 89.942 degrees,
+  swing 508.42 and 504.81 mVpp, stress 1.3729 and 1.3745 V before; every figure within 0.012 % of those after).
+- Tried, not kept: the tank noise started 30 ns after pd falls (trrandom's delay), since the pre-charge holds
+  the tanks until the release and each hold before it is a breakpoint. The three tt runs took 1267 CPU-seconds
+  against 2282 (with 160 ns and the internal nodes saved in the second transient), but the noise sequence
+  then starts 40 ns later and the start-up moved: 95.67 against 91.93 ns at tt with 40 uA (code 7), 85.94
+  against 85.64 ns at tt, and the stress at tt with 40 uA read 1.3984 against 1.3767 V. The delay is therefore
+  used in neither the startup nor the loop start-up deck.
+- Tried, not kept: the quadrature deck stopped at 40 ns. From the 50 ns run at tt, the frequency over 25 to
+  40 ns read 2.61146 against 2.61206 GHz (-0.023 %) and the lag moved by 0.0001 degree, but in a 100 ns run the
+  power over 25 to 40 ns read 7.352 mW and over 30 to 40 ns 7.288 mW, against 7.234 mW over 30 to 50 ns
+  (+1.6 and +0.74 %), because the loop is still pulling back from full boost. The power at 80 to 100 ns is
+  7.128 mW. The deck stays at 50 ns (86 CPU-seconds at tt).
+- The second-harmonic deck stops at 75 ns and takes its en2f-high figures from 60 to 75 ns. Against the 85 ns
+  runs the largest moves were the lag shift at ff_hot code 0 (0.0622 against 0.0543 degree), the swing at
+  ff_hot code 7 (952.0 against 953.2 mVpp, -0.13 %) and the ratio at ss_cold code 7 (2.000296 against
+  2.000009). At ss_hot the least swing read 319.59 against 319.74 mVpp. The ss_cold run took 238 against 285
+  CPU-seconds, and its power with the tap on read 8.2395 and 7.4086 against 8.2381 and 7.4121 mW.
+- The rows twof_ratio and twof_loading keep ss_cold and ff_hot. The 85 ns runs read a lag shift of 0.0543
+  degree at ff_hot against 0.0035 at ss_cold, and a ratio of 1.999882 at ff_hot, the furthest below 2, so
+  ff_hot bounds both. The bench runs at ss_hot for the swing row in any case.
+- The power-down deck takes 1 ns steps in place of 100 ps. Nothing switches with pd high, and the four
+  currents at ff_hot read the same to six digits (1.05189, 1.17421, 1.12367 and 1.24561 uA) in 65 against
+  142 CPU-seconds. Waiting 100 ns instead of 200 ns before the measure also read the same and saved nothing
+  more (67 CPU-seconds), so the wait is kept. The planted fault band_bias_polarity was not rerun.
+- The core bench's measures end at the 21st rise after 25 ns, 33.4 ns at the slowest corner (ff_hot,
+  2.52 GHz), so its deck stops at 36 ns instead of 45 ns. It read the same 2.62577 GHz and 89.981 degrees at
+  tt and 2.5185 GHz and 89.8318 degrees at ff_hot, in 29 against 39 CPU-seconds at tt and 29 against 32 at
+  ff_hot.
+- ngspice keeps the solver it read with the circuit, so the noise deck cannot run its transient with KLU and
+  switch to the default solver for .noise (in a small test deck, `option sparse` and a reset still refused
+  .noise, and `option klu` given in the control block left the default solver in use).
+  Its 50 ns transient with the default solver took 335 CPU-seconds at tt. Its windows (30 to 50 ns) set the
+  amplitude and the held control, which would move with a shorter run, so it is unchanged.
+
+The measured cost a run, before and after, with the runs that CI makes (a planted fault's rerun counted with
+its bench):
+
+=================  ====  ====================  ====================  =================
+Bench              Runs  Before, s a run       After, s a run        Total after, s
+=================  ====  ====================  ====================  =================
+startup            9     761 (tt)              625 (tt)              5622
+quadrature         37    86 (tt)               86, unchanged         3171
+twof               4     285 (ss_cold)         238 (ss_cold)         952
+noise              1     335 (tt)              335, unchanged        335
+loop_stability     2     179 (tt)              179, unchanged        358
+loop_startup       2     229 (tt)              229, not rerun        458
+powerdown          2     142 (ff_hot)          65 (ff_hot)           130
+core               5     39 (tt)               29 (tt)               146
+=================  ====  ====================  ====================  =================
+
+Over these benches that is 11172 against 12787 CPU-seconds (13 % less), and the startup runs' raw files fall from
+about 7.9 GB to 0.53 GB. The model, tuning and standby benches were not measured here. Taken as ratios of the
+CI run's minutes, the changes save about 10 of its CPU-minutes, most of them in the startup runs, so the
+budget is still not met without the tank noise's delay or a cheaper model and tuning bench.
+
 Model
 -----
 
