@@ -178,7 +178,8 @@ runs beside it. They read about 2.6 times the CI run's minutes per run folder, s
   those (`save nointernals`, given again after the reset, which drops it), 669 vectors. In CI the post then
   keeps only the vectors it reads and the device terminals (about 145 vectors). The three tt runs then wrote
   29.3 MB a transient, and the post read the same figures from the trimmed files as from the whole ones.
-  The same save list in the loop start-up deck cut its raw file from 328 to 111 MB at tt, with the same figures.
+  The same save list in the loop start-up deck cut its raw file from 328 to 111 MB at tt, with the same
+  figures, in 208 against 229 CPU-seconds.
 - The startup deck's run length follows the slowest start it must settle, not the CI corners. Cut at 150,
   160, 170, 180 and 190 ns, the 200 ns runs at tt, ss_hot and ff_hot, each with 40, 50 and 60 uA, moved as
   follows (the largest move of any figure in the nine runs):
@@ -244,12 +245,12 @@ quadrature         37    86 (tt)               86, unchanged         3171
 twof               4     285 (ss_cold)         238 (ss_cold)         952
 noise              1     335 (tt)              335, unchanged        335
 loop_stability     2     179 (tt)              179, unchanged        358
-loop_startup       2     229 (tt)              229, not rerun        458
+loop_startup       2     229 (tt)              208 (tt)              416
 powerdown          2     142 (ff_hot)          65 (ff_hot)           130
 core               5     39 (tt)               29 (tt)               146
 =================  ====  ====================  ====================  =================
 
-Over these benches that is 11172 against 12787 CPU-seconds (13 % less), and the startup runs' raw files fall from
+Over these benches that is 11130 against 12787 CPU-seconds (13 % less), and the startup runs' raw files fall from
 about 7.9 GB to 0.53 GB. The model, tuning and standby benches were not measured here. Taken as ratios of the
 CI run's minutes, the changes save about 10 of its CPU-minutes, most of them in the startup runs, so the
 budget is still not met without the tank noise's delay or a cheaper model and tuning bench.
