@@ -182,7 +182,8 @@ runs beside it. They read about 2.6 times the CI run's minutes per run folder, s
   figures, in 208 against 229 CPU-seconds.
 - The startup deck's run length follows the slowest start it must settle, not the CI corners. Cut at 150,
   160, 170, 180 and 190 ns, the 200 ns runs at tt, ss_hot and ff_hot, each with 40, 50 and 60 uA, moved as
-  follows (the largest move of any figure in the nine runs):
+  follows (the largest move of any figure in the nine runs, of which ff_hot with 60 uA was cut at 170 ns and
+  later only):
 
   =========  ==================================================================================
   Stop       Largest move against 200 ns
@@ -195,8 +196,9 @@ runs beside it. They read about 2.6 times the CI run's minutes per run folder, s
   =========  ==================================================================================
 
   At ff_hot with 60 uA the envelope still rises by 0.6 % over the last 20 % of a 170 ns run, which lowers the
-  final amplitude that the 90 % point is taken from. The CI deck now runs for 190 ns. At ss_hot with 40 uA, which bounds
-  the swing, 190 ns read 350.84 mVpp and 92.00 ns as 200 ns did, where 170 ns read the swing 0.22 % high.
+  final amplitude that the 90 % point is taken from. The CI deck now runs for 190 ns. At ss_hot with 40 uA,
+  which bounds the swing, 190 ns read 350.84 mVpp and 92.00 ns as 200 ns did, where 170 ns read the swing
+  0.22 % high.
   `make crossings`, `coils`, `irefcap` and `precharge` keep 200 ns through the variable startup_stop, which
   their configurations set in the start-up file. The three tt runs took 1874 CPU-seconds against
   2282 for 200 ns with every node saved (startup_ns 85.640 and 81.499 ns, lag 90.013 and 89.942 degrees,
@@ -250,10 +252,10 @@ powerdown          2     142 (ff_hot)          65 (ff_hot)           130
 core               5     39 (tt)               29 (tt)               146
 =================  ====  ====================  ====================  =================
 
-Over these benches that is 11130 against 12787 CPU-seconds (13 % less), and the startup runs' raw files fall from
-about 7.9 GB to 0.53 GB. The model, tuning and standby benches were not measured here. Taken as ratios of the
-CI run's minutes, the changes save about 10 of its CPU-minutes, most of them in the startup runs, so the
-budget is still not met without the tank noise's delay or a cheaper model and tuning bench.
+Over these benches that is 11130 against 12787 CPU-seconds (13 % less), and the startup runs' raw files fall
+from about 7.9 GB to 0.53 GB. The model, tuning and standby benches were not measured here. Taken as ratios of
+the CI run's minutes, the changes save about 10 of its CPU-minutes, most of them in the startup runs, so the
+budget is still not met.
 
 Model
 -----
