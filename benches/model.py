@@ -85,18 +85,28 @@ def deck(name, folder, header, netlist, control=""):
     return path
 
 
-def ngspice(path, outputs):
+def start_ngspice(path):
+    """ngspice on a deck in the background, its output to the deck's log."""
+    with open(path.with_suffix(".log"), "w") as stream:
+        return subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(path, process, outputs):
+    """Waits for a run and fails on its exit code, an error in its log or an output it did not write."""
+    returncode = process.wait()
     log = path.with_suffix(".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     failure = NGSPICE_FAILURES.search(text)
-    if result.returncode or failure:
-        raise ModelError(f"{path.name} failed ({failure.group(0).strip() if failure else f'exit {result.returncode}'}); see {log}")
+    if returncode or failure:
+        raise ModelError(f"{path.name} failed ({failure.group(0).strip() if failure else f'exit {returncode}'}); see {log}")
     missing = [name for name in outputs if not (path.parent / name).is_file()]
     if missing:
         raise ModelError(f"{path.name} wrote no {', '.join(missing)}; see {log}")
     return text
+
+
+def ngspice(path, outputs):
+    return finish_ngspice(path, start_ngspice(path), outputs)
 
 
 def printed(text, name):
@@ -301,10 +311,16 @@ def macro_deck(name, folder, header, netlist):
     return path
 
 
-def transistor_points(folder, header, netlist, windows):
-    """Both vtune ends of every band code from the tuning deck, the whole circuit with the corner's netlist."""
+def start_transistor_points(folder, header, netlist):
+    """The tuning deck, the whole circuit with the corner's netlist, started in the background."""
     path = macro_deck("tuning.sp", folder, header, netlist)
-    ngspice(path, [f"tuning_c{code}.raw" for code in post_tuning.CODES])
+    return path, start_ngspice(path)
+
+
+def transistor_points(folder, started, windows):
+    """Both vtune ends of every band code once the tuning deck has ended."""
+    path, process = started
+    finish_ngspice(path, process, [f"tuning_c{code}.raw" for code in post_tuning.CODES])
     return {code: post_tuning.band_ends(folder, code, windows) for code in post_tuning.CODES}
 
 

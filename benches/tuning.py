@@ -16,13 +16,18 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     model.write_spiceinit(folder, model.kit_folder(header))
 
-    # TRANSISTORS
-    # One run of the tuning deck gives the coverage rows and the points the model is held to.
-    transistors = model.transistor_points(folder, header, netlist, (arguments.low, arguments.high))
+    # One run of the tuning deck gives the coverage rows and the points the model is held to. It runs
+    # beside the block runs, so that the bench's wall time stays well inside signoff's limit for a run.
+    started = model.start_transistor_points(folder, header, netlist)
+    try:
+        parameters = model.characterise(folder, header, netlist, vdd, temperature)
+    except BaseException:
+        started[1].kill()
+        started[1].wait()
+        raise
+    transistors = model.transistor_points(folder, started, (arguments.low, arguments.high))
     coverage = post_tuning.coverage_lines([transistors[code] for code in post_tuning.CODES])
 
-    # MODEL
-    parameters = model.characterise(folder, header, netlist, vdd, temperature)
     model.write_parameters(folder, parameters, vdd, temperature)
     points, startups = model.model_points(folder)
     rows, worst = model.comparison(points, transistors)

@@ -228,7 +228,8 @@ def fake_corner(monkeypatch, tmp_path, errors):
               for code, ends in transistors.items() for tune, frequency in zip((0.1, 1.1), ends)}
     monkeypatch.setattr(model, "write_spiceinit", lambda folder, kit: None)
     monkeypatch.setattr(model, "kit_folder", lambda header: tmp_path)
-    monkeypatch.setattr(model, "transistor_points", lambda folder, header, netlist, windows: transistors)
+    monkeypatch.setattr(model, "start_transistor_points", lambda folder, header, netlist: (tmp_path / "tuning.sp", None))
+    monkeypatch.setattr(model, "transistor_points", lambda folder, started, windows: transistors)
     monkeypatch.setattr(model, "characterise", lambda folder, header, netlist, vdd, temperature: {"INDUCTANCE": 4e-9})
     monkeypatch.setattr(model, "model_points", lambda folder: (points, {(7, 0.1): 90e-9, (0, 1.1): 80e-9}))
 
@@ -280,6 +281,21 @@ def test_ngspice_error_fails_the_run(tmp_path):
     deck.write_text("broken deck\nr1 a 0 1k\nx1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n")
     with pytest.raises(ModelError):
         model.ngspice(deck, [])
+
+
+def test_failed_block_run_ends_the_tuning_deck(monkeypatch, tmp_path):
+    # A block run that fails must not leave the tuning deck running behind the bench
+    fake_corner(monkeypatch, tmp_path, {})
+    sleeper = subprocess.Popen(["sleep", "60"])
+    monkeypatch.setattr(model, "start_transistor_points", lambda folder, header, netlist: (tmp_path / "tuning.sp", sleeper))
+
+    def failing(*arguments):
+        raise ModelError("start-up block run failed")
+
+    monkeypatch.setattr(model, "characterise", failing)
+    with pytest.raises(ModelError):
+        tuning.main(tuning_command()[2:])
+    assert sleeper.poll() is not None
 
 
 def test_ngspice_missing_output_fails_the_run(tmp_path):
