@@ -141,6 +141,13 @@ xamp_park amp_source run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.
 xpeak_load_park amp_peak run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xlevel_load_park amp_level run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xturn_park amp_turn pd_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* In standby and through the resume delay each load diode keeps 3 to 5 uA of its own, so the output
+* mirrors stay biased and cancel. With the tail alone off, the diodes' decaying charge currents reached
+* control for microseconds, and an amplifier parked at its rails kicked control up on resume.
+xkeep_peak amp_peak mirror source_keep_peak vss sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xfoot_keep_peak source_keep_peak resume_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xkeep_level amp_level mirror source_keep_level vss sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xfoot_keep_level source_keep_level resume_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * LOOP FILTER
 * The series resistor puts a zero near 4.5 ns, so the loop answers the weak end's missing amplitude
@@ -159,6 +166,20 @@ xhold_r vdd hold_degen vss rppd w=2u l=11u b=0
 xhold_diode hold_level hold_level hold_degen vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
 xhold_switch control regulate hold_level vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xhold_park hold_level run vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* STANDBY LEVEL
+* Once the loop has been let go, standby sets the control node instead of holding it, so the tails
+* restart on the same boost (0.7 to 0.85 mA) whatever sb captured and however long standby lasts. The
+* level is a half-size replica of the converter on about the mirror's overdrive over 25 um of rppd,
+* which rises with temperature and follows iref less than the base does.
+xset_sink set_level mirror source_set vss sg13_lv_nmos w=5.2u l=0.5u ng=4 as=1.17p ad=0.78p ps=9.6u pd=6.4u
+xset_r source_set set_low vss rppd w=1u l=25u b=0
+xfoot_set set_low standby_hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xset_degen_r vdd set_degen vss rppd w=1u l=11u b=0
+xset_diode set_level set_level set_degen vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=3p ad=2.4p ps=21.5u pd=17.2u
+xset_park set_level standby_hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xset_switch_n control standby_hold set_level vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xset_switch_p control standby_hold_bar set_level vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * BOOST CONVERTER
 * The 1.4 kOhm source resistor flattens the converter's gain, which for a bare PMOS rises steeply with
@@ -188,9 +209,9 @@ xinv_regulate2_n regulate regulate_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 
 xinv_regulate2_p regulate regulate_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * LOOP HOLD IN STANDBY
-* The error amplifier stops as soon as sb rises, so the control node keeps its running value on the filter
-* capacitor and the tails restart on it. The amplifier starts again about 15 ns after sb falls, once the envelope
-* is back, because at no swing its proportional kick would push the boost to full during the regrowth.
+* The error amplifier stops as soon as sb rises, and the standby level takes the control node. The amplifier
+* starts again about 15 ns after sb falls, once the envelope is back, because at no swing its proportional
+* kick would push the boost to full during the regrowth.
 xresume_r sb_buf resume_delay vss rppd w=0.5u l=70u b=0
 xresume_c resume_delay vss cap_cmim w=20u l=20u
 xinv_resume1_n resume_delay_bar resume_delay vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -202,6 +223,15 @@ xnor_resume_n1 resume sb_buf vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p a
 xnor_resume_n2 resume resume_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xnor_resume_p1 resume_mid sb_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xnor_resume_p2 resume resume_late resume_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xinv_resume3_n resume_bar resume vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinv_resume3_p resume_bar resume vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* standby level enable, sb and regulate high
+xnand_standby_hold_n1 standby_hold_bar sb_buf standby_hold_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xnand_standby_hold_n2 standby_hold_mid regulate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xnand_standby_hold_p1 standby_hold_bar sb_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xnand_standby_hold_p2 standby_hold_bar regulate vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinv_standby_hold_n standby_hold standby_hold_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xinv_standby_hold_p standby_hold standby_hold_bar vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * RELEASE TIMER
 * An RC sensed by an inverter at half the supply, so the delay follows neither iref nor vdd. A timer
