@@ -101,17 +101,28 @@ irefcap: extract
 
 # STANDBY AT THE CROSSINGS
 # The standby bench where the tanks regrow slowest, hot at 1.08 V with wcs passives and 40 uA, and where the
-# restart's amplitude is largest, 1.32 V with bcs passives and 60 uA. A row missed is a result here.
-STANDBY_CROSSINGS := ss_hot_1v08_wcs ss_hot_1v08_wcs_40ua ss_hot_1v08_resbcs_capwcs_40ua fs_hot_1v08_wcs \
+# restart's amplitude is largest, 1.32 V with bcs passives and 60 uA, cold and hot, and at tt for the standby
+# current. It runs as standby_crossings, which no row of CI reads, so that the rows' 60 uA run is not added
+# to each corner. The long case holds standby for 6 us at the leakiest corner with code 0 at vtune 1.1 V.
+# A row missed is a result here.
+STANDBY_CROSSINGS := tt ss_hot_1v08_wcs ss_hot_1v08_wcs_40ua ss_hot_1v08_resbcs_capwcs_40ua fs_hot_1v08_wcs \
 	sf_hot_1v08_wcs ff_hot_1v08_wcs ff_cold_bcs_60ua ff_hot_1v32_bcs_60ua
+STANDBY_ROWS := --limits $(CONFIG) --row restart_ns=restart_time --row q_lag_restart_deg=restart_quadrature \
+	--row stress_v=restart_device_voltage
 
 standby: extract
 	mkdir -p $(OUTSIDE_LOG)
-	-$(call CPU_TIME,standby) signoff sim $(OUTSIDE) standby --corner $(subst $() ,$(comma),$(STANDBY_CROSSINGS)) --samples 0 -j $(OUTSIDE_JOBS) \
-		> $(OUTSIDE_LOG)/standby.log 2>&1
-	$(PYTHON) benches/collect.py build/signoff/outside_ci.sim.standby/spec/standby $(STANDBY_CROSSINGS) --cases standby.raw \
-		--figures restart_ns,q_lag_restart_deg,stress_v --limits $(CONFIG) --row restart_ns=restart_time \
-		--row q_lag_restart_deg=restart_quadrature --row stress_v=restart_device_voltage --out $(OUTSIDE_LOG)/standby.txt
+	-$(call CPU_TIME,standby_crossings) signoff sim $(OUTSIDE) standby_crossings --corner $(subst $() ,$(comma),$(STANDBY_CROSSINGS)) --samples 0 \
+		-j $(OUTSIDE_JOBS) > $(OUTSIDE_LOG)/standby.log 2>&1
+	-$(call CPU_TIME,standby_long) signoff sim $(OUTSIDE) standby_long --corner ff_hot_1v32_bcs_60ua --samples 0 \
+		> $(OUTSIDE_LOG)/standby_long.log 2>&1
+	$(PYTHON) benches/collect.py --set crossings build/signoff/outside_ci.sim.standby_crossings/spec/standby_crossings \
+		$(subst $() ,$(comma),$(STANDBY_CROSSINGS)) from_pd,from_running,after_regulation \
+		--set long build/signoff/outside_ci.sim.standby_long/spec/standby_long ff_hot_1v32_bcs_60ua long \
+		--figures restart_ns,q_lag_restart_deg,stress_v $(STANDBY_ROWS) --out $(OUTSIDE_LOG)/standby.txt
+	grep -h -e 'standby_ua =' build/signoff/outside_ci.sim.standby_crossings/spec/standby_crossings/tt/run.log | tee -a $(OUTSIDE_LOG)/standby.txt
+	grep -h -e 'control_1us' -e 'control_6us' build/signoff/outside_ci.sim.standby_long/spec/standby_long/ff_hot_1v32_bcs_60ua/run.log \
+		| tee -a $(OUTSIDE_LOG)/standby.txt
 
 # sb pulsed while running, held high through a pd pulse, and pulsed inside one
 sbpulse: extract

@@ -63,53 +63,83 @@ def test_post_twof_failures(tmp_path):
 
 # STANDBY BENCH
 
-def standby_case(folder, lag, tau, delay=2e-9, amplitude=0.5, restart=True, deck=True, before=None):
-    """Running to 40 ns at before (or amplitude), off in standby, then from sb falling at 70 ns a growth of time
-    constant tau after delay up to amplitude."""
+def standby_case(folder, name, pulses, before=0.8, deck=True, drop=None, stop=300e-9):
+    """Running at before up to the first sb rise. Each pulse is (rise, fall, delay, tau, amplitude, lag): the tanks
+    stop while sb is high, and from sb falling grow after delay with time constant tau up to amplitude, with Q lagging
+    by lag."""
     if deck:
         (folder / "run.sp").write_text(STARTUP_DECK)
-    time = uneven_time(150e-9, 4e-12)
-    level = np.where(time < 40e-9, amplitude if before is None else before, 0.0)
-    if restart:
-        level = level + amplitude * growing(time, 70e-9 + delay, tau)
+    time = uneven_time(stop, 4e-12)
+    level = np.where(time < pulses[0][0], before, 0.0) if pulses else before + 0 * time
+    lag = np.full_like(time, 90.0)
+    sb = np.zeros_like(time)
+    for number, (rise, fall, delay, tau, amplitude, pulse_lag) in enumerate(pulses):
+        end = pulses[number + 1][0] if number + 1 < len(pulses) else stop + 1
+        after = (time > fall) & (time < end)
+        level = np.where(after, amplitude * growing(time, fall + delay, tau), level)
+        lag = np.where(time > rise, pulse_lag, lag)
+        sb = np.where((time > rise) & (time < fall), 1.2, sb)
     wave_i, wave_q = level / 2 * sine(time, 2.5e9), level / 2 * sine(time, 2.5e9, lag)
-    write_raw(folder / "standby.raw", {
-        "time": time, "v(vdd)": 1.2 + 0 * time, "v(xdut.xcore.tail)": 0.3 + 0 * time,
-        "v(xdut.ip)": 1.2 + wave_i, "v(xdut.in)": 1.2 - wave_i,
-        "v(xdut.qp)": 1.2 + wave_q, "v(xdut.qn)": 1.2 - wave_q, "v(sb)": np.where((time > 40e-9) & (time < 70e-9), 1.2, 0.0)})
+    vectors = {"time": time, "v(vdd)": 1.2 + 0 * time, "v(xdut.xcore.tail)": 0.3 + 0 * time,
+               "v(xdut.ip)": 1.2 + wave_i, "v(xdut.in)": 1.2 - wave_i,
+               "v(xdut.qp)": 1.2 + wave_q, "v(xdut.qn)": 1.2 - wave_q, "v(sb)": sb}
+    vectors.pop(drop, None)
+    write_raw(folder / name, vectors)
+
+
+TWO_PULSES = [(40e-9, 70e-9, 2e-9, 3e-9, 0.5, 90.0), (150e-9, 180e-9, 4e-9, 6e-9, 0.3, 80.0)]
 
 
 def test_post_standby(tmp_path):
-    # ip and qn reach 1.2 V plus half the amplitude against the grounded bulk
-    standby_case(tmp_path, 90, 3e-9)
-    done = post("post_standby.py", tmp_path, "standby.raw", "--sb-fall", "70e-9", "--stress-from", "40e-9")
+    # ip and qn reach 1.2 V plus half the amplitude against the grounded bulk. The running swing before the
+    # first sb rise (0.8) is left out, and each case is judged only up to the next rise.
+    standby_case(tmp_path, "standby_pd.raw", TWO_PULSES)
+    standby_case(tmp_path, "standby_edge.raw", [(60e-9, 100e-9, 1e-9, 2e-9, 0.4, 95.0)], stop=200e-9)
+    done = post("post_standby.py", tmp_path, "standby_pd.raw:from_pd,from_running", "standby_edge.raw:after_regulation")
     assert figures(done) == [
         ("restart_ns", pytest.approx(2 + 3 * math.log(10), abs=0.1)), ("q_lag_restart_deg", pytest.approx(90, abs=0.5)),
-        ("stress_v", pytest.approx(1.45, abs=1e-3))]
-    assert "standby.raw: worst device xdut.xcore.xm" in done.stdout and "1.4500 V" in done.stdout
-    # the window starts at sb rising, so the deck's larger swing before it does not count
-    standby_case(tmp_path, 90, 3e-9, before=0.8)
-    assert dict(figures(post("post_standby.py", tmp_path, "standby.raw", "--sb-fall", "70e-9", "--stress-from", "0")))["stress_v"] \
-        == pytest.approx(1.6, abs=1e-3)
-    assert dict(figures(post("post_standby.py", tmp_path, "standby.raw", "--sb-fall", "70e-9", "--stress-from", "40e-9")))["stress_v"] \
-        == pytest.approx(1.45, abs=1e-3)
-    standby_case(tmp_path, 80, 6e-9, delay=4e-9, amplitude=0.3)
-    assert figures(post("post_standby.py", tmp_path, "standby.raw", "--sb-fall", "70e-9", "--stress-from", "40e-9")) == [
+        ("stress_v", pytest.approx(1.45, abs=1e-3)),
         ("restart_ns", pytest.approx(4 + 6 * math.log(10), abs=0.1)), ("q_lag_restart_deg", pytest.approx(80, abs=0.5)),
-        ("stress_v", pytest.approx(1.35, abs=1e-3))]
+        ("stress_v", pytest.approx(1.35, abs=1e-3)),
+        ("restart_ns", pytest.approx(1 + 2 * math.log(10), abs=0.1)), ("q_lag_restart_deg", pytest.approx(95, abs=0.5)),
+        ("stress_v", pytest.approx(1.4, abs=1e-3))]
+    lines = [line for line in done.stdout.splitlines() if " = " not in line]
+    assert [line.split(":")[0] for line in lines] == ["from_pd", "from_running", "after_regulation"]
+    assert "sb high from 40 to 70 ns, judged to 150 ns" in lines[0] and "worst device xdut.xcore.xm" in lines[0]
+    assert "1.3500 V" in lines[1] and "judged to 300 ns" in lines[1]
+
+    # the files in the other order give the same cases in the other order
+    backward = post("post_standby.py", tmp_path, "standby_edge.raw:after_regulation", "standby_pd.raw:from_pd,from_running")
+    assert figures(backward) == figures(done)[6:] + figures(done)[:6]
 
 
 def test_post_standby_failures(tmp_path):
-    assert post("post_standby.py", tmp_path, "standby.raw", "--sb-fall", "70e-9", "--stress-from", "40e-9").returncode != 0
-    standby_case(tmp_path, 90, 3e-9, deck=False)
-    assert post("post_standby.py", tmp_path, "standby.raw", "--sb-fall", "70e-9", "--stress-from", "40e-9").returncode != 0
-    standby_case(tmp_path, 90, 3e-9, restart=False)
-    done = post("post_standby.py", tmp_path, "standby.raw", "--sb-fall", "70e-9", "--stress-from", "40e-9")
+    arguments = ["standby_pd.raw:from_pd,from_running"]
+    assert post("post_standby.py", tmp_path, *arguments).returncode != 0
+    standby_case(tmp_path, "standby_pd.raw", TWO_PULSES, deck=False)
+    assert post("post_standby.py", tmp_path, *arguments).returncode != 0
+
+    # a case name for each sb pulse, and every name a word
+    standby_case(tmp_path, "standby_pd.raw", TWO_PULSES)
+    for wrong in ["standby_pd.raw:from_pd", "standby_pd.raw:from_pd,from_running,after_regulation", "standby_pd.raw",
+                  "standby_pd.raw:from pd,from_running"]:
+        done = post("post_standby.py", tmp_path, wrong)
+        assert done.returncode != 0 and " = " not in done.stdout
+
+    # no sb, sb high at the end, no restart
+    standby_case(tmp_path, "standby_pd.raw", TWO_PULSES, drop="v(sb)")
+    done = post("post_standby.py", tmp_path, *arguments)
+    assert done.returncode != 0 and "v(sb)" in done.stderr
+    standby_case(tmp_path, "standby_pd.raw", [(40e-9, 70e-9, 2e-9, 3e-9, 0.5, 90.0), (150e-9, 310e-9, 4e-9, 6e-9, 0.3, 80.0)])
+    done = post("post_standby.py", tmp_path, *arguments)
     assert done.returncode != 0 and " = " not in done.stdout
-    standby_case(tmp_path, 90, 3e-9)
-    done = post("post_standby.py", tmp_path, "standby.raw", "--stress-from", "40e-9")
-    assert done.returncode != 0 and "sb-fall" in done.stderr
-    done = post("post_standby.py", tmp_path, "standby.raw", "--sb-fall", "70e-9", "--stress-from", "160e-9")
+    standby_case(tmp_path, "standby_pd.raw", [(40e-9, 70e-9, 2e-9, 3e-9, 0.5, 90.0), (150e-9, 180e-9, 4e-9, 6e-9, 0.0, 80.0)])
+    done = post("post_standby.py", tmp_path, *arguments)
+    assert done.returncode != 0
+
+    # a garbled raw file
+    (tmp_path / "standby_pd.raw").write_bytes(b"Title: cut short\nNo. Variables: 3\n")
+    done = post("post_standby.py", tmp_path, *arguments)
     assert done.returncode != 0 and " = " not in done.stdout
 
 
