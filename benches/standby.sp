@@ -4,7 +4,6 @@ gantank standby: code 7 at vtune 0.1 V, standby entered straight from pd, from r
 .include pins.spice
 .option method=trap reltol=1e-4 klu
 .param code=7 tune=0.1
-.param tank_noise=23.7p noise_hold=80p
 
 * CONTROLS
 * First run: sb rises just before pd falls and stays high past the regulation edge, falls at 120 ns, and
@@ -27,16 +26,12 @@ xloadi outip outin 0 bench_load
 xloadq outqp outqn 0 bench_load
 xload2 out2p out2n 0 bench_load
 
-* TANK NOISE
-* as the startup bench, so that the restart grows from the pre-charge and noise, not from what is left of the swing
-inoisei xdut.in xdut.ip dc 0 trrandom(2 {noise_hold} 0 {tank_noise/sqrt(2*noise_hold)} 0)
-inoiseq xdut.qn xdut.qp dc 0 trrandom(2 {noise_hold} 0 {tank_noise/sqrt(2*noise_hold)} 0)
-
 * Each restart is judged over the 60 ns after sb falls, whose last 20 % the post takes as the final
 * amplitude. The supply current is that of the last 10 ns of the standby from running, every pin
-* counted as in the powerdown bench.
+* counted as in the powerdown bench. The restart grows from the pre-charge seed, and the truncation error
+* sets the step, up to 1 ns where nothing moves. Tank noise would set a breakpoint at every hold.
 .control
-tran 10p 270n 0 10p
+tran 10p 270n 0 1n
 meas tran regulation_edge when v(xdut.xbias.regulate)=v(half) rise=1
 meas tran ivdd avg i(vvdd) from=200n to=210n
 meas tran iref_pin avg i(viref) from=200n to=210n
@@ -60,7 +55,7 @@ alterparam sb_again = 1
 alterparam sb_last = 1.1
 alterparam pd_fall = 10n
 reset
-tran 10p $&edge_end 0 10p
+tran 10p $&edge_end 0 1n
 write standby_edge.raw
 .endc
 .end

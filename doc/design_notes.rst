@@ -534,20 +534,167 @@ saturates. The crossings' runs hold en2f low, so they do not exercise hbt.
 Standby
 -------
 
-Standby holds the reference, the mirror, the release timer and the loop's state, and turns off the core
-tails, the buffers and the tap. The pre-charge is held on, as before a release. The budget of the restart
-after sb falls, against 30 ns:
+Standby holds the reference, the mirror and the release timer, and turns off the core tails, the buffers and
+the tap. The pre-charge is held on, as before a release. Once the amplitude loop has been let go, standby
+sets the loop's control node to a standby level, and the tails restart on it. The budget of the restart after
+sb falls, against 30 ns:
 
 - Footers and the pre-charge release follow sb through the release NAND and the pre-charge NOR, three gate
   delays, under 0.2 ns.
-- The mirror and the boost converter stay up, so the boost gate is at its running value when the footers
-  close, and the boost legs restart at their running current.
-- The error amplifier stops when sb rises, so the control node keeps its running value on the filter
-  capacitor. It starts again about 15 ns after sb falls (the resume delay, an RC like the regulation delay),
-  since at no swing its proportional kick would push the boost to full while the tanks regrow.
-- The tanks regrow from the pre-charge seed at the running boost, not at the held boost of a start from pd,
-  so the growth is that of the running tails. At 95 C the held boost does not start the tanks at all (Amplitude loop, above), so a restart on it would wait out the resume
-  delay.
+- The mirror and the boost converter stay up, so the boost legs restart at the converter's current for the
+  standby level, a boost of about 0.7 to 0.85 mA a core. The held boost of a start from pd is 0.2 mA, and
+  the running boost at code 7 is about 0.74 mA at ff_cold_bcs, 1.0 mA at ss_hot and 1.8 mA at ff_hot.
+- The error amplifier stops when sb rises. It starts again about 15 ns after sb falls (the resume delay, an
+  RC like the regulation delay), since at no swing its proportional kick would push the boost to full while
+  the tanks regrow.
+- The tanks regrow from the pre-charge seed on the standby level, which starts them at 95 C as well.
+
+The standby level is a half-size replica of the converter (16 um / 0.5 um over its own rppd) on a sink of
+about the mirror diode's overdrive over 25 um of rppd. A transmission gate ties it to control while sb and
+regulate are both high. The overdrive rises with temperature and with the square root of iref, so the level
+gives more boost hot than cold and follows iref less than the base does. In plain ngspice DC runs of the level and
+the converter alone the converter's source resistor dropped 62 mV at tt, 64 mV at ss_hot, 66 mV at ff_cold_bcs
+with 60 uA and 77 mV at ff, 1.32 V, 95 C, bcs with 60 uA. Control settles to the level with a time constant
+of about 16 ns (ff_hot, 60 uA), so a standby of more than about 60 ns restarts on the same state however it
+was entered and however long it lasts, and a shorter standby from running restarts between the running state
+and the level.
+
+In standby and through the resume delay each of the error amplifier's load diodes keeps 3 to 5 uA from the
+mirror (a 0.3 um / 1.5 um sink each, plain ngspice DC runs at tt, ss_hot and ff with 60 uA), so the two output mirrors stay
+biased and cancel, and the amplifier resumes from near its operating point.
+
+A standby entered straight from pd holds the held boost until the regulation edge, 14 to 20 ns after the
+release, as the start from pd does. A standby that ends before that edge therefore restarts as a start from
+pd, which the startup bench judges against 150 ns, and the 30 ns restart holds once sb has stayed high past
+the regulation edge (54 to 79 ns after pd falls at the standby bench's corners).
+
+The held state of the first design failed in three ways:
+
+- Standby entered straight from pd held the held boost, which does not start the tanks at 95 C or at tt, so
+  the restart waited out the resume delay before the loop lifted the boost (`make sbpulse`: 35.2 ns at tt
+  and 41.9 ns at ss_hot).
+- sb rising just after the regulation edge held a boost that the loop, seeing no swing, had begun to push
+  up, and held it for the whole regrowth at the hot strong crossing.
+- With the amplifier's tail off, its load diodes discharged through the output mirrors into control, a
+  current that decays over microseconds, towards more boost. With the filter's 0.8 pF as the measure, the
+  current into control at ff_hot_1v32_bcs_60ua was 2.21 uA 10 ns after sb rose, 203 nA at 100 ns, 148 nA at 200 ns,
+  110 nA at 1 us and 97 nA at 2 us, so between 0.2 and 2 us it still fell by a third, and control had fallen
+  from 0.80 to 0.44 V by 2 us at 121 mV/us. This is a `signoff sim` run of 2026-12-25 of a leak deck, not
+  kept in the project, that starts the circuit from pd at code 0, vtune 1.1 V, holds sb high from 160 ns to
+  2.4 us and lets the step grow to 1 ns without tank noise.
+
+Attempts, in `signoff sim` runs of 2026-12-24 and 2026-12-25 of the extracted core at code 7, vtune 0.1 V.
+The quick runs, of a deck not kept in the project, took their operating point in standby (pd low, sb high)
+and let sb fall at 5 ns, so they show a settled standby at the level alone:
+
+======================================  ==================  ==================  ==================  ==================
+Restart (ns) and device voltage (V)     Attempt 1, 40 um    Attempt 1, 25 um    Attempt 2 (kept)    Attempt 3
+======================================  ==================  ==================  ==================  ==================
+quick, ss_hot                           30.14, 1.263        26.60, 1.257        22.56, 1.264        not run
+quick, ff_cold_bcs_60ua                 28.08, 1.493        27.88, 1.503        11.06, 1.535        not run
+quick, ff_hot_1v32_bcs_60ua             22.97, 1.557        21.02, 1.559        17.64, 1.563        not run
+standby bench, ss_hot, pd / running     not run             not run             23.49 / 20.95       23.99 / 23.12
+standby bench, ff_hot 60 uA, same       not run             not run             27.92 / 17.46       29.68 / 28.62
+device voltage there, pd / running      not run             not run             1.544 / 1.585       1.544 / 1.590
+======================================  ==================  ==================  ==================  ==================
+
+- Attempt 1 parked the amplifier's nodes at the rails in standby, as power-down does, with the level's rppd
+  at 40 and then 25 um. The amplifier, started from its rails on resume, kicked control up by 40 to 120 mV,
+  because its source mirror turns on a stage before its sink mirror. At ff_cold_bcs_60ua the envelope had
+  reached 90 % on the level and fell back to 270 mV against 347 mV final, so the restart took 28 ns, and
+  at 40 um ss_hot took 30.1 ns. Not kept.
+- Attempt 2 keeps a small current in each load diode instead of parking them. The kick is gone, and every
+  row of the standby bench is met at its corners, so it is kept, although it misses at the weakest crossing
+  (below).
+- Attempt 3 charged the resume RC at once when sb rises, so that the amplifier would not resume early
+  after a short standby, and gave the pre-charge level an RC of its own. The 1.585 V of attempt 2 was not
+  the restart but the entry (below), and the full delay after the 30 ns standby slowed the restart at
+  ff_hot with 60 uA from 17.5 to 28.6 ns. Not kept.
+
+Results of the kept design, from the standby bench at a fixed 10 ps step with the startup bench's tank
+noise, in `signoff sim` runs of 2026-12-24 (ss_hot and ff_cold_bcs at 50 uA, ff_hot at 60 uA):
+
+===============  ==================  ==================  ==================  ==================
+Corner           Case                Restart             Q lag               Device voltage
+===============  ==================  ==================  ==================  ==================
+ss_hot           from pd             23.49 ns            89.94 deg           1.269 V
+ss_hot           from running        20.95 ns            89.94 deg           1.290 V
+ss_hot           after regulation    22.63 ns            89.95 deg           1.287 V
+ff_cold_bcs      from pd             11.21 ns            89.88 deg           1.530 V
+ff_cold_bcs      from running        11.09 ns            89.93 deg           1.521 V
+ff_cold_bcs      after regulation    11.58 ns            89.98 deg           1.511 V
+ff_hot, 60 uA    from pd             27.92 ns            90.06 deg           1.544 V
+ff_hot, 60 uA    from running        17.46 ns            90.02 deg           1.585 V
+ff_hot, 60 uA    after regulation    17.99 ns            89.97 deg           1.555 V
+===============  ==================  ==================  ==================  ==================
+
+At ff_hot with 60 uA the restart from the level is slowest, because the loop's running boost there (about
+1.8 mA) is furthest above the level, and after the resume the envelope creeps up with the loop's integrator.
+The largest device voltage there (1.585 V, the core's pre-charge switch xcore.x603 from drain to source) is
+not on the restart but 0.3 ns after sb rises, when the pre-charge turns on while the tanks still swing at
+their running amplitude. The same switch reads 1.525 V while running. At ff_cold_bcs the largest figure from
+pd (1.530 V) is the buffer enable's NAND (xbias.xnand_active_n1), 0.2 ns after sb rises while pd is still
+high, when sb_bar's fall kicks the NAND's inner node to -0.21 V. The standby current at the last 10 ns
+of the standby from running was 243.7 uA at ss_hot, 273.5 uA at ff_cold_bcs and 333.6 uA at ff_hot with
+60 uA.
+
+Those runs took 758, 796 and 788 CPU-seconds (ss_hot, ff_cold_bcs, ff_hot), with eight to ten ngspice runs
+sharing the 8-core machine, where the first standby deck took 222 and 207 CPU-seconds at ss_hot and
+ff_cold_bcs in runs of the same hour (14.00 ns, 89.91 degrees, 1.288 V and 9.86 ns, 90.03 degrees, 1.500 V).
+The deck now leaves the tank noise out and lets the truncation error set the step up to 1 ns, as the long
+case below does. It then took 160, 185 and 163 CPU-seconds at the same three corners. Its restarts moved by
+-1.6 to +1.3 ns against the 10 ps runs (ff_hot from pd 26.28 against 27.92 ns, ss_hot from pd 24.83 against
+23.49 ns), its Q lags by at most 0.08 degree and its device voltages by at most 9 mV (1.564 against
+1.555 V at ff_hot after the regulation edge). The restart now grows from the pre-charge seed alone, which
+accounts for most of the move. Every standby row is met with it: the slowest restart is 26.28 ns (ff_hot,
+60 uA, from pd), the Q lag 89.93 to 89.98 degrees, and the largest device voltage 1.584 V at ff_hot with
+60 uA (the entry) and 1.527 V at ff_cold_bcs. The crossings below were run with the 10 ps deck.
+
+`make standby` runs the same deck at the crossings. Three of its crossings were run on the kept design
+(`signoff sim` runs of 2026-12-25), and the others (ss_hot_1v08_wcs, ss_hot_1v08_resbcs_capwcs_40ua,
+fs_hot_1v08_wcs, sf_hot_1v08_wcs, ff_hot_1v08_wcs and tt) were not:
+
+======================  ==================  ==================  ==================  ==================
+Crossing                Case                Restart             Q lag               Device voltage
+======================  ==================  ==================  ==================  ==================
+ss_hot_1v08_wcs_40ua    from pd             47.02 ns            90.05 deg           1.256 V
+ss_hot_1v08_wcs_40ua    from running        30.88 ns            89.98 deg           1.280 V
+ss_hot_1v08_wcs_40ua    after regulation    41.06 ns            89.97 deg           1.262 V
+ff_cold_bcs_60ua        from pd             9.64 ns             89.98 deg           1.533 V
+ff_cold_bcs_60ua        from running        9.61 ns             89.96 deg           1.565 V
+ff_cold_bcs_60ua        after regulation    9.93 ns             89.83 deg           1.519 V
+ff_hot_1v32_bcs_60ua    from pd             17.58 ns            90.02 deg           1.551 V
+ff_hot_1v32_bcs_60ua    from running        14.64 ns            89.93 deg           1.576 V
+ff_hot_1v32_bcs_60ua    after regulation    15.35 ns            89.95 deg           1.578 V
+======================  ==================  ==================  ==================  ==================
+
+The restart misses 30 ns at the weakest crossing, where the held running state of the first design took
+17.33 ns. There the level gives the least boost of all: the wcs rppd raises the resistor that sets its
+current, and 40 uA lowers the overdrive, while the tanks need the most. The level's current should follow
+neither the rppd corner nor iref, and should rise more steeply with temperature than the overdrive does.
+This is open after the three attempts above. The 1.565 and 1.576 V from running are again the entry, on
+the pre-charge switch xcore.x603, and the 1.578 V after the regulation edge is the restart's overshoot
+(xcore.x2, source to bulk).
+
+The leak was measured on the kept design as well, with the transmission gate held off (the same leak
+deck). The keep currents settle within about 40 ns (amp_peak and amp_level at 1.053 V, amp_turn at 0.175 V),
+but the two output mirrors then differ by about 1 uA, because the sink mirror's devices see larger drain
+voltages than their diodes in weak inversion. Control, left on the filter, fell at 1.1 V/us at 200 ns and
+came to rest at 0.176 V by 2 us with its sink device in triode (0.47 mV/us). A held control node cannot
+stand that current, and the standby level is what carries it: in the long case of `make standby` below,
+control sits 2.9 mV under the level, and the current into the filter was -0.005 nA 0.5 us after sb rose and
++0.0006 nA at 5 us (-0.006 and +0.0007 mV/us), so it has stopped changing, and the state does not drift
+with the length of standby.
+
+The long case holds standby for 6 us at ff_hot_1v32_bcs_60ua with code 0 at vtune 1.1 V, started from pd,
+sb high from 160 ns. Control read 0.79858 V 1 us after sb rose and 0.79859 V at 6 us, and the restart took
+8.70 ns with a Q lag of 89.92 degrees and 1.581 V on xcore.x0 (gate to bulk) during the restart. The same
+run read 1.560 V while running before standby. To keep it cheap the deck leaves the tank noise out, whose
+hold would set a breakpoint every 80 ps, and lets the truncation error set the step up to 1 ns, so the
+standby takes few steps. It took 297 CPU-seconds and 19873 points. The same deck with a standby of 100 ns
+read 8.67 ns, 89.93 degrees and 1.580 V in 196 CPU-seconds, and with a fixed 10 ps step and the tank noise
+of the startup bench 8.65 ns, 89.98 degrees and 1.580 V in 386 CPU-seconds, so neither the step nor the
+noise moves the restart figures, and the 6 us standby restarts as the 100 ns one does.
 
 Design failures on the way:
 
@@ -563,24 +710,13 @@ Design failures on the way:
   60 uA instead of 108 uA. Lowered at once with sb, the weak last inverter let its own Miller kick take the
   gate to -0.21 V against a tank node at 1.45 V, 1.656 V across the switch at ff_cold_bcs. The level now
   drops only after the resume delay, when the tanks have died away.
-- The standby bench entered standby at 40 ns at first. At the strong crossings the loop, which starts from
-  full boost in the bench, had not settled by then (510 mV of tank amplitude at 35 ns against 465 mV final at
-  ff_hot_1v32_bcs_60ua), and the device voltage over the whole run read 1.78 V from the start at full boost.
-  sb now rises at 60 ns and the device voltage is judged from there.
+- The standby bench entered standby at 40 ns at first, from an operating point with full boost. At the
+  strong crossings the loop had not settled by then, and the device voltage read 1.78 V from the start at
+  full boost. The bench now starts each case from pd and judges the device voltage from sb rising.
+- The standby level's park was first driven from the wrong side of its enable, so it held the level at vdd
+  in standby. The first standby bench runs of the level showed control settling at the held level.
 
-In `signoff sim` standby runs of the extracted core (code 7, vtune 0.1 V, sb high from 60 to 90 ns), the restart
-took 11.6 ns at tt, 14.0 ns at ss_hot and 9.9 ns at ff_cold_bcs, with the Q lag at 89.90 to 90.03 degrees,
-and standby drew 277.4 uA at tt. The two pre-charge legs, the reference (50 uA) and the converter leg make most
-of it. The hold replica's sink is now off once the loop is let go, which took 36 uW off the running power.
-
-The regulation delay now runs from the timer instead of the gated release, so standby leaves the loop
-regulating, and a pd pulse still resets it. A standby entered straight from pd (sb high as pd falls) holds the
-held boost instead of a running state, so its restart waits for the resume delay at 95 C (`make sbpulse`: 35.2
-ns at tt and 41.9 ns at ss_hot).
-
-The control node is held on the filter capacitor against the leakage of the amplifier's output devices. The
-longest standby simulated lasts 150 ns (`make sbpulse`), so how long the held state lasts at 95 C has not been
-run. A state that has drifted is corrected by the loop once it resumes.
+The hold replica's sink is off once the loop is let go, which took 36 uW off the running power.
 
 Phase noise against the quadrature spread
 -----------------------------------------
