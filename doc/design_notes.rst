@@ -648,33 +648,40 @@ case below does. It then took 160, 185 and 163 CPU-seconds at the same three cor
 1.555 V at ff_hot after the regulation edge). The restart now grows from the pre-charge seed alone, which
 accounts for most of the move. Every standby row is met with it: the slowest restart is 26.28 ns (ff_hot,
 60 uA, from pd), the Q lag 89.93 to 89.98 degrees, and the largest device voltage 1.584 V at ff_hot with
-60 uA (the entry) and 1.527 V at ff_cold_bcs. The crossings below were run with the 10 ps deck.
+60 uA (the entry) and 1.527 V at ff_cold_bcs.
 
-`make standby` runs the same deck at the crossings. Three of its crossings were run on the kept design
-(`signoff sim` runs of 2026-12-25), and the others (ss_hot_1v08_wcs, ss_hot_1v08_resbcs_capwcs_40ua,
-fs_hot_1v08_wcs, sf_hot_1v08_wcs, ff_hot_1v08_wcs and tt) were not:
+`make standby` runs the same deck at the crossings and the long case below (`make standby` of 2026-12-25,
+1292 CPU-seconds for the nine crossings). Restart, Q lag and device voltage for standby entered from pd,
+from running and after the regulation edge:
 
-======================  ==================  ==================  ==================  ==================
-Crossing                Case                Restart             Q lag               Device voltage
-======================  ==================  ==================  ==================  ==================
-ss_hot_1v08_wcs_40ua    from pd             47.02 ns            90.05 deg           1.256 V
-ss_hot_1v08_wcs_40ua    from running        30.88 ns            89.98 deg           1.280 V
-ss_hot_1v08_wcs_40ua    after regulation    41.06 ns            89.97 deg           1.262 V
-ff_cold_bcs_60ua        from pd             9.64 ns             89.98 deg           1.533 V
-ff_cold_bcs_60ua        from running        9.61 ns             89.96 deg           1.565 V
-ff_cold_bcs_60ua        after regulation    9.93 ns             89.83 deg           1.519 V
-ff_hot_1v32_bcs_60ua    from pd             17.58 ns            90.02 deg           1.551 V
-ff_hot_1v32_bcs_60ua    from running        14.64 ns            89.93 deg           1.576 V
-ff_hot_1v32_bcs_60ua    after regulation    15.35 ns            89.95 deg           1.578 V
-======================  ==================  ==================  ==================  ==================
+==============================  ========================  ========================  ========================  ========
+Crossing                        From pd                   From running              After regulation          Standby
+==============================  ========================  ========================  ========================  ========
+tt                              20.89 ns, 90.01, 1.388    16.55 ns, 89.97, 1.397    17.48 ns, 89.90, 1.399    262.0 uA
+ss_hot_1v08_wcs                 44.31 ns, 89.95, 1.269    27.57 ns, 89.97, 1.269    33.23 ns, 89.94, 1.272    230.8 uA
+ss_hot_1v08_wcs_40ua            56.83 ns, 90.60, 1.248    31.91 ns, 89.99, 1.261    44.26 ns, 89.97, 1.272    217.0 uA
+ss_hot_1v08_resbcs_capwcs_40ua  44.84 ns, 89.97, 1.277    30.57 ns, 89.99, 1.274    39.53 ns, 89.94, 1.279    232.1 uA
+fs_hot_1v08_wcs                 39.28 ns, 89.93, 1.274    26.91 ns, 89.96, 1.280    29.93 ns, 89.96, 1.283    243.5 uA
+sf_hot_1v08_wcs                 36.61 ns, 89.97, 1.277    25.27 ns, 89.98, 1.284    28.98 ns, 89.95, 1.285    249.5 uA
+ff_hot_1v08_wcs                 33.71 ns, 89.98, 1.280    24.29 ns, 89.95, 1.291    26.49 ns, 89.93, 1.292    257.0 uA
+ff_cold_bcs_60ua                10.42 ns, 89.91, 1.533    9.76 ns, 89.88, 1.530     10.00 ns, 89.88, 1.520    291.6 uA
+ff_hot_1v32_bcs_60ua            17.25 ns, 90.00, 1.551    14.79 ns, 89.98, 1.603    15.09 ns, 89.95, 1.575    348.4 uA
+==============================  ========================  ========================  ========================  ========
 
-The restart misses 30 ns at the weakest crossing, where the held running state of the first design took
-17.33 ns. There the level gives the least boost of all: the wcs rppd raises the resistor that sets its
+The restart misses 30 ns at every hot crossing at 1.08 V with wcs passives, from pd at all of them, where
+the held running state of the first design took 12.80 to 17.69 ns (from running, runs outside CI of commit
+38a734c). There the level gives the least boost of all: the wcs rppd raises the resistor that sets its
 current, and 40 uA lowers the overdrive, while the tanks need the most. The level's current should follow
 neither the rppd corner nor iref, and should rise more steeply with temperature than the overdrive does.
-This is open after the three attempts above. The 1.565 and 1.576 V from running are again the entry, on
-the pre-charge switch xcore.x603, and the 1.578 V after the regulation edge is the restart's overshoot
-(xcore.x2, source to bulk).
+This is open after the three attempts above. The slow restarts also depend on the seed: with the 10 ps deck
+and tank noise ss_hot_1v08_wcs_40ua read 47.02, 30.88 and 41.06 ns, ff_cold_bcs_60ua 9.64, 9.61 and 9.93 ns
+(1.533, 1.565 and 1.519 V) and ff_hot_1v32_bcs_60ua 17.58, 14.64 and 15.35 ns (1.551, 1.576 and 1.578 V).
+
+The 1.603 V at ff_hot_1v32_bcs_60ua from running is over the limit. It is the entry again, on the pre-charge
+switch xcore.x603 from drain to source as sb rises while the tanks run at their full amplitude, and not the
+restart, whose largest figure there is 1.575 V after the regulation edge. The pre-charge command rises to
+vdd on entry (Design failures, below), so this is open as well. The standby current at tt is 262.0 uA
+against the goal of 300 uA.
 
 The leak was measured on the kept design as well, with the transmission gate held off (the same leak
 deck). The keep currents settle within about 40 ns (amp_peak and amp_level at 1.053 V, amp_turn at 0.175 V),
@@ -691,7 +698,7 @@ sb high from 160 ns. Control read 0.79858 V 1 us after sb rose and 0.79859 V at 
 8.70 ns with a Q lag of 89.92 degrees and 1.581 V on xcore.x0 (gate to bulk) during the restart. The same
 run read 1.560 V while running before standby. To keep it cheap the deck leaves the tank noise out, whose
 hold would set a breakpoint every 80 ps, and lets the truncation error set the step up to 1 ns, so the
-standby takes few steps. It took 297 CPU-seconds and 19873 points. The same deck with a standby of 100 ns
+standby takes few steps. It took 297 CPU-seconds and 19873 points (282 CPU-seconds in `make standby`). The same deck with a standby of 100 ns
 read 8.67 ns, 89.93 degrees and 1.580 V in 196 CPU-seconds, and with a fixed 10 ps step and the tank noise
 of the startup bench 8.65 ns, 89.98 degrees and 1.580 V in 386 CPU-seconds, so neither the step nor the
 noise moves the restart figures, and the 6 us standby restarts as the 100 ns one does.
