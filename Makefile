@@ -108,7 +108,7 @@ irefcap: extract
 STANDBY_CROSSINGS := tt ss_hot_1v08_wcs ss_hot_1v08_wcs_40ua ss_hot_1v08_resbcs_capwcs_40ua fs_hot_1v08_wcs \
 	sf_hot_1v08_wcs ff_hot_1v08_wcs ff_cold_bcs_60ua ff_hot_1v32_bcs_60ua
 STANDBY_ROWS := --limits $(CONFIG) --row restart_ns=restart_time --row q_lag_restart_deg=restart_quadrature \
-	--row stress_v=restart_device_voltage
+	--row stress_v=restart_device_voltage --row swing_mvpp=restart_swing
 
 standby: extract
 	mkdir -p $(OUTSIDE_LOG)
@@ -119,7 +119,7 @@ standby: extract
 	$(PYTHON) benches/collect.py --set crossings build/signoff/outside_ci.sim.standby_crossings/spec/standby_crossings \
 		$(subst $() ,$(comma),$(STANDBY_CROSSINGS)) from_pd,from_running,after_regulation \
 		--set long build/signoff/outside_ci.sim.standby_long/spec/standby_long ff_hot_1v32_bcs_60ua long \
-		--figures restart_ns,q_lag_restart_deg,stress_v $(STANDBY_ROWS) --out $(OUTSIDE_LOG)/standby.txt
+		--figures restart_ns,q_lag_restart_deg,swing_mvpp,stress_v $(STANDBY_ROWS) --out $(OUTSIDE_LOG)/standby.txt
 	grep -h -e 'standby_ua =' build/signoff/outside_ci.sim.standby_crossings/spec/standby_crossings/tt/run.log | tee -a $(OUTSIDE_LOG)/standby.txt
 	grep -h -e 'control_1us' -e 'control_6us' build/signoff/outside_ci.sim.standby_long/spec/standby_long/ff_hot_1v32_bcs_60ua/run.log \
 		| tee -a $(OUTSIDE_LOG)/standby.txt

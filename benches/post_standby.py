@@ -43,6 +43,7 @@ def main():
         time = measure.vector(waves, "time")
         tank_i = measure.differential(waves, "v(xdut.ip)", "v(xdut.in)")
         tank_q = measure.differential(waves, "v(xdut.qp)", "v(xdut.qn)")
+        outputs = [measure.differential(waves, "v(outip)", "v(outin)"), measure.differential(waves, "v(outqp)", "v(outqn)")]
         pulses = sb_pulses(time, measure.vector(waves, "v(sb)"))
         if len(pulses) != len(labels):
             raise measure.MeasureError(f"{raw}: {len(pulses)} sb pulses for the {len(labels)} cases {', '.join(labels)}")
@@ -52,10 +53,12 @@ def main():
         for label, (rise, fall), end in zip(labels, pulses, ends):
             after = measure.window(time, fall, end)
             reached, lag = measure.startup(time[after], tank_i[after], tank_q[after], fall)
+            swing = measure.least_swing(time, outputs, end - 0.2 * (end - fall), end)
             inside = measure.window(time, rise, end)
             stress, device, terminals = measure.stress_v({name: values[inside] for name, values in waves.items()}, devices)
             lines += [f"restart_ns = {(reached - fall) * 1e9:.6g}",
                       f"q_lag_restart_deg = {lag:.6g}",
+                      f"swing_mvpp = {swing * 1e3:.6g}",
                       f"stress_v = {stress:.6g}",
                       f"{label}: {raw}, sb high from {rise * 1e9:.4g} to {fall * 1e9:.4g} ns, judged to {end * 1e9:.4g} ns,"
                       f" worst device {device}, terminals {terminals}, {stress:.4f} V"]

@@ -82,7 +82,8 @@ def standby_case(folder, name, pulses, before=0.8, deck=True, drop=None, stop=30
     wave_i, wave_q = level / 2 * sine(time, 2.5e9), level / 2 * sine(time, 2.5e9, lag)
     vectors = {"time": time, "v(vdd)": 1.2 + 0 * time, "v(xdut.xcore.tail)": 0.3 + 0 * time,
                "v(xdut.ip)": 1.2 + wave_i, "v(xdut.in)": 1.2 - wave_i,
-               "v(xdut.qp)": 1.2 + wave_q, "v(xdut.qn)": 1.2 - wave_q, "v(sb)": sb}
+               "v(xdut.qp)": 1.2 + wave_q, "v(xdut.qn)": 1.2 - wave_q, "v(sb)": sb,
+               "v(outip)": 0.9 + wave_i, "v(outin)": 0.9 - wave_i, "v(outqp)": 0.9 + 0.9 * wave_q, "v(outqn)": 0.9 - 0.9 * wave_q}
     vectors.pop(drop, None)
     write_raw(folder / name, vectors)
 
@@ -96,13 +97,14 @@ def test_post_standby(tmp_path):
     standby_case(tmp_path, "standby_pd.raw", TWO_PULSES)
     standby_case(tmp_path, "standby_edge.raw", [(60e-9, 100e-9, 1e-9, 2e-9, 0.4, 95.0)], stop=200e-9)
     done = post("post_standby.py", tmp_path, "standby_pd.raw:from_pd,from_running", "standby_edge.raw:after_regulation")
+    # the settled swing is the smaller output's, Q at 0.9 of I, over the last 20 % of each case
     assert figures(done) == [
         ("restart_ns", pytest.approx(2 + 3 * math.log(10), abs=0.1)), ("q_lag_restart_deg", pytest.approx(90, abs=0.5)),
-        ("stress_v", pytest.approx(1.45, abs=1e-3)),
+        ("swing_mvpp", pytest.approx(900, rel=2e-3)), ("stress_v", pytest.approx(1.45, abs=1e-3)),
         ("restart_ns", pytest.approx(4 + 6 * math.log(10), abs=0.1)), ("q_lag_restart_deg", pytest.approx(80, abs=0.5)),
-        ("stress_v", pytest.approx(1.35, abs=1e-3)),
+        ("swing_mvpp", pytest.approx(540, rel=2e-3)), ("stress_v", pytest.approx(1.35, abs=1e-3)),
         ("restart_ns", pytest.approx(1 + 2 * math.log(10), abs=0.1)), ("q_lag_restart_deg", pytest.approx(95, abs=0.5)),
-        ("stress_v", pytest.approx(1.4, abs=1e-3))]
+        ("swing_mvpp", pytest.approx(720, rel=2e-3)), ("stress_v", pytest.approx(1.4, abs=1e-3))]
     lines = [line for line in done.stdout.splitlines() if " = " not in line]
     assert [line.split(":")[0] for line in lines] == ["from_pd", "from_running", "after_regulation"]
     assert "sb high from 40 to 70 ns, judged to 150 ns" in lines[0] and "worst device xdut.xcore.xm" in lines[0]
@@ -110,7 +112,7 @@ def test_post_standby(tmp_path):
 
     # the files in the other order give the same cases in the other order
     backward = post("post_standby.py", tmp_path, "standby_edge.raw:after_regulation", "standby_pd.raw:from_pd,from_running")
-    assert figures(backward) == figures(done)[6:] + figures(done)[:6]
+    assert figures(backward) == figures(done)[8:] + figures(done)[:8]
 
 
 def test_post_standby_failures(tmp_path):
