@@ -13,7 +13,7 @@ Every figure below names its source and its run:
 - extracted: the drawn core's merged extraction, with the bias block and the buffers from their netlists and
   estimated wire loads on the nets between blocks, in the sign-off run named in the results;
 - schematic: every block from its netlist;
-- model: the real-number model (model/gantank.sv) with the parameters that the model bench took from block
+- model: the real-number model (model/gantank.sv) with the parameters that the tuning bench took from block
   runs at the same corner.
 
 Ports
@@ -37,26 +37,41 @@ out2p, out2n   out        CML                 second harmonic, 4.5 to 6.1 GHz, f
 States
 ------
 
-pd has priority over sb, and sb over en2f. Each figure names its source, and every run is a `signoff sim` run
-of 2026-12-24 of the extracted core with the other blocks from their netlists.
+pd has priority over sb, and sb over en2f. Each figure names its source and its run, a `signoff sim` run of the
+extracted core with the other blocks from their netlists unless it says otherwise.
 
 ====  ====  ====  ===========================================  ============================  ==============================
 pd    sb    en2f  State                                        Current, tt                   Back to 90 % amplitude
 ====  ====  ====  ===========================================  ============================  ==============================
-1     any   any   off, leakage only                            1.244 uA at ff_hot (worst)    start-up from pd falling, below
-0     1     any   standby: reference, mirror, release timer    277.4 uA (standby bench)      11.6 ns at tt, 14.0 ns at
-                  and the loop's state held; core tails,                                     ss_hot after sb falls (standby
-                  buffers and tap off; pre-charge held at                                    bench); model: its block run's
-                  about 60 uA a tank                                                         delay (7.98 ns at tt)
-0     0     0     running, I and Q outputs                     7.233 mW at code 3            -
+1     any   any   off, leakage only                            1.260 uA at ff_hot (worst)    start-up from pd falling, below
+0     1     any   standby: reference, mirror, release timer    262.0 uA (`make standby`,     after sb falls, slowest of the
+                  and converter up, loop's control at the      2026-12-25)                   three ways in: 20.9 ns at tt
+                  standby level; core tails, buffers and                                     (make standby), 24.8 ns at
+                  tap off; pre-charge held at about 60 uA                                    ss_hot and 28.7 ns at ff_hot
+                  a tank                                                                     (standby bench, CI run of
+                                                                                             a6b3357); model: its block
+                                                                                             run's delay
+0     0     0     running, I and Q outputs                     7.235 mW at code 3            -
 0     0     1     running, with the second-harmonic output     10.78 mW (code 0), 12.26 mW   the 2f output within 13 to 14
                                                                (code 7), twof bench          ns of en2f rising, tt
 ====  ====  ====  ===========================================  ============================  ==============================
 
-A restart is timed from the standby's own entry. Standby entered straight from pd, with sb high as pd falls,
-holds the loop's held boost instead of a running state, and its restart after sb falls took 35.2 ns at tt and
-41.9 ns at ss_hot (`make sbpulse`). sb pulsed for 3 ns while running, sb held high through a pd pulse and sb
-pulsed inside a pd pulse each ended in the running state with I leading Q (`make sbpulse`).
+Once the amplitude loop has been let go (the regulation edge, 54 to 79 ns after pd falls at the standby bench's
+corners), standby sets the loop's control node to a standby level, so the restart does not depend on how
+standby was entered or on how long it lasted, past about 60 ns. The restart figures hold for any length of
+standby past that: the longest run, 6 us at ff, 1.32 V, 95 C, bcs, 60 uA with code 0 at vtune 1.1 V, restarted
+in 8.70 ns with 1.581 V across the worst device, as a 100 ns standby did, and its control node moved by 0.01 mV
+from 1 to 6 us (`make standby`, 2026-12-25). A standby entered straight from pd that ends before the regulation
+edge restarts as a start from pd, within the start-up time below.
+
+The restart is not met at the hot 1.08 V crossings with wcs passives, where the level gives the least boost:
+from pd it takes 33.7 to 56.8 ns there, and with 40 uA 31.9 ns from running (`make standby`, 2026-12-25,
+doc/runs_outside_ci.rst). At ff, 1.32 V, 95 C, bcs, 60 uA entering standby from running puts 1.603 V on a
+pre-charge switch for a moment. Both are open.
+
+The former circuit, which held the loop's running state, ended each of the sequences of `make sbpulse` (sb
+pulsed for 3 ns while running, sb held high through a pd pulse, sb pulsed inside a pd pulse) in the running state
+with I leading Q (runs of 2026-12-24 of commit 38a734c); `make sbpulse` has not been run on the present circuit.
 
 Second-harmonic output
 ----------------------
@@ -95,8 +110,8 @@ coil, each tank              4 nH +- 4 %, Q 8 to 16 at 2.6 GHz, centre tap to vd
 Results
 -------
 
-The figures come from the sign-off run `signoff run signoff/gantank.toml` that `.ci/run` made on 2026-12-24
-in a clean clone of commit d0c92fc, at the five locked corners and the two crossings kept as corners
+The figures come from the sign-off run `signoff run signoff/gantank.toml` that `.ci/run` made on 2026-12-25
+in a clean clone of commit a6b3357, at the five locked corners and the two crossings kept as corners
 (ff_cold_bcs and ss_cold_1v32, 1.32 V and -40 C with bcs capacitors), with 50 uA into iref and the
 specification's coil (4 nH, Q 10) unless a row says otherwise. The worst figure over those corners is given,
 and the corner where it falls.
@@ -104,39 +119,40 @@ and the corner where it falls.
 ===================================  ===================  ====================  ========================  ==============
 Row                                  Limit                Figure                Where                     Bench
 ===================================  ===================  ====================  ========================  ==============
-coverage_low                         at most 2.4 GHz      2.3367 GHz            ss_cold                   tuning
-coverage_high                        at least 2.8 GHz     2.8746 GHz            ff_hot                    tuning
-coverage_overlap                     at least 25 %        48.15 %               ss_cold                   tuning
-startup_time                         at most 150 ns       104.3 ns              ff_hot                    startup
-startup_quadrature                   85 to 95 deg         89.55 to 90.23 deg    every corner              startup
+coverage_low                         at most 2.4 GHz      2.3361 GHz            ss_cold                   tuning
+coverage_high                        at least 2.8 GHz     2.8721 GHz            ff_hot                    tuning
+coverage_overlap                     at least 25 %        48.35 %               ss_cold                   tuning
+startup_time                         at most 150 ns       104.4 ns              ff_hot                    startup
+startup_quadrature                   85 to 95 deg         89.72 to 90.23 deg    every corner              startup
 quadrature_typical                   88 to 92 deg         89.98 deg             tt                        quadrature
-quadrature_mismatch                  85 to 95 deg         87.66 to 92.40 deg    tt, 3sigma of 30 samples  quadrature
+quadrature_mismatch                  85 to 95 deg         87.14 to 92.89 deg    tt, 3sigma of 30 samples  quadrature
 swing                                at least 300 mVpp    382.1 mVpp            ss_cold                   startup
-power                                at most 20 mW        7.234 mW              tt                        quadrature
-powerdown_current                    at most 5 uA         1.246 uA              ff_hot                    powerdown
+power                                at most 20 mW        7.235 mW              tt                        quadrature
+powerdown_current                    at most 5 uA         1.260 uA              ff_hot                    powerdown
 device_voltage                       at most 1.6 V        1.549 V               ff_hot                    startup
-model_agreement                      at most 1 %          0.77 %                ff_cold_bcs               model
+model_agreement                      at most 1 %          0.82 %                ss_cold_1v32              tuning
 function_typical                     2.4 to 2.8 GHz       2.6121 GHz            tt                        quadrature
-function                             2.4 to 2.8 GHz       2.4916 to 2.7087 GHz  every corner              quadrature
+function                             2.4 to 2.8 GHz       2.4915 to 2.7087 GHz  every corner              quadrature
 phase_noise (stretch, estimate)      at most -112 dBc/Hz  -106.1 dBc/Hz         tt                        noise
-model_agreement_typical              at most 1 %          0.6439 %              tt                        model
-twof_ratio                           1.999 to 2.001       1.99988 to 2.00038    ss_cold, ff_hot           twof
-twof_swing                           at least 200 mVpp    319.7 mVpp            ss_hot                    twof
+model_agreement_typical              at most 1 %          0.6528 %              tt                        tuning
+twof_ratio                           1.999 to 2.001       1.99996 to 2.00030    ss_cold, ff_hot           twof
+twof_swing                           at least 200 mVpp    319.6 mVpp            ss_hot                    twof
 twof_loading                         at most 0.5 deg      0.054 deg             ff_hot                    twof
-restart_time                         at most 30 ns        14.00 ns              ss_hot                    standby
-restart_quadrature                   85 to 95 deg         89.91 to 90.03 deg    ff_cold_bcs, ss_hot       standby
-restart_device_voltage               at most 1.6 V        1.500 V               ff_cold_bcs               standby
-standby_current (stretch)            at most 300 uA       250.4 uA              tt                        standby
-coverage_low_margin                  at most 2.352 GHz    2.3367 GHz            ss_cold                   tuning
-coverage_high_margin                 at least 2.856 GHz   2.8746 GHz            ff_hot                    tuning
-coverage_overlap_margin              at least 40 %        48.15 %               ss_cold                   tuning
-swing_reference                      at least 300 mVpp    350.8 mVpp            ss_hot 40 uA              startup
-startup_time_reference               at most 150 ns       92.00 ns              ss_hot 40 uA              startup
+restart_time                         at most 30 ns        28.67 ns              ff_hot                    standby
+restart_quadrature                   85 to 95 deg         89.93 to 89.98 deg    ff_cold_bcs, ss_hot       standby
+restart_swing                        at least 300 mVpp    421.5 mVpp            ss_hot                    standby
+restart_device_voltage               at most 1.6 V        1.527 V               ff_cold_bcs               standby
+restart_device_voltage_reference     at most 1.6 V        1.584 V               ff_hot 60 uA              standby
+coverage_low_margin                  at most 2.352 GHz    2.3361 GHz            ss_cold                   tuning
+coverage_high_margin                 at least 2.856 GHz   2.8721 GHz            ff_hot                    tuning
+coverage_overlap_margin              at least 40 %        48.35 %               ss_cold                   tuning
+swing_reference                      at least 300 mVpp    350.9 mVpp            ss_hot 40 uA              startup
+startup_time_reference               at most 150 ns       92.15 ns              ss_hot 40 uA              startup
 device_voltage_reference             at most 1.6 V        1.561 V               ff_hot 60 uA              startup
-loop_overshoot                       at most 20 %         2.325 %               ff_cold                   loop_stability
-loop_settling                        at most 30 ns        24.16 ns              ss_hot                    loop_stability
-loop_startup_settling                at most 130 ns       108.8 ns              ff_hot                    loop_startup
-loop_startup_overshoot               at most 25 %         14.41 %               ss_hot                    loop_startup
+loop_overshoot                       at most 20 %         2.332 %               ff_cold                   loop_stability
+loop_settling                        at most 30 ns        24.17 ns              ss_hot                    loop_stability
+loop_startup_settling                at most 130 ns       109.0 ns              ff_hot                    loop_startup
+loop_startup_overshoot               at most 25 %         14.38 %               ss_hot                    loop_startup
 ===================================  ===================  ====================  ========================  ==============
 
 Every figure in the table is extracted: the drawn core's extraction with the bias block, the buffers and the
@@ -240,16 +256,16 @@ stands in for device noise), and the time at which the model reaches 90 % of its
 After the release the tanks grow on the base tail and a held boost that are safe at the strong end, and 14 to
 20 ns later (ss_hot and ff_hot, loop start-up bench) the amplitude loop is let go and sets the boost. At 95 C the
 held boost does not start the tanks, so there they wait for the loop. From pd falling, 90 % of the final
-amplitude is reached within 104.3 ns at every corner (ff_hot, code 7, extracted), against 150 ns, with Q lagging I
-by 89.55 to 90.23 degrees at that point. The release follows pd by 40.4 to 58.8 ns over the corners (model bench,
-bias block from its netlist), and the loop's control settles within 108.8 ns of pd falling (loop start-up bench). After a
+amplitude is reached within 104.4 ns at every corner (ff_hot, code 7, extracted), against 150 ns, with Q lagging I
+by 89.72 to 90.23 degrees at that point. The release follows pd by 40.5 to 58.9 ns over the corners (the tuning
+bench's bias block run, from its netlist), and the loop's control settles within 109.0 ns of pd falling (loop start-up bench). After a
 step of the coil's loss from Q 10 to Q 8 and back the envelope settles to 2 % within 24.2 ns with 2.3 %
 overshoot of the boost gate (loop stability bench at ss_hot and ff_cold).
 
-The model reaches 90 % at 97.3 ns at tt, code 7, vtune 0.1 V, where the startup bench reads 85.4 ns, and at
-106.0 ns at ss_hot, where it reads 84.6 ns. Its envelope is one growth from a seed, taken from the steepest
+The model reaches 90 % at 96.9 ns at tt, code 7, vtune 0.1 V, where the startup bench reads 85.7 ns, and at
+107.9 ns at ss_hot, where it reads 85.9 ns. Its envelope is one growth from a seed, taken from the steepest
 stage of the transistors' start at code 3, so it does not follow the plateau that the held boost gives at some
-corners, and its start-up is good to about 21 ns only (ff_cold, code 0: 70.1 against 90.9 ns).
+corners, and its start-up is good to about 22 ns only (ff_cold, code 0: 70.1 against 91.4 ns).
 
 Outputs
 -------
@@ -258,18 +274,19 @@ Outputs
 
 In steady state at tt, code 3, vtune 0.6 V, Q lags I by 89.98 degrees (quadrature bench, extracted core). Each
 output swings at least 382.1 mVpp differential into 100 fF per side (ss_cold, startup bench), and 504 to
-508 mVpp at tt at the band edges. Over 30 fixed-seed mismatch samples at tt the lag has a sigma of 0.79
+508 mVpp at tt at the band edges. Over 30 fixed-seed mismatch samples at tt the lag has a sigma of 0.96
 degrees, so the mean plus and minus three sigma spans 87.66 to 92.40 degrees, with no trim.
 
 Model
 -----
 
 model/gantank.sv is a real-number SystemVerilog model of the macro. It follows the states table above. In standby
-every output sits high, and after sb falls the outputs resume after RESTART_DELAY, which the model bench takes
-from a block run of the core and the bias block at the same corner (7.98 ns at tt, code 3, vtune 0.6 V). With
+every output sits high, and after sb falls the outputs resume after RESTART_DELAY, which the tuning bench takes
+from a block run of the core and the bias block at the same corner (10.0 ns at tt, code 3, vtune 0.6 V, after a
+10 ns standby from running). With
 en2f high out2p and out2n toggle at every quarter period, so they run at twice the frequency. The model leaves
-out the 13 to 14 ns that the tap takes to build up and the longer restart of a standby entered straight from
-pd, which signoff/pending lists. Its frequency comes from the tank's phase condition, with the coupling current
+out the 13 to 14 ns that the tap takes to build up, and its restart is that after a short standby from running
+where the transistors restart from the standby level after a longer one, which signoff/pending lists. Its frequency comes from the tank's phase condition, with the coupling current
 in quadrature:
 
 .. math::
@@ -282,19 +299,19 @@ and delay. The amplitude follows the tail current and the inductor's parallel re
 envelope grows from the pre-charge seed after the release delay. With pd high the outputs rest high, and an
 unknown or out-of-range input is reported and drives the outputs unknown.
 
-The model bench takes every parameter from block runs at the same corner, then compares the model with the
-whole circuit at every band code at vtune 0.1 and 1.1 V (model bench of the CI run above). The largest error at each corner is:
+The tuning bench takes every parameter from block runs at the same corner, then compares the model with the
+whole circuit at every band code at vtune 0.1 and 1.1 V (tuning bench of the CI run above). The largest error at each corner is:
 
 ============  ===============  =====================  ======================
 Corner        Largest error    At                     Coupling offset
 ============  ===============  =====================  ======================
-tt            0.68 %           code 7, vtune 0.1 V    5.04 to 5.90 %
-ss_cold       0.48 %           code 7, vtune 0.1 V    4.79 to 5.56 %
-ss_hot        0.74 %           code 7, vtune 0.1 V    5.14 to 6.01 %
-ff_cold       0.54 %           code 3, vtune 0.1 V    4.93 to 5.38 %
-ff_hot        0.75 %           code 0, vtune 0.1 V    5.67 to 5.84 %
-ff_cold_bcs   0.80 %           code 7, vtune 0.1 V    4.78 to 5.76 %
-ss_cold_1v32  0.79 %           code 7, vtune 0.1 V    4.83 to 5.92 %
+tt            0.65 %           code 7, vtune 0.1 V    5.00 to 5.82 %
+ss_cold       0.46 %           code 7, vtune 0.1 V    4.75 to 5.47 %
+ss_hot        0.75 %           code 7, vtune 0.1 V    5.10 to 5.97 %
+ff_cold       0.53 %           code 3, vtune 0.1 V    4.88 to 5.30 %
+ff_hot        0.74 %           code 0, vtune 0.1 V    5.65 to 5.79 %
+ff_cold_bcs   0.77 %           code 7, vtune 0.1 V    4.72 to 5.69 %
+ss_cold_1v32  0.82 %           code 7, vtune 0.1 V    4.78 to 5.85 %
 ============  ===============  =====================  ======================
 
 The coupling offset is the model's frequency above its tank's own resonance. Every point, as the model's
@@ -303,41 +320,41 @@ error in percent of the transistor frequency:
 ====  =====  ============  ============  ============  ============  ============  ============  ============
 Code  vtune  tt            ss_cold       ss_hot        ff_cold       ff_hot        ff_cold_bcs   ss_cold_1v32
 ====  =====  ============  ============  ============  ============  ============  ============  ============
-0     0.1    +0.25         +0.18         +0.31         +0.19         +0.75         +0.20         +0.19
-0     1.1    -0.19         -0.14         -0.10         -0.28         +0.38         -0.37         -0.25
-1     0.1    +0.35         +0.27         +0.38         +0.33         +0.73         +0.33         +0.30
-1     1.1    -0.01         +0.00         +0.03         -0.05         +0.46         -0.15         -0.07
-2     0.1    +0.43         +0.34         +0.43         +0.45         +0.70         +0.44         +0.38
-2     1.1    +0.13         +0.12         +0.14         +0.14         +0.51         +0.03         +0.08
-3     0.1    +0.49         +0.40         +0.47         +0.54         +0.66         +0.53         +0.45
-3     1.1    +0.25         +0.22         +0.22         +0.29         +0.53         +0.19         +0.20
-4     0.1    +0.59         +0.37         +0.70         +0.13         +0.55         +0.61         +0.64
-4     1.1    +0.35         +0.18         +0.46         -0.10         +0.49         +0.26         +0.37
-5     0.1    +0.63         +0.42         +0.72         +0.19         +0.50         +0.69         +0.70
-5     1.1    +0.43         +0.25         +0.51         -0.00         +0.48         +0.38         +0.47
-6     0.1    +0.66         +0.45         +0.73         +0.24         +0.45         +0.75         +0.75
-6     1.1    +0.49         +0.31         +0.55         +0.08         +0.46         +0.49         +0.55
-7     0.1    +0.68         +0.48         +0.74         +0.27         +0.39         +0.80         +0.79
-7     1.1    +0.53         +0.36         +0.58         +0.14         +0.43         +0.57         +0.62
+0     0.1    +0.29         +0.24         +0.37         +0.22         +0.74         +0.22         +0.33
+0     1.1    -0.17         -0.12         -0.07         -0.26         +0.49         -0.35         -0.22
+1     0.1    +0.38         +0.31         +0.42         +0.34         +0.71         +0.34         +0.42
+1     1.1    +0.01         +0.02         +0.06         -0.03         +0.55         -0.13         -0.04
+2     0.1    +0.45         +0.37         +0.46         +0.45         +0.67         +0.44         +0.48
+2     1.1    +0.15         +0.14         +0.15         +0.15         +0.58         +0.04         +0.10
+3     0.1    +0.51         +0.43         +0.49         +0.53         +0.62         +0.53         +0.54
+3     1.1    +0.26         +0.23         +0.23         +0.29         +0.59         +0.19         +0.22
+4     0.1    +0.57         +0.37         +0.72         +0.11         +0.48         +0.60         +0.71
+4     1.1    +0.32         +0.15         +0.47         -0.13         +0.52         +0.25         +0.36
+5     0.1    +0.61         +0.41         +0.74         +0.16         +0.42         +0.67         +0.75
+5     1.1    +0.40         +0.22         +0.52         -0.03         +0.49         +0.37         +0.45
+6     0.1    +0.63         +0.43         +0.75         +0.20         +0.36         +0.72         +0.79
+6     1.1    +0.46         +0.27         +0.56         +0.05         +0.46         +0.46         +0.53
+7     0.1    +0.65         +0.46         +0.75         +0.23         +0.30         +0.77         +0.82
+7     1.1    +0.50         +0.32         +0.59         +0.11         +0.41         +0.54         +0.59
 ====  =====  ============  ============  ============  ============  ============  ============  ============
 
-At tt the block runs give these parameters (model_parameters.csv in the model bench's run folder):
+At tt the block runs give these parameters (model_parameters.csv in the tuning bench's run folder):
 
 ================================================  ===================  ==========================================
 Parameter                                         Value                Block run
 ================================================  ===================  ==========================================
 inductance and series resistance                  4.000 nH, 6.54 ohm   inductor model, AC
-tank capacitance at code 0, vtune 1.1 V           782.0 fF             tanks driven in quadrature
-bank bits 0, 1 and 2, on less off                 64.5, 129.1, 263.4   tanks driven in quadrature
+tank capacitance at code 0, vtune 1.1 V           781.4 fF             tanks driven in quadrature
+bank bits 0, 1 and 2, on less off                 64.5, 129.0, 263.3   tanks driven in quadrature
                                                   fF
 varactor at vtune 0.1 V, above its value at 1.1   135.4 fF             tanks driven in quadrature
-coupling transconductance and delay               1.81 mS, 30.1 ps     tanks with Q behind and then ahead of I
-final amplitude and growth rate at code 3         338 mV, 0.70 per ns  core and bias block from pd falling
-release delay                                     49.2 ns              bias block from pd falling
+coupling transconductance and delay               1.80 mS, 30.5 ps     tanks with Q behind and then ahead of I
+final amplitude and growth rate at code 3         338 mV, 0.69 per ns  core and bias block from pd falling
+release delay                                     49.4 ns              bias block from pd falling
 ================================================  ===================  ==========================================
 
 The transistor frequencies carry the step error of their 10 ps step, which at tt reads 0.13 to 0.22 % below a
-5 ps step, so part of the model's lead is the transistor side's. The model misses by 6.28 % at tt when one
+5 ps step, so part of the model's lead is the transistor side's. The model misses by 6.23 % at tt when one
 coupling pair's cross is reversed (the planted fault coupling_polarity, judged at tt by model_agreement_typical;
 5.68 to 9.82 % over the seven corners in the CI run of ad069cc), since the cores then lock 180 degrees apart at
 the tank's own resonance. The model's own testbench is model/gantank_tb.sv.
@@ -351,8 +368,8 @@ the supply its parameters were taken at.
 Power
 -----
 
-The macro draws 7.27 mW at tt, 1.2 V and 27 C while oscillating (quadrature bench, the loop still pulling back
-from full boost over its window, about 1.5 % above the settled figure), and at most 1.07 uA from vdd, iref and
+The macro draws 7.235 mW at tt, 1.2 V and 27 C while oscillating (quadrature bench, the loop still pulling back
+from full boost over its window, about 1.5 % above the settled figure), and at most 1.260 uA from vdd, iref and
 its inputs in power-down (ff_hot, 1.32 V, 95 C), both from the extracted core runs above.
 
 Layout

@@ -276,6 +276,14 @@ seven other ngspice runs beside them.
   tt and -0.02 % at ss_cold (code 7 at vtune 0.1 V, 2.3362 against 2.3367 GHz). At ff_hot the high end is
   still rising when it is measured (code 0 at 1.1 V by 0.08 % over the 7 ns window), and it read 2.8721
   against 2.8746 GHz, -0.09 %. A 30 ns deck measured from 25 to 30 ns read -0.18 % there and was not kept.
+- The tuning bench runs its deck beside its block runs, two ngspice processes at once, so that a run's wall
+  time stays well under signoff's 30-minute limit. At tt it then took 827 CPU-seconds and 424 s of wall time,
+  with a model error of 0.6572 %.
+
+The clean-clone `.ci/run` of commit a6b3357 took 361.8 CPU-minutes and 56.3 minutes on this machine (README,
+Cost). Its quadrature bench, whose deck had not changed, took 2.5 times the run-folder time of the run of
+678190b, so the machine, not the benches, sets most of that figure. Scaled by that factor the run comes to
+about 145 CPU-minutes against 190, which is still over the goal of 120.
 
 Model
 -----
@@ -761,7 +769,9 @@ case below does. It then took 160, 185 and 163 CPU-seconds at the same three cor
 1.555 V at ff_hot after the regulation edge). The restart now grows from the pre-charge seed alone, which
 accounts for most of the move. Every standby row is met with it: the slowest restart is 26.28 ns (ff_hot,
 60 uA, from pd), the Q lag 89.93 to 89.98 degrees, and the largest device voltage 1.584 V at ff_hot with
-60 uA (the entry) and 1.527 V at ff_cold_bcs.
+60 uA (the entry) and 1.527 V at ff_cold_bcs. In a `signoff sim` standby run of 2026-12-25 and in the CI run
+of a6b3357 the restart from pd took 28.67 ns at ff_hot with 50 uA, slower than at ss_hot, because there the
+loop's running boost lies furthest above the level, so restart_time runs at ff_hot as well.
 
 `make standby` runs the same deck at the crossings and the long case below (`make standby` of 2026-12-25,
 1292 CPU-seconds for the nine crossings). Restart, Q lag and device voltage for standby entered from pd,

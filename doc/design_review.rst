@@ -321,9 +321,10 @@ B3 and B5 come from the reading, C1 to C5 from the runs.
        crossings, against a restart of at most 30 ns, and the held pre-charge, the sense leg and the reference
        already make the whole standby goal of 0.3 mA.
      - high
-     - The restart budget in the design notes. The tanks regrow on the loop's held running state, with the
-       boost gate left floating at its running value, instead of on the held boost. The boost converter and
-       the detector's sinks are off in standby.
+     - The restart budget in the design notes. The boost converter keeps running in standby, because a
+       floating boost gate was lifted to 1.18 V as the boost legs' footers opened, and the detector's sinks are
+       off. The tanks first regrew on the loop's held running state; since the step below they regrow on a
+       standby level (D2 to D4).
      - Project rows restart_time at ss_hot and restart_quadrature, the stretch row standby_current at tt,
        standby bench; `make standby` at the hot wcs crossings.
    * - B5
@@ -332,3 +333,68 @@ B3 and B5 come from the reading, C1 to C5 from the runs.
      - The twof and standby rows and the fault run at their bounding corners only, each with its reason.
        Still not met: the clean-clone run of d0c92fc took 176.2 CPU-minutes against 150.
      - README, Cost; open in signoff/pending.
+
+Standby hold, the sign-off's cost and the drawn blocks
+-------------------------------------------------------
+
+The plan's sixth step was read against the circuit and the CI run of commit 678190b, and its standby cases
+were run on the extracted core. D1 belongs to the drawing of the bias block, the next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A row on the bias block alone with the tank taps driven at the set amplitude leaves the loop open, and
+       the error amplifier integrates any offset into the filter, so the running tail current has no fixed
+       value there and a block with swapped amplifier inputs still passes.
+     - medium
+     - The block's row judges the release (both tails within 10 % of base and held boost before the
+       regulation edge) and the boost's direction and rate with the taps driven 5 % below and above the set
+       point. The running current stays judged on the whole circuit.
+     - The bias block's own configuration, when it is drawn (not built in this step).
+   * - D2
+     - Standby entered straight from pd held the held boost, which does not start the tanks at 95 C or at tt,
+       so the restart waited for the resume delay (36.0 ns at tt and 44.2 ns at ss_hot in runs of the
+       extracted core). sb rising 5 ns after the regulation edge held a boost the loop had begun to push up
+       (27.3 ns at tt, 33.9 ns at ss_hot).
+     - high
+     - Once the loop has been let go, standby drives the control node to a standby level, a replica of the
+       converter on about the mirror's overdrive over rppd, which rises with temperature. Three attempts are in
+       the design notes (Standby). The standby bench reads 24.83, 20.84 and 23.21 ns at ss_hot and 28.67,
+       21.00 and 22.26 ns at ff_hot (from pd, from running, after the regulation edge). At the hot 1.08 V wcs
+       crossings the level gives too little boost, and the restart takes up to 56.83 ns (40 uA, from pd).
+       A standby that ends before the regulation edge restarts as a start from pd.
+     - Rows restart_time (ss_hot, ff_hot), restart_quadrature and restart_swing, standby bench; `make
+       standby`; the crossings and the short standby open in signoff/pending.
+   * - D3
+     - With the amplifier's tail off its load diodes discharged through the output mirrors into the control
+       node for microseconds (2.21 uA at 10 ns, 110 nA at 1 us and 97 nA at 2 us after sb rose at ff, 1.32 V,
+       95 C, bcs, 60 uA, still falling), so a long standby drifted towards full boost and the restart took the
+       tank node to 1.73 V after 6 us.
+     - high
+     - Each load diode keeps 3 to 5 uA in standby, and the standby level holds the control node. The current
+       into the filter read -0.005 nA 0.5 us after sb rose and +0.0006 nA at 5 us, so it has settled, and the
+       control node moved by 0.01 mV from 1 to 6 us.
+     - The long case of `make standby` (6 us at ff_hot_1v32_bcs_60ua, code 0, vtune 1.1 V: 8.70 ns and
+       1.581 V).
+   * - D4
+     - restart_device_voltage ran at ff_cold_bcs alone, where the hold barely leaks.
+     - medium
+     - The row runs at ff_cold_bcs, and restart_device_voltage_reference at ff_hot with 60 uA, for each way
+       into standby. Entering standby from running at ff, 1.32 V, 95 C, bcs, 60 uA puts 1.603 V on a
+       pre-charge switch 0.3 ns after sb rises (1.576 V with the 10 ps deck), which stays open.
+     - Rows restart_device_voltage and restart_device_voltage_reference; `make standby`; open in
+       signoff/pending.
+   * - D5
+     - The coverage rows read the tuning bench and model_agreement the model bench, and benches share no
+       results, so the tuning deck's 16 points ran twice at every corner.
+     - medium
+     - The locked model_agreement row reads tuning.model_error_pct. One command bench, tuning, runs the deck
+       once a corner for the coverage rows and fits and compares the model; the model bench left CI.
+     - README, Cost; design notes, Bench cost.

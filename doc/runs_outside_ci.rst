@@ -276,6 +276,14 @@ ss_hot_1v08_wcs_5pf  0     104.32      89.907           473.18      1.2618    2.
   Above that the mirror would still be moving at the release; larger values were not run.
 - The six corners took 1138 CPU-seconds in 9.6 minutes, two at a time, beside the crossing runs.
 
+Tuning deck
+-----------
+
+`make tuningdeck` runs the tuning bench's deck alone, without the model's block runs, at the corners in
+TUNINGDECK (tt unless given). It served to measure the deck's shorter windows (design notes, Bench cost), in
+`signoff sim` runs of 2026-12-24 at tt, ss_hot, ss_cold, ff_hot and ff_cold_bcs. The coil runs above took their
+band edges with the former windows (17 to 25 ns and 32 to 40 ns).
+
 Tuning gain and supply pushing
 ------------------------------
 
@@ -352,27 +360,42 @@ temp_hot   2.6094     2.6003          0.3508     0.04087
 Standby at the crossings
 ------------------------
 
-`make standby` runs the standby bench (code 7, vtune 0.1 V, sb high from 60 to 90 ns) where the tanks regrow
-slowest, hot at 1.08 V with wcs passives and 40 uA, and where the restart's amplitude is largest, 1.32 V with
-bcs passives and 60 uA. The device voltage is judged from sb rising on.
+`make standby` runs the standby deck as standby_crossings at tt and where the tanks regrow slowest, hot at
+1.08 V with wcs passives and 40 uA, and where the restart's amplitude is largest, 1.32 V with bcs passives and
+60 uA. Each crossing enters standby straight from pd (sb high until 120 ns), from running (180 to 210 ns) and
+5 ns after the regulation edge (for 30 ns), and the device voltage is judged from each sb rise. The long case
+(benches/standby_long.sp) holds standby for 6 us at ff_hot_1v32_bcs_60ua with code 0 at vtune 1.1 V. The
+standby current is that of the last 10 ns of the standby from running, against the stretch goal of 300 uA
+at tt.
 
-`signoff sim` runs of 2026-12-24 of commit 38a734c, 858 CPU-seconds for the eight:
+`make standby` of 2026-12-25 of the circuit with the standby level (merged at commit 42541cf), 1292
+CPU-seconds for the nine crossings and 282 for the long case. Restart, Q lag in degrees and device voltage
+in volts:
 
-==============================  ============  ===============  ==============
-Crossing                        restart       Q lag at 90 %    device voltage
-==============================  ============  ===============  ==============
-ss_hot_1v08_wcs                 16.39 ns      89.90 deg        1.289 V
-ss_hot_1v08_wcs_40ua            17.33 ns      89.92 deg        1.279 V
-ss_hot_1v08_resbcs_capwcs_40ua  17.69 ns      89.91 deg        1.281 V
-fs_hot_1v08_wcs                 15.49 ns      89.93 deg        1.302 V
-sf_hot_1v08_wcs                 14.71 ns      89.83 deg        1.305 V
-ff_hot_1v08_wcs                 12.80 ns      89.99 deg        1.305 V
-ff_cold_bcs_60ua                9.42 ns       90.03 deg        1.512 V
-ff_hot_1v32_bcs_60ua            9.58 ns       89.82 deg        1.575 V
-==============================  ============  ===============  ==============
+==============================  ========================  ========================  ========================  ========
+Crossing                        From pd                   From running              After regulation          Standby
+==============================  ========================  ========================  ========================  ========
+tt                              20.89 ns, 90.01, 1.388    16.55 ns, 89.97, 1.397    17.48 ns, 89.90, 1.399    262.0 uA
+ss_hot_1v08_wcs                 44.31 ns, 89.95, 1.269    27.57 ns, 89.97, 1.269    33.23 ns, 89.94, 1.272    230.8 uA
+ss_hot_1v08_wcs_40ua            56.83 ns, 90.60, 1.248    31.91 ns, 89.99, 1.261    44.26 ns, 89.97, 1.272    217.0 uA
+ss_hot_1v08_resbcs_capwcs_40ua  44.84 ns, 89.97, 1.277    30.57 ns, 89.99, 1.274    39.53 ns, 89.94, 1.279    232.1 uA
+fs_hot_1v08_wcs                 39.28 ns, 89.93, 1.274    26.91 ns, 89.96, 1.280    29.93 ns, 89.96, 1.283    243.5 uA
+sf_hot_1v08_wcs                 36.61 ns, 89.97, 1.277    25.27 ns, 89.98, 1.284    28.98 ns, 89.95, 1.285    249.5 uA
+ff_hot_1v08_wcs                 33.71 ns, 89.98, 1.280    24.29 ns, 89.95, 1.291    26.49 ns, 89.93, 1.292    257.0 uA
+ff_cold_bcs_60ua                10.42 ns, 89.91, 1.533    9.76 ns, 89.88, 1.530     10.00 ns, 89.88, 1.520    291.6 uA
+ff_hot_1v32_bcs_60ua            17.25 ns, 90.00, 1.551    14.79 ns, 89.98, 1.603    15.09 ns, 89.95, 1.575    348.4 uA
+==============================  ========================  ========================  ========================  ========
 
-Every crossing met the restart rows (at most 30 ns, 85 to 95 degrees) and the device voltage limit. The
-slowest restart, 17.7 ns, leaves 12 ns against 30 ns.
+The restart misses 30 ns at every hot crossing at 1.08 V with wcs passives from pd, and with 40 uA from running
+and after the regulation edge as well. The 1.603 V at ff_hot_1v32_bcs_60ua is a pre-charge switch 0.3 ns after
+sb rises from running, before the restart. Both are open in signoff/pending (design notes, Standby). The long
+case restarted in 8.70 ns with a Q lag of 89.92 degrees and 1.581 V, and the control node read 0.79858 V 1 us
+after sb rose and 0.79859 V at 6 us. The settled swing after each restart was added to the deck's post after
+these runs, so this table has none; the standby bench's runs in the README have it.
+
+The former circuit, which held the loop's running state in standby, restarted from running in 9.42 to 17.69 ns
+at eight of these crossings (`signoff sim` runs of 2026-12-24 of commit 38a734c), but its held state drifted
+towards full boost over a long standby.
 
 sb sequences
 ------------
@@ -398,9 +421,9 @@ ss_hot  restart3  42.21 ns   85.61 ns   90.00 deg        89.98 deg  419.3 mVpp  
 ======  ========  =========  =========  ===============  =========  ==========  ===========
 
 Every case ended running with I leading Q, and the tanks stayed under 3 mV through the pd pulse and the standby
-that followed it, so no sequence left a stuck state. restart2 is a standby entered straight from pd, which holds
-the held boost instead of a running state. It is the one restart over 30 ns, because at 95 C and at tt the
-tanks wait for the error amplifier's resume delay. The restart rows are judged after a running standby.
+that followed it, so no sequence left a stuck state. restart2 is a standby entered straight from pd, which held
+the held boost instead of a running state, and it was the one restart over 30 ns. These runs are of the former
+circuit. `make sbpulse` has not been run on the circuit with the standby level.
 
 Runs of the first cut
 ---------------------
