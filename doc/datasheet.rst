@@ -69,9 +69,8 @@ from pd it takes 33.7 to 56.8 ns there, and with 40 uA 31.9 ns from running (`ma
 doc/runs_outside_ci.rst). At ff, 1.32 V, 95 C, bcs, 60 uA entering standby from running puts 1.603 V on a
 pre-charge switch for a moment. Both are open.
 
-The former circuit, which held the loop's running state, ended each of the sequences of `make sbpulse` (sb
-pulsed for 3 ns while running, sb held high through a pd pulse, sb pulsed inside a pd pulse) in the running state
-with I leading Q (runs of 2026-12-24 of commit 38a734c); `make sbpulse` has not been run on the present circuit.
+sb pulsed for 3 ns while running, sb held high through a pd pulse and sb pulsed inside a pd pulse each ended
+in the running state with I leading Q, at tt and ss_hot (`make sbpulse` of 2026-12-25, commit 926f1c7).
 
 Second-harmonic output
 ----------------------

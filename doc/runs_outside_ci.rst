@@ -405,25 +405,25 @@ from 90 to 240 ns with pd high from 100 to 130 ns, so that standby is entered st
 sb high from 345 to 355 ns inside a pd pulse from 330 to 380 ns (restart3, a start from pd). The tanks must stay
 idle from 100 to 240 ns (aborted), and each restart must end running.
 
-`signoff sim` runs of 2026-12-24 of commit 38a734c, 498 CPU-seconds for the two:
+`make sbpulse` of 2026-12-25 of commit 926f1c7, the circuit with the standby level, 1059 CPU-seconds for the two:
 
 ======  ========  =========  =========  ===============  =========  ==========  ===========
 Corner  Case      release    restart    Q lag at 90 %    Q lag      swing       idle peak
 ======  ========  =========  =========  ===============  =========  ==========  ===========
 tt      aborted   -          -          -                -          -           2.77 mV
-tt      restart1  0.43 ns    8.25 ns    89.97 deg        89.97 deg  511.9 mVpp  -
-tt      restart2  0.42 ns    35.17 ns   90.00 deg        89.99 deg  508.4 mVpp  -
-tt      restart3  49.32 ns   84.92 ns   90.03 deg        89.98 deg  508.5 mVpp  -
+tt      restart1  0.43 ns    8.58 ns    89.95 deg        89.97 deg  511.8 mVpp  -
+tt      restart2  0.42 ns    20.95 ns   90.09 deg        90.02 deg  508.5 mVpp  -
+tt      restart3  49.32 ns   85.02 ns   90.03 deg        89.98 deg  508.5 mVpp  -
 ss_hot  aborted   -          -          -                -          -           2.45 mV
-ss_hot  restart1  0.63 ns    9.71 ns    90.03 deg        89.97 deg  421.7 mVpp  -
-ss_hot  restart2  0.62 ns    41.86 ns   90.00 deg        90.00 deg  420.2 mVpp  -
-ss_hot  restart3  42.21 ns   85.61 ns   90.00 deg        89.98 deg  419.3 mVpp  -
+ss_hot  restart1  0.63 ns    10.21 ns   90.04 deg        89.97 deg  421.6 mVpp  -
+ss_hot  restart2  0.62 ns    24.18 ns   89.96 deg        89.98 deg  418.7 mVpp  -
+ss_hot  restart3  42.21 ns   85.76 ns   90.00 deg        89.98 deg  419.3 mVpp  -
 ======  ========  =========  =========  ===============  =========  ==========  ===========
 
 Every case ended running with I leading Q, and the tanks stayed under 3 mV through the pd pulse and the standby
-that followed it, so no sequence left a stuck state. restart2 is a standby entered straight from pd, which held
-the held boost instead of a running state, and it was the one restart over 30 ns. These runs are of the former
-circuit. `make sbpulse` has not been run on the circuit with the standby level.
+that followed it, so no sequence left a stuck state. restart2 is a standby entered straight from pd, and it
+now restarts from the standby level: 20.95 ns at tt and 24.18 ns at ss_hot, where the former circuit, which
+held the held boost there, took 35.17 and 41.86 ns (runs of 2026-12-24 of commit 38a734c).
 
 Runs of the first cut
 ---------------------
