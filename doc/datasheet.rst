@@ -235,11 +235,11 @@ ff_cold  7     110, 228, 159, 45, 19                  11.8          -161 MHz/V, 
 A PLL around the macro sees its loop bandwidth move by the same ratio over vtune. The goals of a ratio of 3 and
 of pushing at a third of the gain were missed after three recorded attempts (design notes).
 
-The band step below was run on the first drawn core, before the margin step, and has not been run again.
-A band step from code 3 to 4, which changes every bit, settles to 0.1 % of the new frequency within 3.7 ns,
-and the step back within 20 ns, since bit 2 then turns off and its plates rise through the plate resistors
-(band-step bench at ss_hot and ff_hot, extracted core, run outside CI on 2026-12-23, doc/runs_outside_ci.rst).
-The envelope dips by 15 to 22 % during a step and the oscillation never stops.
+A band step settles to 0.1 % only as the plates of the bits that turn off rise through their plate resistors,
+and a step in either direction turns bits off (bits 0 and 1 from code 3 to 4, bit 2 from 4 to 3), so neither
+direction settles fast. The band-step bench has not been run on this core and no settling time is given for
+it, so a band search must allow for the plates' settling after every step. The step figures in the runs
+outside CI, Band step, are those of the first drawn core.
 
 Start-up
 --------

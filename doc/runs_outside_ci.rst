@@ -453,8 +453,9 @@ ff_hot  4 to 3       2.4495           2.5270          20.0       249.8          
 ======  ===========  ===============  ==============  =========  ===================  ==================  =========
 
 - The frequency settles to 0.1 % within 21 ns of either step, and I leads Q afterwards at both corners.
-- The envelope dips by 15 to 22 % during a step and never stops. Step 4 to 3 is the slower one, since
-  bit 2 turns off and its plates rise through the plate resistors.
+- The envelope dips by 15 to 22 % during a step and never stops. Step 4 to 3 read the slower one here,
+  though both steps turn bits off (bits 0 and 1 on the step to 4, bit 2 on the step back) and their plates
+  rise through the plate resistors; why the step to 4 read faster on this circuit was not analysed.
 - At ss_hot the envelope before step 1 (163 mV) is still below the steady 206 mV, so the oscillator was
   still settling at 150 ns there.
 
