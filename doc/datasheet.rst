@@ -235,11 +235,11 @@ ff_cold  7     110, 228, 159, 45, 19                  11.8          -161 MHz/V, 
 A PLL around the macro sees its loop bandwidth move by the same ratio over vtune. The goals of a ratio of 3 and
 of pushing at a third of the gain were missed after three recorded attempts (design notes).
 
-A band step settles to 0.1 % only as the plates of the bits that turn off rise through their plate resistors,
-and a step in either direction turns bits off (bits 0 and 1 from code 3 to 4, bit 2 from 4 to 3), so neither
+A band step that turns a bit off settles to 0.1 % only as that bit's plates rise through their plate
+resistors. The step from code 3 to 4 turns bits 0 and 1 off and the step back turns bit 2 off, so neither
 direction settles fast. The band-step bench has not been run on this core and no settling time is given for
-it, so a band search must allow for the plates' settling after every step. The step figures in the runs
-outside CI, Band step, are those of the first drawn core.
+it, so a band search must allow for the plates' settling after a step that turns any bit off. The step
+figures in the runs outside CI, Band step, are those of the first drawn core.
 
 Start-up
 --------

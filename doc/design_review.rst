@@ -63,8 +63,7 @@ that run belongs to a later step, the table says so.
      - Bit k uses 2^k parallel copies of the LSB resistor, so every bit settles with the LSB's time constant and
        its parasitics scale. The tuning bench sets each code before its operating point.
      - Row coverage_overlap at ss_cold, tuning bench. The band-step bench (3 to 4 and back at ss_hot and
-       ff_hot, outside CI) was run on the first drawn core only, and the datasheet gives no settling time for
-       this core.
+       ff_hot, outside CI) was run on the first drawn core only.
    * - R7
      - ss_cold: 50 uA charges the tail gates, which at L 1 um would take 160 to 180 ns to settle and break
        start-up.
